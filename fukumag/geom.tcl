@@ -1,0 +1,189 @@
+# ------------------------------------------------------------------------------
+# geom.tcl  shapes in nanometres, contacts, ports, cell output
+# ------------------------------------------------------------------------------
+
+namespace eval fukumag::geom {}
+
+# ==============================================================================
+# Units
+# ==============================================================================
+
+# Microns to nanometres, refused off the 5 nm grid
+proc fukumag::geom::nm {microns} {
+    set value [expr {round($microns * 1000.0)}]
+    if {abs($value - $microns * 1000.0) > 0.01} {
+        error "geom: $microns um is not on the 1 nm grid"
+    }
+    if {$value % [fukumag::rules::get grid] != 0} {
+        error "geom: $microns um is not on the 5 nm manufacturing grid"
+    }
+    return $value
+}
+
+proc fukumag::geom::um {nanometres} {
+    return [format %.3fum [expr {$nanometres / 1000.0}]]
+}
+
+# Nanometres to Magic's internal units of 5 nm
+proc fukumag::geom::internal {args} {
+    set grid [fukumag::rules::get grid]
+    set values {}
+    foreach value $args {
+        if {$value % $grid} {
+            error "geom: $value nm is off the 5 nm grid"
+        }
+        lappend values [expr {$value / $grid}]i
+    }
+    return $values
+}
+
+# Round up to the manufacturing grid
+proc fukumag::geom::ceilgrid {nanometres} {
+    set grid [fukumag::rules::get grid]
+    return [expr {int(ceil(double($nanometres) / $grid)) * $grid}]
+}
+
+# ==============================================================================
+# Shapes
+# ==============================================================================
+
+# A shape is {layer x1 y1 x2 y2}, corners in nm
+proc fukumag::geom::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    return [list $layer $x1 $y1 $x2 $y2]
+}
+
+# Rectangle around a centre
+proc fukumag::geom::centred {layer cx cy width height} {
+    set hx [expr {$width / 2}]
+    set hy [expr {$height / 2}]
+    if {$width % 2 || $height % 2} {
+        error "geom: centred $layer box of $width x $height nm has an odd size"
+    }
+    return [rect $layer [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]]
+}
+
+proc fukumag::geom::bbox {shapes} {
+    set first 1
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$first} {
+            lassign [list $x1 $y1 $x2 $y2] left bottom right top
+            set first 0
+            continue
+        }
+        set left   [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right  [expr {max($right, $x2)}]
+        set top    [expr {max($top, $y2)}]
+    }
+    if {$first} {
+        error "geom: bounding box of no shapes"
+    }
+    return [list $left $bottom $right $top]
+}
+
+proc fukumag::geom::translate {shapes dx dy} {
+    set moved {}
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        lappend moved [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    return $moved
+}
+
+# ==============================================================================
+# Via stacks
+# ==============================================================================
+
+# mcon on li with its met1 pad, met1 grown by m1.5 along y
+proc fukumag::geom::mcon {cx cy} {
+    set cut [fukumag::rules::get ct.1]
+    set pad [expr {$cut + 2 * [fukumag::rules::get m1.4]}]
+    set long [expr {$cut + 2 * [fukumag::rules::get m1.5]}]
+    return [list \
+        [centred viali  $cx $cy $cut $cut] \
+        [centred metal1 $cx $cy $pad $long]]
+}
+
+# via1 with met1 and met2 pads; met2 grown by m2.5 along x, met1 along y
+proc fukumag::geom::via1 {cx cy} {
+    set cut [fukumag::rules::get via.1a]
+    set side [expr {$cut + 2 * [fukumag::rules::get via.4a]}]
+    set long1 [expr {$cut + 2 * [fukumag::rules::get via.5a]}]
+    set long2 [expr {$cut + 2 * [fukumag::rules::get m2.5]}]
+    return [list \
+        [centred via1   $cx $cy $side $side] \
+        [centred metal1 $cx $cy $side $long1] \
+        [centred metal2 $cx $cy $long2 $side]]
+}
+
+# ==============================================================================
+# Cell output
+# ==============================================================================
+
+# Paint shapes and ports into a fresh Magic cell, then write CELL.mag and
+# CELL.gds into folder. Files are written into a scratch folder and renamed,
+# so a failed build leaves no half-written view.
+proc fukumag::geom::write_cell {cell shapes ports folder} {
+    if {[catch {::magic::tech name}]} {
+        error "geom: $cell must be drawn inside Magic"
+    }
+    file mkdir $folder
+    set scratch [file join $folder .$cell.[pid].tmp]
+    file delete -force $scratch
+    file mkdir $scratch
+
+    set status [catch {
+        ::magic::load $cell -silent
+        ::magic::select top cell
+        ::magic::erase *
+        foreach shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            ::magic::box values {*}[internal $x1 $y1 $x2 $y2]
+            ::magic::paint $layer
+        }
+        set index 0
+        foreach port $ports {
+            lassign $port name layer x1 y1 x2 y2
+            incr index
+            ::magic::box values {*}[internal $x1 $y1 $x2 $y2]
+            ::magic::label $name c $layer
+            ::magic::select area label
+            ::magic::port make $index
+            ::magic::select clear
+        }
+        ::magic::box values 0 0 0 0
+        set here [pwd]
+        cd $scratch
+        set written [catch {
+            ::magic::save $cell
+            ::magic::gds write $cell
+        } message options]
+        cd $here
+        if {$written} {
+            return -options $options $message
+        }
+    } message options]
+    if {$status} {
+        file delete -force $scratch
+        return -options $options $message
+    }
+    foreach suffix {.mag .gds} {
+        file rename -force [file join $scratch $cell$suffix] [file join $folder $cell$suffix]
+    }
+    file delete -force $scratch
+    return [list [file join $folder $cell.mag] [file join $folder $cell.gds]]
+}
+
+# Write text to a file through a scratch name and a rename
+proc fukumag::geom::write_text {path text} {
+    file mkdir [file dirname $path]
+    set scratch $path.[pid].tmp
+    set channel [open $scratch w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $scratch $path
+    return $path
+}

@@ -1,0 +1,341 @@
+# ------------------------------------------------------------------------------
+# mos.tcl  a row of MOS fingers on one diffusion
+# ------------------------------------------------------------------------------
+
+namespace eval fukumag::mos {
+    # Device kinds: model, diffusion and contact layers, bounds in nm
+    variable kinds [dict create \
+        nfet [dict create model sky130_fd_pr__nfet_01v8 diff ndiff contact ndc \
+                          tap psub lmin 150 wmin 420 lmax 100000 wmax 100000] \
+        pfet [dict create model sky130_fd_pr__pfet_01v8 diff pdiff contact pdc \
+                          tap nsub lmin 150 wmin 420 lmax 100000 wmax 100000]]
+
+    variable dummy dummy
+}
+
+# ==============================================================================
+# Parameter checks
+# ==============================================================================
+
+proc fukumag::mos::kind {who type} {
+    variable kinds
+    if {![dict exists $kinds $type]} {
+        error "$who: -type '$type' is not a known device type (one of [join [dict keys $kinds] {, }])"
+    }
+    return [dict get $kinds $type]
+}
+
+# A positive length in um, returned in nm
+proc fukumag::mos::length {who option value} {
+    if {$value eq ""} {
+        error "$who: $option has no value"
+    }
+    if {![string is double -strict $value]} {
+        error "$who: $option '$value' is not a number"
+    }
+    if {$value <= 0} {
+        error "$who: $option $value is not above 0 um"
+    }
+    if {[catch {fukumag::geom::nm $value} nanometres]} {
+        error "$who: $option $value um is off the 5 nm grid"
+    }
+    return $nanometres
+}
+
+proc fukumag::mos::count {who option value minimum} {
+    if {$value eq ""} {
+        error "$who: $option has no value"
+    }
+    if {![string is integer -strict $value]} {
+        error "$who: $option '$value' is not a whole number"
+    }
+    if {$value < $minimum} {
+        error "$who: $option $value is below $minimum"
+    }
+    return $value
+}
+
+# Gate length and finger width against the model's bounds
+proc fukumag::mos::size {who type w l} {
+    set kind [kind $who $type]
+    set model [dict get $kind model]
+    set wnm [length $who -w $w]
+    set lnm [length $who -l $l]
+    foreach {option value bound word} [list \
+            -l $lnm [dict get $kind lmin] below \
+            -w $wnm [dict get $kind wmin] below \
+            -l $lnm [dict get $kind lmax] above \
+            -w $wnm [dict get $kind wmax] above] {
+        if {($word eq "below" && $value < $bound) || ($word eq "above" && $value > $bound)} {
+            error [format "%s: %s %.3f um is %s %.3f um, the %s %s" $who $option \
+                [expr {$value / 1000.0}] $word [expr {$bound / 1000.0}] $model \
+                [expr {$word eq "below" ? "minimum" : "maximum"}]]
+        }
+    }
+    return [list $wnm $lnm]
+}
+
+# ==============================================================================
+# Orientation of the fingers
+# ==============================================================================
+
+# Each finger is a device name or the dummy name. Devices maps each name to a
+# dict with nets d, g and s. Returns a list with one entry per finger: the
+# device, its nets d g s, and the nets of its left and right diffusion.
+proc fukumag::mos::orient {who fingers devices} {
+    variable dummy
+    if {[llength $fingers] == 0} {
+        error "$who: -fingers is empty"
+    }
+
+    # Dummies only at the ends
+    set first -1
+    set last -1
+    for {set index 0} {$index < [llength $fingers]} {incr index} {
+        if {[lindex $fingers $index] ne $dummy} {
+            if {$first < 0} {set first $index}
+            set last $index
+        }
+    }
+    if {$first < 0} {
+        error "$who: -fingers '$fingers' names no device"
+    }
+    for {set index $first} {$index <= $last} {incr index} {
+        set name [lindex $fingers $index]
+        if {$name eq $dummy} {
+            error "$who: -fingers '$fingers' has a dummy at finger $index between devices"
+        }
+        if {![dict exists $devices $name]} {
+            error "$who: -fingers names device '$name', which has no nets"
+        }
+        foreach terminal {d g s} {
+            if {![dict exists $devices $name $terminal] || [dict get $devices $name $terminal] eq ""} {
+                error "$who: device '$name' has no net for terminal $terminal"
+            }
+        }
+    }
+
+    # Each device finger has its drain left or right; neighbours share nets
+    set solutions {}
+    foreach start {0 1} {
+        set left ""
+        set placed {}
+        set ok 1
+        for {set index $first} {$index <= $last} {incr index} {
+            set name [lindex $fingers $index]
+            set d [dict get $devices $name d]
+            set s [dict get $devices $name s]
+            if {$index == $first} {
+                set flip $start
+            } elseif {$d eq $left} {
+                set flip 0
+            } elseif {$s eq $left} {
+                set flip 1
+            } else {
+                set ok 0
+                break
+            }
+            set sides [expr {$flip ? [list $s $d] : [list $d $s]}]
+            lappend placed [list $name $d [dict get $devices $name g] $s {*}$sides]
+            set left [lindex $sides 1]
+        }
+        if {$ok} {
+            lappend solutions $placed
+        }
+    }
+    if {[llength $solutions] == 0} {
+        error "$who: -fingers '$fingers' cannot share diffusion between neighbouring devices"
+    }
+
+    # Prefer a source at each end of the row, so that dummies sit on the source
+    set best ""
+    set bestscore -1
+    foreach placed $solutions {
+        set score 0
+        set head [lindex $placed 0]
+        set tail [lindex $placed end]
+        if {[lindex $head 4] eq [lindex $head 3]} {incr score}
+        if {[lindex $tail 5] eq [lindex $tail 3]} {incr score}
+        if {$score > $bestscore} {
+            set best $placed
+            set bestscore $score
+        }
+    }
+
+    # End dummies take the net of the diffusion that they share
+    set row {}
+    set leftnet [lindex $best 0 4]
+    set rightnet [lindex $best end 5]
+    for {set index 0} {$index < $first} {incr index} {
+        lappend row [list $dummy $leftnet $leftnet $leftnet $leftnet $leftnet]
+    }
+    lappend row {*}$best
+    for {set index [expr {$last + 1}]} {$index < [llength $fingers]} {incr index} {
+        lappend row [list $dummy $rightnet $rightnet $rightnet $rightnet $rightnet]
+    }
+    return $row
+}
+
+# ==============================================================================
+# Row geometry
+# ==============================================================================
+
+# Plans the row with its lower left diffusion corner at the origin.
+# Returns a dict: shapes, tracks (net -> m2 rectangle), fingers, pitch.
+proc fukumag::mos::plan {type wnm lnm row} {
+    set kind [dict get $fukumag::mos::kinds $type]
+    set diff [dict get $kind diff]
+    set contact [dict get $kind contact]
+
+    set cut      [fukumag::rules::get licon.1]
+    set gatecut  [fukumag::geom::ceilgrid [fukumag::rules::get licon.11]]
+    set enclose  [fukumag::rules::get licon.5c]
+    set liext    [fukumag::rules::get li.5]
+    set lispace  [fukumag::rules::get li.3]
+    set m1space  [fukumag::rules::get m1.2]
+    set m2space  [fukumag::rules::get m2.2]
+    set polyspace [fukumag::rules::get poly.2]
+    set endcap   [fukumag::rules::get poly.8]
+
+    # Pads and pitch
+    set padgrow [expr {max(0, [fukumag::geom::ceilgrid [expr {($cut + 2 * [fukumag::rules::get licon.8] - $lnm) / 2.0}]])}]
+    set padwidth [expr {$lnm + 2 * $padgrow}]
+    set sd [expr {max(2 * $gatecut + $cut, $padwidth + $polyspace - $lnm)}]
+    if {$sd % 10} {incr sd 5}
+    set pitch [expr {$lnm + $sd}]
+    set ext [expr {max([fukumag::rules::get poly.7], $gatecut + $cut + $enclose)}]
+    set count [llength $row]
+    set length [expr {2 * $ext + $count * $lnm + ($count - 1) * $sd}]
+
+    set shapes {}
+    lappend shapes [fukumag::geom::rect $diff 0 0 $length $wnm]
+
+    # Gate stripes and pads
+    set padtop [expr {-$liext + $enclose - $lispace - $liext + 0}]
+    set padtop [expr {$enclose - $liext - $lispace}]
+    set licut [expr {$cut + 2 * $liext}]
+    set padcy [expr {$padtop - $licut / 2}]
+    set polybottom [expr {$padcy - $cut / 2 - [fukumag::rules::get licon.8a]}]
+    set gates {}
+    for {set index 0} {$index < $count} {incr index} {
+        set gx1 [expr {$ext + $index * $pitch}]
+        set gx2 [expr {$gx1 + $lnm}]
+        set gcx [expr {($gx1 + $gx2) / 2}]
+        lappend gates $gcx
+        lappend shapes [fukumag::geom::rect poly $gx1 [expr {$polybottom + 0}] $gx2 [expr {$wnm + $endcap}]]
+        lappend shapes [fukumag::geom::rect poly [expr {$gx1 - $padgrow}] $polybottom \
+            [expr {$gx2 + $padgrow}] [expr {$padcy + $cut / 2 + [fukumag::rules::get licon.8a]}]]
+    }
+
+    # Diffusion contacts, one column per source or drain
+    set columns {}
+    for {set index 0} {$index <= $count} {incr index} {
+        if {$index == 0} {
+            set cx [expr {$ext - $gatecut - $cut / 2}]
+        } elseif {$index == $count} {
+            set cx [expr {$ext + ($count - 1) * $pitch + $lnm + $gatecut + $cut / 2}]
+        } else {
+            set cx [expr {$ext + ($index - 1) * $pitch + $lnm + $sd / 2}]
+        }
+        lappend columns $cx
+        set x1 [expr {$cx - $cut / 2}]
+        set x2 [expr {$cx + $cut / 2}]
+        lappend shapes [fukumag::geom::rect $contact $x1 $enclose $x2 [expr {$wnm - $enclose}]]
+        lappend shapes [fukumag::geom::rect locali $x1 [expr {$enclose - $liext}] $x2 [expr {$wnm - $enclose + $liext}]]
+        lappend shapes [fukumag::geom::rect viali $x1 $enclose $x2 [expr {$wnm - $enclose}]]
+    }
+
+    # Poly contacts with li pads and mcon
+    foreach gcx $gates {
+        lappend shapes [fukumag::geom::centred pc $gcx $padcy $cut $cut]
+        lappend shapes [fukumag::geom::centred locali $gcx $padcy $cut $licut]
+        lappend shapes {*}[fukumag::geom::mcon $gcx $padcy]
+    }
+
+    # Nets of each column and gate
+    set columnnets [list [lindex $row 0 4]]
+    foreach finger $row {
+        lappend columnnets [lindex $finger 5]
+    }
+    set gatenets {}
+    foreach finger $row {
+        lappend gatenets [lindex $finger 2]
+    }
+
+    # Tracks on met2: diffusion nets above, gate nets below
+    set via [fukumag::rules::get via.1a]
+    set trackheight [expr {$via + 2 * [fukumag::rules::get m2.4]}]
+    set trackpitch [expr {$trackheight + $m2space}]
+    set upper [lsort -unique $columnnets]
+    set lower [lsort -unique $gatenets]
+    set m1half [expr {([fukumag::rules::get ct.1] + 2 * [fukumag::rules::get m1.4]) / 2}]
+    set m1pad [expr {$cut / 2 + [fukumag::rules::get m1.5]}]
+    set upperbase [expr {$wnm + 2 * $m1space + $trackheight / 2}]
+    set lowerbase [expr {$padcy - $m1pad - 2 * $m1space - $trackheight / 2}]
+
+    set trackies [dict create]
+    set index 0
+    foreach net $upper {
+        dict set trackies $net upper [expr {$upperbase + $index * $trackpitch}]
+        incr index
+    }
+    set index 0
+    foreach net $lower {
+        dict set trackies $net lower [expr {$lowerbase - $index * $trackpitch}]
+        incr index
+    }
+
+    # Stubs from each column and gate to its track
+    set viahalfy [expr {$via / 2 + [fukumag::rules::get via.5a]}]
+    foreach cx $columns net $columnnets {
+        set ty [dict get $trackies $net upper]
+        lappend shapes [fukumag::geom::rect metal1 [expr {$cx - $m1half}] [expr {$enclose - [fukumag::rules::get m1.5]}] \
+            [expr {$cx + $m1half}] [expr {$ty + $viahalfy}]]
+        lappend shapes {*}[fukumag::geom::via1 $cx $ty]
+    }
+    foreach gcx $gates net $gatenets {
+        set ty [dict get $trackies $net lower]
+        lappend shapes [fukumag::geom::rect metal1 [expr {$gcx - $m1half}] [expr {$ty - $viahalfy}] \
+            [expr {$gcx + $m1half}] [expr {$padcy + $m1pad}]]
+        lappend shapes {*}[fukumag::geom::via1 $gcx $ty]
+    }
+
+    # Links on met1 beyond the row end for nets on both sides
+    set vialong [expr {$via + 2 * [fukumag::rules::get m2.5]}]
+    set vianarrow [expr {$via + 2 * [fukumag::rules::get via.4a]}]
+    set linkx [expr {[lindex $columns end] + $vianarrow + $m1space}]
+    set linkx [fukumag::geom::ceilgrid $linkx]
+    set trackright [expr {[lindex $columns end] + $vialong / 2}]
+    set links {}
+    foreach net [lsort -unique [concat $upper $lower]] {
+        if {[dict exists $trackies $net upper] && [dict exists $trackies $net lower]} {
+            set top [dict get $trackies $net upper]
+            set bottom [dict get $trackies $net lower]
+            lappend shapes [fukumag::geom::rect metal1 [expr {$linkx - $vianarrow / 2}] [expr {$bottom - $viahalfy}] \
+                [expr {$linkx + $vianarrow / 2}] [expr {$top + $viahalfy}]]
+            lappend shapes {*}[fukumag::geom::via1 $linkx $top]
+            lappend shapes {*}[fukumag::geom::via1 $linkx $bottom]
+            dict set links $net $linkx
+            set trackright [expr {max($trackright, $linkx + $vialong / 2)}]
+            incr linkx [expr {$vianarrow + $m1space}]
+            set linkx [fukumag::geom::ceilgrid $linkx]
+        }
+    }
+
+    # Track bars
+    set trackleft [expr {min([lindex $columns 0], [lindex $gates 0]) - $vialong / 2}]
+    set tracks [dict create]
+    dict for {net sides} $trackies {
+        dict for {side ty} $sides {
+            set bar [fukumag::geom::rect metal2 $trackleft [expr {$ty - $trackheight / 2}] \
+                $trackright [expr {$ty + $trackheight / 2}]]
+            lappend shapes $bar
+            if {![dict exists $tracks $net]} {
+                dict set tracks $net $bar
+            }
+        }
+    }
+
+    return [dict create shapes $shapes tracks $tracks fingers $row pitch $pitch \
+        length $length sd $sd ext $ext]
+}

@@ -1,0 +1,10 @@
+# ------------------------------------------------------------------------------
+# pkgIndex.tcl  package index of fukumag
+# ------------------------------------------------------------------------------
+
+package ifneeded fukumag 0.1 [list apply {{folder} {
+    foreach file {rules geom mos guardring netlist options mosrow sets} {
+        uplevel #0 [list source [file join $folder $file.tcl]]
+    }
+    package provide fukumag 0.1
+}} $dir]

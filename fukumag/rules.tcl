@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------------------
+# rules.tcl  sky130 rule values in nanometres, by rule name
+# ------------------------------------------------------------------------------
+
+namespace eval fukumag::rules {
+    variable value [dict create]
+
+    # ==========================================================================
+    # Diffusion and tap
+    # ==========================================================================
+    dict set value difftap.1   150   ;# diff or tap width
+    dict set value difftap.2   420   ;# diff width of a transistor
+    dict set value difftap.3   270   ;# diff or tap spacing
+    dict set value difftap.8   180   ;# nwell enclosure of p diff
+    dict set value difftap.9   340   ;# n diff spacing to nwell
+    dict set value difftap.10  180   ;# nwell enclosure of n tap
+    dict set value difftap.11  130   ;# p tap spacing to nwell
+
+    # ==========================================================================
+    # Well
+    # ==========================================================================
+    dict set value nwell.1     840   ;# nwell width
+    dict set value nwell.2a   1270   ;# nwell spacing
+
+    # ==========================================================================
+    # Poly
+    # ==========================================================================
+    dict set value poly.1a     150   ;# gate length, nfet_01v8 and pfet_01v8
+    dict set value poly.2      210   ;# poly spacing
+    dict set value poly.4       75   ;# poly spacing to diff
+    dict set value poly.7      250   ;# diff extension past a gate
+    dict set value poly.8      130   ;# poly extension past a gate (endcap)
+
+    # ==========================================================================
+    # Local interconnect contact
+    # ==========================================================================
+    dict set value licon.1     170   ;# contact size
+    dict set value licon.2     170   ;# contact spacing
+    dict set value licon.5a     40   ;# diff enclosure of a contact
+    dict set value licon.5c     60   ;# diff enclosure of a contact, one direction
+    dict set value licon.7     120   ;# tap enclosure of a contact, one direction
+    dict set value licon.8      50   ;# poly enclosure of a contact
+    dict set value licon.8a     80   ;# poly enclosure of a contact, one direction
+    dict set value licon.11     55   ;# diff contact spacing to gate
+
+    # ==========================================================================
+    # Local interconnect
+    # ==========================================================================
+    dict set value li.1        170   ;# width
+    dict set value li.3        170   ;# spacing
+    dict set value li.5         80   ;# enclosure of a contact, one direction
+
+    # ==========================================================================
+    # li to met1 contact
+    # ==========================================================================
+    dict set value ct.1        170   ;# mcon size
+    dict set value ct.2        190   ;# mcon spacing
+
+    # ==========================================================================
+    # Metal 1 and via1
+    # ==========================================================================
+    dict set value m1.1        140   ;# width
+    dict set value m1.2        140   ;# spacing
+    dict set value m1.4         30   ;# enclosure of mcon
+    dict set value m1.5         60   ;# enclosure of mcon, one direction
+    dict set value via.1a      150   ;# via1 size
+    dict set value via.2       170   ;# via1 spacing
+    dict set value via.4a       55   ;# met1 enclosure of via1
+    dict set value via.5a       85   ;# met1 enclosure of via1, one direction
+
+    # ==========================================================================
+    # Metal 2
+    # ==========================================================================
+    dict set value m2.1        140   ;# width
+    dict set value m2.2        140   ;# spacing
+    dict set value m2.4         55   ;# enclosure of via1
+    dict set value m2.5         85   ;# enclosure of via1, one direction
+
+    # ==========================================================================
+    # Manufacturing grid
+    # ==========================================================================
+    dict set value grid          5
+}
+
+proc fukumag::rules::get {name} {
+    variable value
+    if {![dict exists $value $name]} {
+        error "rules: no value for rule $name"
+    }
+    return [dict get $value $name]
+}

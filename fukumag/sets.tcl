@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------------------
+# sets.tcl  reading a file of parameter sets
+# ------------------------------------------------------------------------------
+
+namespace eval fukumag::sets {
+    variable primitives {mosrow guardring}
+}
+
+# A set file holds one set per line: primitive, cell, options. Blank lines
+# and lines starting with # are skipped. Returns a list of sets.
+proc fukumag::sets::read {path} {
+    variable primitives
+    if {![file readable $path]} {
+        error "sets: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set sets {}
+    set cells {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![string is list $line]} {
+            error "sets: $path line $number is not a Tcl list"
+        }
+        if {[llength $line] < 2} {
+            error "sets: $path line $number has no cell name"
+        }
+        lassign $line primitive cell
+        if {$primitive ni $primitives} {
+            error "sets: $path line $number names '$primitive', which is not a primitive"
+        }
+        if {[catch {fukumag::options::cellname sets $cell} message]} {
+            error "sets: $path line $number: $message"
+        }
+        if {$cell in $cells} {
+            error "sets: $path line $number repeats cell $cell"
+        }
+        if {[llength $line] % 2} {
+            error "sets: $path line $number has an option without a value"
+        }
+        lappend cells $cell
+        lappend sets $line
+    }
+    if {[llength $sets] == 0} {
+        error "sets: $path holds no set"
+    }
+    return $sets
+}
+
+# Builds every set; the first failure stops the build
+proc fukumag::sets::build {sets} {
+    set results {}
+    foreach set $sets {
+        set options [lassign $set primitive cell]
+        lappend results [fukumag::$primitive $cell {*}$options]
+    }
+    return $results
+}
