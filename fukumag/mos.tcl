@@ -182,7 +182,7 @@ proc fukumag::mos::orient {who fingers devices} {
 
 # Plans the row with its lower left diffusion corner at the origin.
 # Returns a dict: shapes, tracks (net -> m2 rectangle), fingers, pitch.
-proc fukumag::mos::plan {type wnm lnm row} {
+proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1}} {
     set kind [dict get $fukumag::mos::kinds $type]
     set diff [dict get $kind diff]
     set contact [dict get $kind contact]
@@ -200,10 +200,11 @@ proc fukumag::mos::plan {type wnm lnm row} {
     # Pads and pitch
     set padgrow [expr {max(0, [fukumag::geom::ceilgrid [expr {($cut + 2 * [fukumag::rules::get licon.8] - $lnm) / 2.0}]])}]
     set padwidth [expr {$lnm + 2 * $padgrow}]
-    set sd [expr {max(2 * $gatecut + $cut, $padwidth + $polyspace - $lnm)}]
+    set span [expr {$columns_of_cuts * $cut + ($columns_of_cuts - 1) * [fukumag::rules::get licon.2]}]
+    set sd [expr {max(2 * $gatecut + $span, $padwidth + $polyspace - $lnm)}]
     if {$sd % 10} {incr sd 5}
     set pitch [expr {$lnm + $sd}]
-    set ext [expr {max([fukumag::rules::get poly.7], $gatecut + $cut + $enclose)}]
+    set ext [expr {max([fukumag::rules::get poly.7], $gatecut + $span + $enclose)}]
     set count [llength $row]
     set length [expr {2 * $ext + $count * $lnm + ($count - 1) * $sd}]
 
@@ -231,15 +232,15 @@ proc fukumag::mos::plan {type wnm lnm row} {
     set columns {}
     for {set index 0} {$index <= $count} {incr index} {
         if {$index == 0} {
-            set cx [expr {$ext - $gatecut - $cut / 2}]
+            set cx [expr {$ext - $gatecut - $span / 2}]
         } elseif {$index == $count} {
-            set cx [expr {$ext + ($count - 1) * $pitch + $lnm + $gatecut + $cut / 2}]
+            set cx [expr {$ext + ($count - 1) * $pitch + $lnm + $gatecut + $span / 2}]
         } else {
             set cx [expr {$ext + ($index - 1) * $pitch + $lnm + $sd / 2}]
         }
         lappend columns $cx
-        set x1 [expr {$cx - $cut / 2}]
-        set x2 [expr {$cx + $cut / 2}]
+        set x1 [expr {$cx - $span / 2}]
+        set x2 [expr {$cx + $span / 2}]
         lappend shapes [fukumag::geom::rect $contact $x1 $enclose $x2 [expr {$wnm - $enclose}]]
         lappend shapes [fukumag::geom::rect locali $x1 [expr {$enclose - $liext}] $x2 [expr {$wnm - $enclose + $liext}]]
         lappend shapes [fukumag::geom::rect viali $x1 $enclose $x2 [expr {$wnm - $enclose}]]
@@ -269,6 +270,7 @@ proc fukumag::mos::plan {type wnm lnm row} {
     set upper [lsort -unique $columnnets]
     set lower [lsort -unique $gatenets]
     set m1half [expr {([fukumag::rules::get ct.1] + 2 * [fukumag::rules::get m1.4]) / 2}]
+    set m1column [expr {max($m1half, $span / 2 + [fukumag::rules::get m1.4])}]
     set m1pad [expr {$cut / 2 + [fukumag::rules::get m1.5]}]
     set upperbase [expr {$wnm + 2 * $m1space + $trackheight / 2}]
     set lowerbase [expr {$padcy - $m1pad - 2 * $m1space - $trackheight / 2}]
@@ -289,8 +291,8 @@ proc fukumag::mos::plan {type wnm lnm row} {
     set viahalfy [expr {$via / 2 + [fukumag::rules::get via.5a]}]
     foreach cx $columns net $columnnets {
         set ty [dict get $trackies $net upper]
-        lappend shapes [fukumag::geom::rect metal1 [expr {$cx - $m1half}] [expr {$enclose - [fukumag::rules::get m1.5]}] \
-            [expr {$cx + $m1half}] [expr {$ty + $viahalfy}]]
+        lappend shapes [fukumag::geom::rect metal1 [expr {$cx - $m1column}] [expr {$enclose - [fukumag::rules::get m1.5]}] \
+            [expr {$cx + $m1column}] [expr {$ty + $viahalfy}]]
         lappend shapes {*}[fukumag::geom::via1 $cx $ty]
     }
     foreach gcx $gates net $gatenets {
@@ -303,7 +305,7 @@ proc fukumag::mos::plan {type wnm lnm row} {
     # Links on met1 beyond the row end for nets on both sides
     set vialong [expr {$via + 2 * [fukumag::rules::get m2.5]}]
     set vianarrow [expr {$via + 2 * [fukumag::rules::get via.4a]}]
-    set linkx [expr {[lindex $columns end] + $vianarrow + $m1space}]
+    set linkx [expr {[lindex $columns end] + max($m1column, $vianarrow / 2) + $m1space + $vianarrow / 2}]
     set linkx [fukumag::geom::ceilgrid $linkx]
     set trackright [expr {[lindex $columns end] + $vialong / 2}]
     set links {}

@@ -8,13 +8,17 @@ proc fukumag::mosrow {cell args} {
     set who mosrow
     fukumag::options::cellname $who $cell
     set options [fukumag::options::parse $who $args [dict create \
-        type "" w "" l "" nf "" dummies 1 fingers "" devices "" ring_width 0.41] {type w l}]
+        type "" w "" l "" nf "" dummies 1 fingers "" devices "" contacts 1 ring_width 0.41] {type w l}]
 
     # Checks
     set type [dict get $options type]
     set kind [fukumag::mos::kind $who $type]
     lassign [fukumag::mos::size $who $type [dict get $options w] [dict get $options l]] wnm lnm
     set ringwidth [fukumag::ring::width $who [dict get $options ring_width]]
+    set contacts [fukumag::mos::count $who -contacts [dict get $options contacts] 1]
+    if {$contacts > 4} {
+        error "$who: -contacts $contacts is above 4 columns of cuts"
+    }
     if {[dict get $options fingers] ne ""} {
         if {[dict get $options nf] ne ""} {
             error "$who: give -nf or -fingers, not both"
@@ -49,7 +53,7 @@ proc fukumag::mosrow {cell args} {
     }
 
     # Draw
-    set plan [fukumag::mos::plan $type $wnm $lnm $row]
+    set plan [fukumag::mos::plan $type $wnm $lnm $row $contacts]
     set shapes [dict get $plan shapes]
     lassign [fukumag::geom::bbox $shapes] x1 y1 x2 y2
     set gap $fukumag::ring::clearance
