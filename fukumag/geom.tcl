@@ -123,14 +123,23 @@ proc fukumag::geom::via1 {cx cy} {
 # Cell output
 # ==============================================================================
 
-# Paint shapes and ports into a fresh Magic cell, then write CELL.mag and
-# CELL.gds into folder. Files are written into a scratch folder and renamed,
-# so a failed build leaves no half-written view.
-proc fukumag::geom::write_cell {cell shapes ports folder} {
+# Paints shapes and ports into a fresh Magic cell, then writes CELL.mag and
+# CELL.gds into folder/layout and the netlist into folder/spice. All views
+# are written into a scratch folder first and renamed together, so a failed
+# build leaves no half-written or mismatched view.
+proc fukumag::geom::write_views {cell shapes ports netlist folder} {
     if {[catch {::magic::tech name}]} {
         error "geom: $cell must be drawn inside Magic"
     }
-    file mkdir $folder
+    set targets [dict create \
+        $cell.mag   [file join $folder layout $cell.mag] \
+        $cell.gds   [file join $folder layout $cell.gds] \
+        $cell.spice [file join $folder spice $cell.spice]]
+    dict for {name target} $targets {
+        if {[file isdirectory $target]} {
+            error "geom: $target is a folder, so $cell cannot be written"
+        }
+    }
     set scratch [file join $folder .$cell.[pid].tmp]
     file delete -force $scratch
     file mkdir $scratch
@@ -165,20 +174,32 @@ proc fukumag::geom::write_cell {cell shapes ports folder} {
         if {$written} {
             return -options $options $message
         }
+        set channel [open [file join $scratch $cell.spice] w]
+        puts -nonewline $channel $netlist
+        close $channel
+        dict for {name target} $targets {
+            if {![file isfile [file join $scratch $name]]} {
+                error "geom: Magic wrote no $name"
+            }
+        }
     } message options]
     if {$status} {
         file delete -force $scratch
         return -options $options $message
     }
-    foreach suffix {.mag .gds} {
-        file rename -force [file join $scratch $cell$suffix] [file join $folder $cell$suffix]
+    dict for {name target} $targets {
+        file mkdir [file dirname $target]
+        file rename -force [file join $scratch $name] $target
     }
     file delete -force $scratch
-    return [list [file join $folder $cell.mag] [file join $folder $cell.gds]]
+    return [dict values $targets]
 }
 
-# Write text to a file through a scratch name and a rename
+# Writes text to a file through a scratch name and a rename
 proc fukumag::geom::write_text {path text} {
+    if {[file isdirectory $path]} {
+        error "geom: $path is a folder"
+    }
     file mkdir [file dirname $path]
     set scratch $path.[pid].tmp
     set channel [open $scratch w]

@@ -14,23 +14,20 @@ namespace eval fukumag::ring {
     variable clearance 400
 }
 
-proc fukumag::ring::kind {who type} {
+proc fukumag::ring::kind {who option type} {
     variable kinds
     if {![dict exists $kinds $type]} {
-        error "$who: -ring '$type' is not a known tap type (one of [join [dict keys $kinds] {, }])"
+        error "$who: $option '$type' is not a known tap type (one of [join [dict keys $kinds] {, }])"
     }
     return [dict get $kinds $type]
 }
 
-proc fukumag::ring::width {who value} {
+proc fukumag::ring::width {who option value} {
     variable minwidth
-    set nanometres [fukumag::mos::length $who -width $value]
-    if {$nanometres < $minwidth} {
-        error [format "%s: -width %.3f um is below %.3f um, a contact with its tap enclosure" \
-            $who [expr {$nanometres / 1000.0}] [expr {$minwidth / 1000.0}]]
-    }
+    set nanometres [fukumag::mos::length $who $option $value $minwidth "" \
+        ", a contact with its tap enclosure"]
     if {$nanometres % 10} {
-        error "$who: -width $value um is not a multiple of 10 nm, so the contact cannot be centred"
+        error "$who: $option $value um is not a multiple of 10 nm, so the contact cannot be centred"
     }
     return $nanometres
 }
@@ -109,8 +106,8 @@ proc fukumag::guardring {cell args} {
     set options [fukumag::options::parse $who $args [dict create \
         type "" box "" width 0.41 net B] {type box}]
     set type [dict get $options type]
-    fukumag::ring::kind $who $type
-    set width [fukumag::ring::width $who [dict get $options width]]
+    fukumag::ring::kind $who -type $type
+    set width [fukumag::ring::width $who -width [dict get $options width]]
     set box [dict get $options box]
     if {[llength $box] != 4} {
         error "$who: -box '$box' is not four numbers x1 y1 x2 y2 in um"
@@ -140,9 +137,7 @@ proc fukumag::guardring {cell args} {
 
     set ring [fukumag::ring::plan $type $corners $width $net]
     set folder [fukumag::options::folder]
-    fukumag::geom::write_cell $cell [dict get $ring shapes] [list [dict get $ring port]] \
-        [file join $folder layout]
-    fukumag::geom::write_text [file join $folder spice $cell.spice] \
-        [fukumag::netlist::subckt $cell [list $net] {}]
+    fukumag::geom::write_views $cell [dict get $ring shapes] [list [dict get $ring port]] \
+        [fukumag::netlist::subckt $cell [list $net] {}] $folder
     return [dict create cell $cell bbox [dict get $ring outer] pins [list $net] devices {}]
 }

@@ -25,8 +25,9 @@ proc fukumag::mos::kind {who type} {
     return [dict get $kinds $type]
 }
 
-# A positive length in um, returned in nm
-proc fukumag::mos::length {who option value} {
+# A positive length in um, returned in nm. Bounds in nm are checked before
+# the grid, so that a value just past a bound is reported as such.
+proc fukumag::mos::length {who option value {minimum ""} {maximum ""} {bound ""}} {
     if {$value eq ""} {
         error "$who: $option has no value"
     }
@@ -35,6 +36,14 @@ proc fukumag::mos::length {who option value} {
     }
     if {$value <= 0} {
         error "$who: $option $value is not above 0 um"
+    }
+    if {$minimum ne "" && $value * 1000.0 < $minimum - 0.01} {
+        error [format "%s: %s %s um is below %.3f um%s" $who $option $value [expr {$minimum / 1000.0}] \
+            [string map {%word minimum} $bound]]
+    }
+    if {$maximum ne "" && $value * 1000.0 > $maximum + 0.01} {
+        error [format "%s: %s %s um is above %.3f um%s" $who $option $value [expr {$maximum / 1000.0}] \
+            [string map {%word maximum} $bound]]
     }
     if {[catch {fukumag::geom::nm $value} nanometres]} {
         error "$who: $option $value um is off the 5 nm grid"
@@ -59,19 +68,8 @@ proc fukumag::mos::count {who option value minimum} {
 proc fukumag::mos::size {who type w l} {
     set kind [kind $who $type]
     set model [dict get $kind model]
-    set wnm [length $who -w $w]
-    set lnm [length $who -l $l]
-    foreach {option value bound word} [list \
-            -l $lnm [dict get $kind lmin] below \
-            -w $wnm [dict get $kind wmin] below \
-            -l $lnm [dict get $kind lmax] above \
-            -w $wnm [dict get $kind wmax] above] {
-        if {($word eq "below" && $value < $bound) || ($word eq "above" && $value > $bound)} {
-            error [format "%s: %s %.3f um is %s %.3f um, the %s %s" $who $option \
-                [expr {$value / 1000.0}] $word [expr {$bound / 1000.0}] $model \
-                [expr {$word eq "below" ? "minimum" : "maximum"}]]
-        }
-    }
+    set wnm [length $who -w $w [dict get $kind wmin] [dict get $kind wmax] ", the $model %word"]
+    set lnm [length $who -l $l [dict get $kind lmin] [dict get $kind lmax] ", the $model %word"]
     return [list $wnm $lnm]
 }
 
@@ -221,7 +219,7 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1}} {
     for {set index 0} {$index < $count} {incr index} {
         set gx1 [expr {$ext + $index * $pitch}]
         set gx2 [expr {$gx1 + $lnm}]
-        set gcx [expr {($gx1 + $gx2) / 2}]
+        set gcx [expr {$gx1 + $lnm / 10 * 5}]
         lappend gates $gcx
         lappend shapes [fukumag::geom::rect poly $gx1 [expr {$polybottom + 0}] $gx2 [expr {$wnm + $endcap}]]
         lappend shapes [fukumag::geom::rect poly [expr {$gx1 - $padgrow}] $polybottom \

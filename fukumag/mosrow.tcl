@@ -14,7 +14,7 @@ proc fukumag::mosrow {cell args} {
     set type [dict get $options type]
     set kind [fukumag::mos::kind $who $type]
     lassign [fukumag::mos::size $who $type [dict get $options w] [dict get $options l]] wnm lnm
-    set ringwidth [fukumag::ring::width $who [dict get $options ring_width]]
+    set ringwidth [fukumag::ring::width $who -ring_width [dict get $options ring_width]]
     set contacts [fukumag::mos::count $who -contacts [dict get $options contacts] 1]
     if {$contacts > 4} {
         error "$who: -contacts $contacts is above 4 columns of cuts"
@@ -22,6 +22,9 @@ proc fukumag::mosrow {cell args} {
     if {[dict get $options fingers] ne ""} {
         if {[dict get $options nf] ne ""} {
             error "$who: give -nf or -fingers, not both"
+        }
+        if {"-dummies" in $args} {
+            error "$who: -dummies goes with -nf; with -fingers, dummies are named in the list"
         }
         set fingers [dict get $options fingers]
         set devices [dict get $options devices]
@@ -82,8 +85,7 @@ proc fukumag::mosrow {cell args} {
             d $d g $g s $s b B w $wnm l $lnm]
     }
     set folder [fukumag::options::folder]
-    fukumag::geom::write_cell $cell $all $labels [file join $folder layout]
-    fukumag::geom::write_text [file join $folder spice $cell.spice] \
-        [fukumag::netlist::subckt $cell $ports $devicelist]
+    fukumag::geom::write_views $cell $all $labels \
+        [fukumag::netlist::subckt $cell $ports $devicelist] $folder
     return [dict create cell $cell bbox [dict get $ring outer] pins $ports devices $devicelist]
 }

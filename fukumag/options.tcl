@@ -7,11 +7,11 @@ namespace eval fukumag::options {}
 # Merges "-name value" pairs into the defaults. Every name must be known and
 # every required name given.
 proc fukumag::options::parse {who arguments defaults {required {}}} {
-    if {[llength $arguments] % 2} {
-        error "$who: [lindex $arguments end] has no value"
-    }
     set result $defaults
-    foreach {name value} $arguments {
+    set given {}
+    set count [llength $arguments]
+    for {set index 0} {$index < $count} {incr index 2} {
+        set name [lindex $arguments $index]
         if {![string match -* $name]} {
             error "$who: '$name' is not an option"
         }
@@ -19,6 +19,14 @@ proc fukumag::options::parse {who arguments defaults {required {}}} {
         if {![dict exists $defaults $key]} {
             error "$who: $name is not an option (one of -[join [lsort [dict keys $defaults]] {, -}])"
         }
+        if {$key in $given} {
+            error "$who: $name is given twice"
+        }
+        set value [lindex $arguments [expr {$index + 1}]]
+        if {$index + 1 >= $count || ([string match -* $value] && [dict exists $defaults [string range $value 1 end]])} {
+            error "$who: $name has no value"
+        }
+        lappend given $key
         dict set result $key $value
     }
     foreach key $required {

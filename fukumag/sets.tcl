@@ -52,12 +52,36 @@ proc fukumag::sets::read {path} {
     return $sets
 }
 
-# Builds every set; the first failure stops the build
+# Builds every set into a scratch folder and moves the views into place only
+# when all sets are built, so that a refused set leaves the output unchanged
 proc fukumag::sets::build {sets} {
-    set results {}
-    foreach set $sets {
-        set options [lassign $set primitive cell]
-        lappend results [fukumag::$primitive $cell {*}$options]
+    set folder [fukumag::options::folder]
+    set scratch [file join $folder .sets.[pid].tmp]
+    file delete -force $scratch
+    set saved [expr {[info exists ::fukumag::output] ? $::fukumag::output : ""}]
+    set ::fukumag::output $scratch
+    set status [catch {
+        set results {}
+        foreach set $sets {
+            set options [lassign $set primitive cell]
+            lappend results [fukumag::$primitive $cell {*}$options]
+        }
+    } message options]
+    if {$saved eq ""} {
+        unset ::fukumag::output
+    } else {
+        set ::fukumag::output $saved
     }
+    if {$status} {
+        file delete -force $scratch
+        return -options $options $message
+    }
+    foreach view {layout spice} {
+        file mkdir [file join $folder $view]
+        foreach path [glob -nocomplain -directory [file join $scratch $view] *] {
+            file rename -force $path [file join $folder $view [file tail $path]]
+        }
+    }
+    file delete -force $scratch
     return $results
 }

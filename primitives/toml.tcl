@@ -59,8 +59,12 @@ proc main {output} {
             "max = $rowid_limit_pct" \
             "unit = \"%\"" \
             "cell = \"$cell\"" \
-            "about = \"drain current of the extracted row against its schematic, |VGS| = |VDS| = VIN\"" ""
+            "about = \"drain current of $cell, extracted with rc, against its schematic at |VGS| = |VDS| = VIN\"" ""
     }
+    # The committed copy must equal a fresh one
+    lappend lines "\[\[rebuilt\]\]" \
+        "committed = \"signoff/primitives.toml\"" \
+        "built = \"build/generated/primitives.toml\"" ""
     fukumag::geom::write_text $output [join $lines \n]
 }
 

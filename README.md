@@ -1,0 +1,86 @@
+# fukumag
+
+fukumag is a Tcl library of parameterised Magic layout primitives for sky130A, and the
+analog blocks built from them. Each primitive checks its parameters, draws its cell from
+mask layers (the kit's device generator and cells are not used), and writes the layout
+(`CELL.mag`, `CELL.gds`) together with the SPICE subcircuit that the layout must match
+(`CELL.spice`). The subcircuit is written from the parameters, one `nf=1` device per
+finger as Magic extracts them, and never carries `m=`.
+
+The first release proves the library on a capacitor-less LDO with a StrongARM droop
+comparator beside it. The second adds a digital LDO and a replica NMOS-pass LDO. What is
+built today, and what is not, is listed in `signoff/pending`.
+
+## 1. Set-up
+
+Two commands do all the work on a fresh machine, from the project's root.
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist into `build/` |
+| `make test` | builds, runs the tcltest suites and the project's own checks, then `signoff run` on every configuration, and prints `signoff/pending` |
+
+`bash .ci/run` is what CI runs. It installs any missing Debian package of the tools
+below, then runs `make test` with an empty `HOME`.
+
+A `make` on a clean clone took 0.5 s on the 8-core development machine (measured with
+`time make` in a fresh `git clone`).
+
+## 2. Tools
+
+The tools used are listed below. Every package that the requirements name is served on
+this machine, so nothing is replaced by a nearer package.
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | drawing the primitives, GDS output, extraction in the project's own checks |
+| netgen | LVS, run by `signoff` |
+| ngspice 45 | the benches, with the kit's `sky130.lib.spice` |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| tclsh 8.6 with tcllib | the library, its checks and its tests (tcltest) |
+| `signoff` | the project's sign-off command, installed on the machine |
+
+`signoff` is not part of this repository and is never changed by it. The project
+configures it in `signoff/NAME.toml`, and `make test` runs `signoff run` whole on what it
+has just built. Only a last line of `SIGNOFF PASS` is signed off. A last line of
+`SIGNOFF OPEN` means that every failing item is on the pending list, which is not a
+sign-off.
+
+## 3. Using the library
+
+The library loads into any Magic session started with the kit's rc file.
+
+```tcl
+lappend auto_path /path/to/fukumag
+package require fukumag
+set fukumag::output build
+```
+
+Each primitive is one call. The calls below are taken from `primitives/sets.tcl`.
+
+```tcl
+fukumag::mosrow    mosrow_n_2x_w2l1     -type nfet -w 2 -l 1 -nf 2 -dummies 1
+fukumag::guardring guardring_p_4x3_w041 -type ptap -box {0 0 4 3} -width 0.41
+```
+
+Lengths are in microns on the 5 nm grid. A parameter out of range is refused before
+anything is drawn, with a message that names the parameter, its value and the bound
+(`mosrow: -l 0.149 um is below 0.150 um, the sky130_fd_pr__nfet_01v8 minimum`), and no
+file is written. Each call returns a dict of the cell, its bounding box, its pins and its
+devices.
+
+## 4. Layout of the repository
+
+The folders are listed below.
+
+| folder | contents |
+|---|---|
+| `fukumag/` | the package: rules, geometry, the MOS finger row, guard ring, netlist writer, primitives |
+| `primitives/` | the parameter sets that CI signs off, the build script, the generator of `signoff/primitives.toml` |
+| `benches/` | bench commands and their hand checks |
+| `checks/` | the project's own layout checks |
+| `signoff/` | sign-off configurations, the locked limits (copies) and the pending list |
+| `tests/` | tcltest suites, `cases/` (inputs written here), `fixtures/` (inputs from elsewhere), `faults/` (planted bugs) |
+| `doc/` | datasheets and the design review record |
+
+Build output goes to `build/`, which is not committed.
