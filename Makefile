@@ -4,12 +4,15 @@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+SUMMARY := '^[0-9]+ passed, [0-9]+ failed'
+RINGS   := $(shell awk '$$1 == "guardring" {print $$2}' primitives/sets.tcl)
 
-# Each stage prints its time; the exit status is the command's
+# Each stage prints its time; the exit status is the command's. Magic exits
+# 0 after an uncaught script error, so its stages also need their last line.
 stage = @start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all layouts generated test unit signoff check-rings pending clean
+.PHONY: all layouts generated test unit signoff check-rings hand-checks pending clean
 
 # ==============================================================================
 # Build
@@ -30,19 +33,24 @@ generated:
 # ==============================================================================
 
 test: all
-	$(call stage,unit,$(MAGIC) tests/all.tcl)
-	$(call stage,check-rings,$(MAGIC) checks/ringnet.tcl)
+	$(call stage,unit,$(MAGIC) tests/all.tcl < /dev/null > build/unit.log 2>&1; ok=$$?; cat build/unit.log; test $$ok -eq 0 && grep -Eq $(SUMMARY) build/unit.log)
+	$(call stage,check-rings,{ $(MAGIC) checks/ringnet.tcl $(RINGS) < /dev/null > build/ringnet.log 2>&1 && grep -q '^ringnet: pass' build/ringnet.log; }; ok=$$?; grep '^ringnet' build/ringnet.log; test $$ok -eq 0)
 	$(call stage,signoff,signoff run signoff/primitives.toml)
+	$(call stage,hand-checks,tclsh benches/rowid_hand.tcl)
 	@$(MAKE) --no-print-directory pending
+	@grep -E $(SUMMARY) build/unit.log | tail -1
 
 unit:
-	$(call stage,unit,$(MAGIC) tests/all.tcl)
+	$(call stage,unit,$(MAGIC) tests/all.tcl < /dev/null > build/unit.log 2>&1; ok=$$?; cat build/unit.log; test $$ok -eq 0 && grep -Eq $(SUMMARY) build/unit.log)
 
 signoff:
 	$(call stage,signoff,signoff run signoff/primitives.toml)
 
 check-rings:
-	$(call stage,check-rings,$(MAGIC) checks/ringnet.tcl)
+	$(call stage,check-rings,{ $(MAGIC) checks/ringnet.tcl $(RINGS) < /dev/null > build/ringnet.log 2>&1 && grep -q '^ringnet: pass' build/ringnet.log; }; ok=$$?; grep '^ringnet' build/ringnet.log; test $$ok -eq 0)
+
+hand-checks:
+	$(call stage,hand-checks,tclsh benches/rowid_hand.tcl)
 
 pending:
 	@echo "---- signoff/pending: open items ----"
