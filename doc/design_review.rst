@@ -70,7 +70,8 @@ Its cases were worked on the kit's models.
      - Mismatch of VOUT at tt only (60 runs), the offset ramp at 100 clocks or fewer
        with 50 ps noise steps, top_fast at 3 µs or less, primitive mismatch at 10
        samples or fewer, and the run count stated in the plan (about 210).
-     - The time of each stage printed by CI on every landing. Not built yet.
+     - The time of each stage of ``make test``, printed by CI on every landing. Built
+       for the primitives. The LDO's runs are not built yet.
    * - R7
      - An nfet of W=4 L=1 nf=2 aborts ngspice ("Dsub is negative"), while Magic
        extracts one device per finger.
@@ -137,7 +138,8 @@ Its cases were worked on the kit's models.
 A second review of the plan found the four cases in the following table by reading
 the plan, and nothing was simulated. Each case leaves ldo or ldo_top unable to work
 as intended, so each is rated high. Every case concerns a part that is not built
-yet, and the rule adopted is listed with it.
+yet, and the rule adopted is listed with it and in the block descriptions
+(doc/blocks.rst).
 
 .. list-table::
    :header-rows: 1

@@ -145,9 +145,13 @@ proc fukumag::geom::write_views {cell shapes ports netlist folder} {
     file mkdir $scratch
 
     set status [catch {
+        # Drop an earlier drawing of the same name, so that Magic neither keeps
+        # its paint nor complains of its timestamp on save
+        if {[::magic::cellname list exists $cell] ne "0"} {
+            ::magic::load fukumag_blank -silent
+            ::magic::cellname delete $cell
+        }
         ::magic::load $cell -silent
-        ::magic::select top cell
-        ::magic::erase *
         foreach shape $shapes {
             lassign $shape layer x1 y1 x2 y2
             ::magic::box values {*}[internal $x1 $y1 $x2 $y2]
