@@ -85,15 +85,15 @@ proc rowid::deck {cell ports type header netlist schematic} {
 # Result
 # ==============================================================================
 
-# Reads the two currents from ngspice's output; each must be there once,
-# finite and above 1 nA
-proc rowid::currents {output} {
+# Reads the currents through the named sources from ngspice's output; each
+# must be there once, finite and above 1 nA
+proc rowid::currents {output {sources {vextracted vschematic}}} {
     set errors [regexp -all -inline -line -nocase {^.*(?:\merror\M|simulation\(s\) aborted|timestep too small).*$} $output]
     if {[llength $errors]} {
         error "rowid: ngspice reported: [lindex $errors 0]"
     }
     set values {}
-    foreach name {vextracted vschematic} {
+    foreach name $sources {
         set found [regexp -all -inline -line -nocase "^\\s*abs\\(i\\($name\\)\\)\\s*=\\s*(\\S+)\\s*\$" $output]
         if {[llength $found] != 2} {
             error "rowid: ngspice printed [expr {[llength $found] / 2}] currents of $name, not one"

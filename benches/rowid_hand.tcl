@@ -5,6 +5,8 @@
 # Compares the extracted loss of mosrow_n_2x_w2l1 at tt, from sign-off's
 # values.csv, with a schematic that carries hand-counted contact resistance.
 
+source [file join [file dirname [file normalize [info script]]] rowid.tcl]
+
 namespace eval rowid_hand {
     variable cell mosrow_n_2x_w2l1
     variable corner tt
@@ -83,14 +85,6 @@ proc rowid_hand::deck {ohms} {
         ".end" ""] \n]
 }
 
-proc rowid_hand::value {output name} {
-    set found [regexp -all -inline -line -nocase "^\\s*abs\\(i\\($name\\)\\)\\s*=\\s*(\\S+)\\s*\$" $output]
-    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
-        error "rowid_hand: ngspice printed no current of $name"
-    }
-    return [lindex $found 1]
-}
-
 proc rowid_hand::simulate {ohms folder} {
     set path [file join $folder rowid_hand.spice]
     set channel [open $path w]
@@ -99,11 +93,7 @@ proc rowid_hand::simulate {ohms folder} {
     if {[catch {exec ngspice -b $path 2>@1} output]} {
         error "rowid_hand: ngspice failed: [string range $output end-400 end]"
     }
-    if {[regexp -line -nocase {^.*\merror\M.*$} $output line]} {
-        error "rowid_hand: ngspice reported: $line"
-    }
-    set plain [value $output vplain]
-    set wired [value $output vwired]
+    lassign [rowid::currents $output {vplain vwired}] plain wired
     return [expr {100.0 * ($wired / $plain - 1.0)}]
 }
 

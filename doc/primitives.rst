@@ -75,8 +75,9 @@ The row's datasheet figure is the drain current of the extracted row (parasitics
 measured by ``benches/rowid.tcl`` at every corner. The limit is ±10 %. The test point
 is full drive, where the series resistance of the row costs the most. Magic extracts
 185 ohm for each n+ diffusion contact and 585 ohm for each p+ one, so a narrow
-short-channel finger loses several percent there. 10 % is the same bound that the pass
-device's finger array is held to, because a 300 mV dropout budget affords no more.
+short-channel finger loses several percent there. 10 % is the on-resistance penalty
+that a 300 mV dropout budget affords, the bound planned for the pass device's finger
+array.
 
 The results per set are given in the following table.
 

@@ -20,10 +20,6 @@ proc fukumag::geom::nm {microns} {
     return $value
 }
 
-proc fukumag::geom::um {nanometres} {
-    return [format %.3fum [expr {$nanometres / 1000.0}]]
-}
-
 # Nanometres to Magic's internal units of 5 nm
 proc fukumag::geom::internal {args} {
     set grid [fukumag::rules::get grid]
@@ -82,15 +78,6 @@ proc fukumag::geom::bbox {shapes} {
         error "geom: bounding box of no shapes"
     }
     return [list $left $bottom $right $top]
-}
-
-proc fukumag::geom::translate {shapes dx dy} {
-    set moved {}
-    foreach shape $shapes {
-        lassign $shape layer x1 y1 x2 y2
-        lappend moved [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-    }
-    return $moved
 }
 
 # ==============================================================================

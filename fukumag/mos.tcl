@@ -210,7 +210,6 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1}} {
     lappend shapes [fukumag::geom::rect $diff 0 0 $length $wnm]
 
     # Gate stripes and pads
-    set padtop [expr {-$liext + $enclose - $lispace - $liext + 0}]
     set padtop [expr {$enclose - $liext - $lispace}]
     set licut [expr {$cut + 2 * $liext}]
     set padcy [expr {$padtop - $licut / 2}]
@@ -221,7 +220,7 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1}} {
         set gx2 [expr {$gx1 + $lnm}]
         set gcx [expr {$gx1 + $lnm / 10 * 5}]
         lappend gates $gcx
-        lappend shapes [fukumag::geom::rect poly $gx1 [expr {$polybottom + 0}] $gx2 [expr {$wnm + $endcap}]]
+        lappend shapes [fukumag::geom::rect poly $gx1 $polybottom $gx2 [expr {$wnm + $endcap}]]
         lappend shapes [fukumag::geom::rect poly [expr {$gx1 - $padgrow}] $polybottom \
             [expr {$gx2 + $padgrow}] [expr {$padcy + $cut / 2 + [fukumag::rules::get licon.8a]}]]
     }
@@ -273,28 +272,28 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1}} {
     set upperbase [expr {$wnm + 2 * $m1space + $trackheight / 2}]
     set lowerbase [expr {$padcy - $m1pad - 2 * $m1space - $trackheight / 2}]
 
-    set trackies [dict create]
+    set trackrows [dict create]
     set index 0
     foreach net $upper {
-        dict set trackies $net upper [expr {$upperbase + $index * $trackpitch}]
+        dict set trackrows $net upper [expr {$upperbase + $index * $trackpitch}]
         incr index
     }
     set index 0
     foreach net $lower {
-        dict set trackies $net lower [expr {$lowerbase - $index * $trackpitch}]
+        dict set trackrows $net lower [expr {$lowerbase - $index * $trackpitch}]
         incr index
     }
 
     # Stubs from each column and gate to its track
     set viahalfy [expr {$via / 2 + [fukumag::rules::get via.5a]}]
     foreach cx $columns net $columnnets {
-        set ty [dict get $trackies $net upper]
+        set ty [dict get $trackrows $net upper]
         lappend shapes [fukumag::geom::rect metal1 [expr {$cx - $m1column}] [expr {$enclose - [fukumag::rules::get m1.5]}] \
             [expr {$cx + $m1column}] [expr {$ty + $viahalfy}]]
         lappend shapes {*}[fukumag::geom::via1 $cx $ty]
     }
     foreach gcx $gates net $gatenets {
-        set ty [dict get $trackies $net lower]
+        set ty [dict get $trackrows $net lower]
         lappend shapes [fukumag::geom::rect metal1 [expr {$gcx - $m1half}] [expr {$ty - $viahalfy}] \
             [expr {$gcx + $m1half}] [expr {$padcy + $m1pad}]]
         lappend shapes {*}[fukumag::geom::via1 $gcx $ty]
@@ -306,16 +305,14 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1}} {
     set linkx [expr {[lindex $columns end] + max($m1column, $vianarrow / 2) + $m1space + $vianarrow / 2}]
     set linkx [fukumag::geom::ceilgrid $linkx]
     set trackright [expr {[lindex $columns end] + $vialong / 2}]
-    set links {}
     foreach net [lsort -unique [concat $upper $lower]] {
-        if {[dict exists $trackies $net upper] && [dict exists $trackies $net lower]} {
-            set top [dict get $trackies $net upper]
-            set bottom [dict get $trackies $net lower]
+        if {[dict exists $trackrows $net upper] && [dict exists $trackrows $net lower]} {
+            set top [dict get $trackrows $net upper]
+            set bottom [dict get $trackrows $net lower]
             lappend shapes [fukumag::geom::rect metal1 [expr {$linkx - $vianarrow / 2}] [expr {$bottom - $viahalfy}] \
                 [expr {$linkx + $vianarrow / 2}] [expr {$top + $viahalfy}]]
             lappend shapes {*}[fukumag::geom::via1 $linkx $top]
             lappend shapes {*}[fukumag::geom::via1 $linkx $bottom]
-            dict set links $net $linkx
             set trackright [expr {max($trackright, $linkx + $vialong / 2)}]
             incr linkx [expr {$vianarrow + $m1space}]
             set linkx [fukumag::geom::ceilgrid $linkx]
@@ -325,7 +322,7 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1}} {
     # Track bars
     set trackleft [expr {min([lindex $columns 0], [lindex $gates 0]) - $vialong / 2}]
     set tracks [dict create]
-    dict for {net sides} $trackies {
+    dict for {net sides} $trackrows {
         dict for {side ty} $sides {
             set bar [fukumag::geom::rect metal2 $trackleft [expr {$ty - $trackheight / 2}] \
                 $trackright [expr {$ty + $trackheight / 2}]]
