@@ -133,6 +133,10 @@ Parameter  Meaning                              Bound
 2.3 Sign-off
 ------------
 
+The box must also leave a met1 hole of at least 0.14 um² inside the ring (m1.7). A
+0.27 um box in a 0.29 um ring leaves 0.073 um², which the kit's KLayout deck refuses
+in a probe run outside CI, so such a box is refused before drawing.
+
 The four ring sets are clean in the kit's KLayout deck and in Magic's full rules.
 signoff's LVS fails every analog cell whose schematic holds no device, so the rings'
 LVS items stand in ``signoff/pending`` with a reason that starts with 'tool:'. In their

@@ -130,6 +130,12 @@ proc fukumag::guardring {cell args} {
                 [expr {$size / 1000.0}] [expr {$least / 1000.0}]]
         }
     }
+    set m1span [expr {[fukumag::rules::get ct.1] + 2 * [fukumag::rules::get m1.5]}]
+    set hole [expr {($x2 - $x1 + $width - $m1span) * ($y2 - $y1 + $width - $m1span)}]
+    if {$hole < [fukumag::rules::get m1.7]} {
+        error [format "%s: -box %s with -width %s leaves a met1 hole of %.4f um2, below %.2f um2 (m1.7)" \
+            $who $box [dict get $options width] [expr {$hole / 1e6}] [expr {[fukumag::rules::get m1.7] / 1e6}]]
+    }
     set net [dict get $options net]
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
         error "$who: -net '$net' is not a net name"

@@ -63,6 +63,7 @@ namespace eval fukumag::rules {
     dict set value m1.2        140   ;# spacing
     dict set value m1.4         30   ;# enclosure of mcon
     dict set value m1.5         60   ;# enclosure of mcon, one direction
+    dict set value m1.7     140000   ;# area of a hole, nm2
     dict set value via.1a      150   ;# via1 size
     dict set value via.2       170   ;# via1 spacing
     dict set value via.4a       55   ;# met1 enclosure of via1

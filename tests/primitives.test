@@ -176,6 +176,10 @@ test guardring-box-narrow-ntap {an ntap box lower than 0.84 um is refused} -body
     refused ring {fukumag::guardring ring -type ntap -box {0 0 3 0.835}} {-box 0.835 0.84}
 } -result {}
 
+test guardring-hole-small {a 0.37 um box in a 0.29 um ring leaves a met1 hole below 0.14 um2} -body {
+    refused ring {fukumag::guardring ring -type ptap -box {0 0 0.37 0.37} -width 0.29} {-box 0.1369 0.14 m1.7}
+} -result {}
+
 test guardring-value-missing {-width given last without a value is refused} -body {
     refused ring {fukumag::guardring ring -type ptap -box {0 0 4 3} -width} {-width "no value"}
 } -result {}
@@ -231,6 +235,10 @@ test guardring-inside-ntap {ntap at -width 0.29 around a 0.84 um box is drawn} -
 
 test guardring-inside-box {ptap around a 0.27 um box is drawn} -body {
     ::suite::views {fukumag::guardring ring -type ptap -box {0 0 0.27 0.27}} ring
+} -result {}
+
+test guardring-inside-hole {a 0.375 um box in a 0.29 um ring leaves a met1 hole of 0.1406 um2} -body {
+    ::suite::views {fukumag::guardring ring -type ptap -box {0 0 0.375 0.375} -width 0.29} ring
 } -result {}
 
 test mosrow-rebuild {a second build of a cell replaces its views} -body {
