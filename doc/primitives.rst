@@ -57,7 +57,7 @@ before anything is drawn.
 Parameter        Meaning                                    Bound
 ===============  =========================================  ========================
 ``-type``        nfet or pfet                               nfet_01v8, pfet_01v8
-``-w``           finger width, um                           0.42 to 100
+``-w``           finger width, um                           0.42 to 20 (LU.2, LU.3)
 ``-l``           gate length, um                            0.15 to 100
 ``-nf``          device fingers                             1 or more
 ``-dummies``     dummies at each end                        0 or more

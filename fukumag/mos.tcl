@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------------------
 
 namespace eval fukumag::mos {
-    # Device kinds: model, diffusion and contact layers, bounds in nm
+    # Device kinds: model, diffusion and contact layers, bounds in nm. The
+    # widest finger keeps its middle within the latch-up tap distance of the
+    # ring, which neither DRC deck flagged in a probe of a 40 um finger.
     variable kinds [dict create \
         nfet [dict create model sky130_fd_pr__nfet_01v8 diff ndiff contact ndc \
-                          tap psub lmin 150 wmin 420 lmax 100000 wmax 100000] \
+                          tap psub lmin 150 wmin 420 lmax 100000 wmax 20000] \
         pfet [dict create model sky130_fd_pr__pfet_01v8 diff pdiff contact pdc \
-                          tap nsub lmin 150 wmin 420 lmax 100000 wmax 100000]]
+                          tap nsub lmin 150 wmin 420 lmax 100000 wmax 20000]]
 
     variable dummy dummy
 }
@@ -68,7 +70,9 @@ proc fukumag::mos::count {who option value minimum} {
 proc fukumag::mos::size {who type w l} {
     set kind [kind $who $type]
     set model [dict get $kind model]
-    set wnm [length $who -w $w [dict get $kind wmin] [dict get $kind wmax] ", the $model %word"]
+    length $who -w $w [dict get $kind wmin] "" ", the $model %word"
+    set wnm [length $who -w $w "" [dict get $kind wmax] \
+        ", so that the middle of a finger lies within 15 um of its guard ring (LU.2, LU.3)"]
     set lnm [length $who -l $l [dict get $kind lmin] [dict get $kind lmax] ", the $model %word"]
     return [list $wnm $lnm]
 }

@@ -34,8 +34,8 @@ test mosrow-w-below-pfet {pfet -w 0.415 is refused against the 0.42 um minimum} 
     refused row {fukumag::mosrow row -type pfet -w 0.415 -l 0.15 -nf 2} {-w 0.415 0.42}
 } -result {}
 
-test mosrow-w-above {-w 100.005 is refused against the 100 um maximum} -body {
-    refused row {fukumag::mosrow row -type nfet -w 100.005 -l 0.15 -nf 1} {-w 100.005 100}
+test mosrow-w-above {-w 20.005 is refused against the 20 um latch-up maximum} -body {
+    refused row {fukumag::mosrow row -type nfet -w 20.005 -l 0.15 -nf 1} {-w 20.005 20 LU.2}
 } -result {}
 
 test mosrow-l-above {-l 100.005 is refused against the 100 um maximum} -body {
@@ -217,8 +217,8 @@ test mosrow-inside-nf {-nf 1 without dummies is drawn} -body {
     ::suite::views {fukumag::mosrow row -type nfet -w 1 -l 0.15 -nf 1 -dummies 0} row
 } -result {}
 
-test mosrow-inside-w-max {-w 100 -l 100 is drawn} -body {
-    ::suite::views {fukumag::mosrow row -type nfet -w 100 -l 100 -nf 1} row
+test mosrow-inside-w-max {-w 20 -l 100 is drawn} -body {
+    ::suite::views {fukumag::mosrow row -type nfet -w 20 -l 100 -nf 1} row
 } -result {}
 
 test mosrow-inside-l-odd {-l 0.155, an odd multiple of 5 nm, is drawn} -body {
