@@ -44,7 +44,9 @@ this machine, so nothing is replaced by a nearer package.
 configures it in `signoff/NAME.toml`, and `make test` runs `signoff run` whole on what it
 has just built. Only a last line of `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a
-sign-off.
+sign-off. The primitives' run ends in `SIGNOFF OPEN` today, because signoff's LVS
+refuses a cell without devices and so cannot judge a guard ring. That item stands in
+`signoff/pending` as a 'tool:' row, and `make check-rings` stands in for it.
 
 ## 3. Using the library
 
