@@ -21,7 +21,7 @@ stage = @start=$$(date +%s); $(2); status=$$?; \
 all: layouts generated
 
 layouts:
-	$(call stage,layouts,$(MAGIC) primitives/build.tcl > build.log 2>&1 || { cat build.log; false; })
+	$(call stage,layouts,mkdir -p build && $(MAGIC) primitives/build.tcl > build/build.log 2>&1 || { cat build/build.log; false; })
 
 # Views generated from the parameter sets; signoff compares them with the
 # committed copies ([[rebuilt]])
@@ -32,12 +32,9 @@ generated:
 # Tests and sign-off
 # ==============================================================================
 
+# The stages run one after another, in this order
 test: all
-	$(call stage,unit,$(MAGIC) tests/all.tcl < /dev/null > build/unit.log 2>&1; ok=$$?; cat build/unit.log; test $$ok -eq 0 && grep -Eq $(SUMMARY) build/unit.log)
-	$(call stage,check-rings,{ $(MAGIC) checks/ringnet.tcl $(RINGS) < /dev/null > build/ringnet.log 2>&1 && grep -q '^ringnet: pass' build/ringnet.log; }; ok=$$?; grep '^ringnet' build/ringnet.log; test $$ok -eq 0)
-	$(call stage,signoff,signoff run signoff/primitives.toml)
-	$(call stage,hand-checks,tclsh benches/rowid_hand.tcl)
-	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory unit check-rings signoff hand-checks pending
 	@grep -E $(SUMMARY) build/unit.log | tail -1
 
 unit:
@@ -58,4 +55,4 @@ pending:
 	@echo "---- $$(grep -cv '^#\|^$$' signoff/pending) open items ----"
 
 clean:
-	rm -rf build build.log
+	rm -rf build
