@@ -31,9 +31,7 @@ namespace eval sizing {
     variable schematic [file join $root sizing schematic.csv]
 }
 
-if {[info commands ::compare::judge] eq ""} {
-    source [file join $sizing::root sizing compare.tcl]
-}
+source [file join $sizing::root sizing schematic.tcl]
 
 # ==============================================================================
 # Inputs
@@ -407,165 +405,193 @@ proc sizing::pullup {width length longest corner} {
 # The sizing
 # ==============================================================================
 
-proc sizing::compute {sizes limits} {
-    variable pi
-    variable light
+# Pass device: the width for 300 mV at 10 mA at ss_cold, the dropout there
+# at W and W/2, and the dropout at tt
+proc sizing::pass_figures {pass} {
     variable heavy
-    variable edges
-    set figures [dict create]
-    set corners [dict keys [dict get $limits corners]]
-    dict with sizes {}
-    set b [beta $divider]
-    dict set figures beta $b
-
-    # Pass device: width for 300 mV at 10 mA at ss_cold, dropout at W and
-    # W/2, and the dropout at tt
-    set passl [dict get $pass l]
-    set passw [expr {[dict get $pass finger] * [dict get $pass fingers]}]
+    set length [dict get $pass l]
+    set width [expr {[dict get $pass finger] * [dict get $pass fingers]}]
     set penalty [dict get $pass penalty]
     set table [linear_table ss_cold]
-    dict set figures pass_w $passw
-    set cold [drive ss_cold $passl]
+    set figures [dict create pass_w $width]
+    set cold [drive ss_cold $length]
     dict set figures pass_w300 [pass_width $heavy [expr {[devices::linear ss_cold 0.3] * [drive_scale 0.3 $cold]}] $penalty]
-    dict set figures dropout [dropout $passw $penalty $heavy $table $cold]
-    dict set figures dropout_half [dropout [expr {$passw / 2.0}] $penalty $heavy $table $cold]
+    dict set figures dropout [dropout $width $penalty $heavy $table $cold]
+    dict set figures dropout_half [dropout [expr {$width / 2.0}] $penalty $heavy $table $cold]
 
     # The schematic has no wiring, so the dropout compared with it at tt
     # takes no penalty
-    dict set figures dropout_tt [dropout $passw 0.0 $heavy [linear_table tt] [drive tt $passl]]
+    dict set figures dropout_tt [dropout $width 0.0 $heavy [linear_table tt] [drive tt $length]]
+    return $figures
+}
 
-    # Lengths that the tables lack: the cells' against the longest table
-    set longest [tcl::mathfunc::max {*}[dict keys [dict get $::devices::saturation nfet]]]
-    dict set figures longest $longest
-    dict set figures cell_lengths [dict create load [cell $cells ldo_load -l] \
-        driver [cell $cells ldo_drive_n -l] pullup [cell $cells ldo_start_pull -l]]
+# The sizes at a corner. Every standing current is a mirror of the bias, so
+# it moves with the bias by the same scale.
+proc sizing::scaled {sizes scale} {
+    foreach {device current} {bias current pair current tail current driver i6 driver i5} {
+        dict set sizes $device $current [expr {[dict get $sizes $device $current] * $scale}]
+    }
+    return $sizes
+}
 
-    # Pair, driver and pass small-signal figures at each corner and load.
-    # Every standing current is a mirror of the bias, so it moves with it.
-    variable resistance
-    set base [dict create pair $pair tail $tail driver $driver]
-    foreach corner $corners {
-        if {![dict exists $resistance $corner]} {
-            error "sizing: no resistor figure for corner $corner"
+# Pair, load and driver at a corner. Returns the corner's figures, the
+# widths (at tt only, where they are checked against the kit's least), and
+# the small-signal values that the later stages use.
+proc sizing::amplifier_figures {sizes corner vin} {
+    dict with sizes {}
+    set pairpoint [devices::at [dict get $pair type] [dict get $pair l] $corner [dict get $pair gm_id]]
+    set gm1 [expr {[dict get $pair gm_id] * [dict get $pair current]}]
+    set loadpoint [devices::at [dict get $load type] [dict get $load l] $corner [dict get $load gm_id]]
+
+    # Headroom of the pfet pair's tail at VREF, and the pair's own drop
+    # to the nfet load's diode
+    set figures [dict create \
+        tail_headroom [expr {$vin - $vref - [dict get $pairpoint vgs]}] \
+        pair_vsd      [expr {$vref + [dict get $pairpoint vgs] - [dict get $loadpoint vgs]}]]
+    set ro1 [expr {1.0 / ([dict get $pairpoint gds_id] * [dict get $pair current] + [dict get $loadpoint gds_id] * [dict get $pair current])}]
+
+    # Driver and the mirror into PGATE
+    set driverpoint [devices::at nfet [dict get $driver l] $corner [dict get $driver gm_id]]
+    set gm6 [expr {[dict get $driver gm_id] * [dict get $driver i6]}]
+    set gm5 [expr {[dict get $driver gm_id] * [dict get $driver i5]}]
+    set gm2 [expr {[dict get $driver mirror] * $gm6 + [dict get $driver pull] * $gm5}]
+    set standing [expr {[dict get $driver mirror] * [dict get $driver i6]}]
+    set pgpoint [devices::at pfet [dict get $driver l] $corner [dict get $driver gm_id]]
+    set gds9 [expr {[dict get $pgpoint gds_id] * $standing}]
+    set gds7 [expr {[dict get $driverpoint gds_id] * $standing}]
+    set ro7 [expr {1.0 / ($gds9 + $gds7)}]
+    dict set figures gm1 $gm1
+    dict set figures gm2 $gm2
+    dict set figures ro1 $ro1
+    dict set figures ro7 $ro7
+
+    # Widths
+    set w6 [expr {[dict get $driver i6] / [dict get $driverpoint id_per_w]}]
+    set w5 [expr {[dict get $driver i5] / [dict get $driverpoint id_per_w]}]
+    set widths {}
+    if {$corner eq "tt"} {
+        set pairw [expr {[dict get $pair current] / [dict get $pairpoint id_per_w]}]
+        set loadw [expr {[dict get $pair current] / [dict get $loadpoint id_per_w]}]
+        foreach {name value} [list Mn6 $w6 Mn5 $w5 "the pair" $pairw "the load" $loadw] {
+            least $name $value
         }
-        set scale [expr {[bias_current $bias $corner [dict get $resistance $corner]] / [dict get $bias current]}]
-        dict set figures corner $corner bias_scale $scale
-        set pair [dict replace $pair current [expr {[dict get $base pair current] * $scale}]]
-        set tail [dict replace $tail current [expr {[dict get $base tail current] * $scale}]]
-        set driver [dict replace $driver i6 [expr {[dict get $base driver i6] * $scale}] \
-            i5 [expr {[dict get $base driver i5] * $scale}]]
-        set biascurrent [expr {[dict get $bias current] * $scale}]
-        set pairpoint [devices::at [dict get $pair type] [dict get $pair l] $corner [dict get $pair gm_id]]
-        set gm1 [expr {[dict get $pair gm_id] * [dict get $pair current]}]
-        set loadpoint [devices::at [dict get $load type] [dict get $load l] $corner [dict get $load gm_id]]
-
-        # Headroom of the pfet pair's tail at VREF, and the pair's own drop
-        # to the nfet load's diode
-        set vin [dict get $limits corners $corner vdd]
-        dict set figures corner $corner tail_headroom [expr {$vin - $vref - [dict get $pairpoint vgs]}]
-        dict set figures corner $corner pair_vsd [expr {$vref + [dict get $pairpoint vgs] - [dict get $loadpoint vgs]}]
-        set ro1 [expr {1.0 / ([dict get $pairpoint gds_id] * [dict get $pair current] + [dict get $loadpoint gds_id] * [dict get $pair current])}]
-        set driverpoint [devices::at nfet [dict get $driver l] $corner [dict get $driver gm_id]]
-        set gm6 [expr {[dict get $driver gm_id] * [dict get $driver i6]}]
-        set gm5 [expr {[dict get $driver gm_id] * [dict get $driver i5]}]
-        set gm2 [expr {[dict get $driver mirror] * $gm6 + [dict get $driver pull] * $gm5}]
-        set standing [expr {[dict get $driver mirror] * [dict get $driver i6]}]
-        set pgpoint [devices::at pfet [dict get $driver l] $corner [dict get $driver gm_id]]
-        set gds9 [expr {[dict get $pgpoint gds_id] * $standing}]
-        set gds7 [expr {[dict get $driverpoint gds_id] * $standing}]
-        set ro7 [expr {1.0 / ($gds9 + $gds7)}]
-        dict set figures corner $corner gm1 $gm1
-        dict set figures corner $corner gm2 $gm2
-        dict set figures corner $corner ro1 $ro1
-        dict set figures corner $corner ro7 $ro7
-        set w6 [expr {[dict get $driver i6] / [dict get $driverpoint id_per_w]}]
-        set w5 [expr {[dict get $driver i5] / [dict get $driverpoint id_per_w]}]
-        if {$corner eq "tt"} {
-            set pairw [expr {[dict get $pair current] / [dict get $pairpoint id_per_w]}]
-            set loadw [expr {[dict get $pair current] / [dict get $loadpoint id_per_w]}]
-            foreach {name value} [list Mn6 $w6 Mn5 $w5 "the pair" $pairw "the load" $loadw] {
-                least $name $value
-            }
-            dict set figures widths [dict create Mn6 $w6 Mn5 $w5 pair $pairw load $loadw]
-        }
-        set c1 [expr {[dict get $driverpoint cgg_per_w] * ($w6 + $w5)}]
-        dict set figures corner $corner c1 $c1
-        dict set figures corner $corner pgb [pgb $gm1 $gm6 $ro7 $c1 $cm1]
-
-        foreach current [list $light $heavy] name {light heavy} {
-            set passpoint [at_density pfet $passl $corner [expr {$current * (1.0 + $penalty) / $passw}]]
-            set gml [expr {[dict get $passpoint gm_id] * $current}]
-            set gdsp [expr {[dict get $passpoint gds_id] * $current}]
-            set cgate [expr {[dict get $passpoint cgg_per_w] * $passw}]
-            set margins [margins $b $gm1 $gm2 $gml $cout $cm1 $cm2]
-            set quarter [margins $b $gm1 $gm2 $gml $cout [expr {$cm1 / 4.0}] $cm2]
-            set u [ugb $b $gm1 $cm1]
-            dict set figures corner $corner $name rhp_zero [expr {$gml / $cm2}]
-            dict set figures corner $corner $name gml $gml
-            dict set figures corner $corner $name cgate $cgate
-            dict set figures corner $corner $name vgs [dict get $passpoint vgs]
-            dict set figures corner $corner $name ugb $u
-            dict set figures corner $corner $name pm_two_pole [pm_two_pole $u [expr {$gml / $cout}]]
-            dict set figures corner $corner $name pm [dict get $margins pm]
-            dict set figures corner $corner $name gm [dict get $margins gm]
-            dict set figures corner $corner $name crossing [dict get $margins crossing]
-            dict set figures corner $corner $name pm_quarter [dict get $quarter pm]
-
-            # Loop gain at DC: amplifier, driver into PGATE, pass into the load
-            set gout [expr {$gdsp + $current / 1.2 + 1.0 / ([dict get $divider top] + [dict get $divider droop] + [dict get $divider bottom])}]
-            set a0 [expr {$b * $gm1 * $ro1 * $gm2 * $ro7 * $gml / $gout}]
-            dict set figures corner $corner $name loopgain $a0
-
-            # Supply rejection at 1 MHz. Cd joins PGATE to VIN and Cm2 joins
-            # it to VOUT, which the loop holds.
-            set omega [expr {2.0 * $pi * 1e6}]
-            set cup [expr {0.7 * $cgate + $cd}]
-            set cdown [expr {0.3 * $cgate + $cm2}]
-            set inject [dict get $psrr gm]
-            set loop [nested $omega $b $gm1 $gm2 $gml $cout $cm1 $cm2]
-            set rejection [psrr $omega $gds9 $cup $gds7 $cdown $inject $gml $gdsp $gout $cout $loop]
-            dict set figures corner $corner $name psrr_db [expr {20.0 * log10($rejection)}]
-            dict set figures corner $corner $name psrr_pole_zero [psrr_pole_zero $gds9 $cup $gds7 $cdown $inject]
-        }
-
-        # Undershoot for each edge, with the gate's swing between the loads
-        set swing [expr {abs([dict get $figures corner $corner heavy vgs] - [dict get $figures corner $corner light vgs])}]
-        # An undershoot needs PGATE to fall: Mn7 sinks at most pull times the
-        # whole bias of Mn7d, and the gate node holds Cd and Cm2 as well
-        set slew [expr {[dict get $driver pull] * 2.0 * [dict get $driver i5]}]
-        set bandwidth [dict get $figures corner $corner light ugb]
-        set cgate [expr {[dict get $figures corner $corner heavy cgate] + $cd + $cm2}]
-        set dt [expr {1.0 / $bandwidth + $cgate * $swing / $slew}]
-        dict set figures corner $corner slew $slew
-        dict set figures corner $corner swing $swing
-        dict set figures corner $corner undershoot_step [undershoot_step [expr {$heavy - $light}] $cout $bandwidth $cgate $swing $slew]
-        foreach edge $edges {
-            dict set figures corner $corner undershoot_ramp $edge [undershoot_ramp [expr {$heavy - $light}] $dt $cout $edge]
-        }
-
-        # Quiescent current at 0.1 mA. The enhancer's current is its gm at
-        # the driver's gm/ID, because its gate level on NB is not tabled.
-        set enhancer [expr {[dict get $psrr gm] / [dict get $driver gm_id]}]
-        set pullup [pullup [cell $cells ldo_start_pull -w] [cell $cells ldo_start_pull -l] $longest $corner]
-        set divided [expr {1.2 / ([dict get $divider top] + [dict get $divider droop] + [dict get $divider bottom])}]
-        set iq [quiescent [expr {[dict get $bias branches] * $biascurrent}] [dict get $tail current] \
-            [dict get $driver i6] [dict get $driver mirror] [dict get $driver i5] $enhancer $pullup $divided]
-        dict set figures corner $corner iq $iq
-        dict set figures corner $corner standing $standing
-        dict set figures corner $corner enhancer $enhancer
-        dict set figures corner $corner pullup $pullup
-
-        # Start-up device's current with the bias dead
-        set start [devices::at_vgs [dict get $startup type] [dict get $startup l] $corner [dict get $startup vgs]]
-        dict set figures corner $corner startup [expr {[dict get $start id_per_w] * [dict get $startup w]}]
+        set widths [dict create Mn6 $w6 Mn5 $w5 pair $pairw load $loadw]
     }
 
-    # Static VOUT error: the least loop gain and three sigma of the pair
-    set pair [dict get $base pair]
+    # Driver's input capacitance and the PGB
+    set c1 [expr {[dict get $driverpoint cgg_per_w] * ($w6 + $w5)}]
+    dict set figures c1 $c1
+    dict set figures pgb [pgb $gm1 $gm6 $ro7 $c1 $cm1]
+    return [dict create figures $figures widths $widths \
+        gm1 $gm1 gm2 $gm2 ro1 $ro1 ro7 $ro7 gds9 $gds9 gds7 $gds7 standing $standing]
+}
+
+# The pass device at a load current, and the output node's conductance:
+# the pass device's own, the load's at 1.2 V and the divider's
+proc sizing::pass_point {sizes corner current} {
+    dict with sizes {}
+    set width [expr {[dict get $pass finger] * [dict get $pass fingers]}]
+    set point [at_density pfet [dict get $pass l] $corner [expr {$current * (1.0 + [dict get $pass penalty]) / $width}]]
+    set gdsp [expr {[dict get $point gds_id] * $current}]
+    return [dict create \
+        gml   [expr {[dict get $point gm_id] * $current}] \
+        gdsp  $gdsp \
+        cgate [expr {[dict get $point cgg_per_w] * $width}] \
+        vgs   [dict get $point vgs] \
+        gout  [expr {$gdsp + $current / 1.2 + 1.0 / ([dict get $divider top] + [dict get $divider droop] + [dict get $divider bottom])}]]
+}
+
+# Margins and DC loop gain at a load
+proc sizing::loop_figures {sizes beta amplifier point} {
+    dict with sizes {}
+    set gm1 [dict get $amplifier gm1]
+    set gm2 [dict get $amplifier gm2]
+    set gml [dict get $point gml]
+    set margins [margins $beta $gm1 $gm2 $gml $cout $cm1 $cm2]
+    set quarter [margins $beta $gm1 $gm2 $gml $cout [expr {$cm1 / 4.0}] $cm2]
+    set u [ugb $beta $gm1 $cm1]
+    set figures [dict create \
+        rhp_zero    [expr {$gml / $cm2}] \
+        gml         $gml \
+        cgate       [dict get $point cgate] \
+        vgs         [dict get $point vgs] \
+        ugb         $u \
+        pm_two_pole [pm_two_pole $u [expr {$gml / $cout}]] \
+        pm          [dict get $margins pm] \
+        gm          [dict get $margins gm] \
+        crossing    [dict get $margins crossing] \
+        pm_quarter  [dict get $quarter pm]]
+
+    # Loop gain at DC: amplifier, driver into PGATE, pass into the load
+    dict set figures loopgain [expr {$beta * $gm1 * [dict get $amplifier ro1] * $gm2 * [dict get $amplifier ro7] * $gml / [dict get $point gout]}]
+    return $figures
+}
+
+# Supply rejection at 1 MHz and a load. Cd joins PGATE to VIN and Cm2 joins
+# it to VOUT, which the loop holds.
+proc sizing::psrr_figures {sizes beta amplifier point} {
+    variable pi
+    dict with sizes {}
+    set omega [expr {2.0 * $pi * 1e6}]
+    set gml [dict get $point gml]
+    set gds9 [dict get $amplifier gds9]
+    set gds7 [dict get $amplifier gds7]
+    set cup [expr {0.7 * [dict get $point cgate] + $cd}]
+    set cdown [expr {0.3 * [dict get $point cgate] + $cm2}]
+    set inject [dict get $psrr gm]
+    set loop [nested $omega $beta [dict get $amplifier gm1] [dict get $amplifier gm2] $gml $cout $cm1 $cm2]
+    set rejection [psrr $omega $gds9 $cup $gds7 $cdown $inject $gml [dict get $point gdsp] [dict get $point gout] $cout $loop]
+    return [dict create \
+        psrr_db        [expr {20.0 * log10($rejection)}] \
+        psrr_pole_zero [psrr_pole_zero $gds9 $cup $gds7 $cdown $inject]]
+}
+
+# Undershoot for each edge at a corner, with the gate's swing between the
+# loads
+proc sizing::transient_figures {sizes figures} {
+    variable light
+    variable heavy
+    variable edges
+    dict with sizes {}
+    set swing [expr {abs([dict get $figures heavy vgs] - [dict get $figures light vgs])}]
+
+    # An undershoot needs PGATE to fall: Mn7 sinks at most pull times the
+    # whole bias of Mn7d, and the gate node holds Cd and Cm2 as well
+    set slew [expr {[dict get $driver pull] * 2.0 * [dict get $driver i5]}]
+    set bandwidth [dict get $figures light ugb]
+    set cgate [expr {[dict get $figures heavy cgate] + $cd + $cm2}]
+    set dt [expr {1.0 / $bandwidth + $cgate * $swing / $slew}]
+    set step [expr {$heavy - $light}]
+    set undershoot [dict create slew $slew swing $swing \
+        undershoot_step [undershoot_step $step $cout $bandwidth $cgate $swing $slew]]
+    foreach edge $edges {
+        dict set undershoot undershoot_ramp $edge [undershoot_ramp $step $dt $cout $edge]
+    }
+    return $undershoot
+}
+
+# Quiescent current at 0.1 mA, and the start-up device's current with the
+# bias dead. The enhancer's current is its gm at the driver's gm/ID, because
+# its gate level on NB is not tabled.
+proc sizing::current_figures {sizes corner longest standing} {
+    dict with sizes {}
+    set enhancer [expr {[dict get $psrr gm] / [dict get $driver gm_id]}]
+    set pullup [pullup [cell $cells ldo_start_pull -w] [cell $cells ldo_start_pull -l] $longest $corner]
+    set divided [expr {1.2 / ([dict get $divider top] + [dict get $divider droop] + [dict get $divider bottom])}]
+    set iq [quiescent [expr {[dict get $bias branches] * [dict get $bias current]}] [dict get $tail current] \
+        [dict get $driver i6] [dict get $driver mirror] [dict get $driver i5] $enhancer $pullup $divided]
+    set start [devices::at_vgs [dict get $startup type] [dict get $startup l] $corner [dict get $startup vgs]]
+    return [dict create iq $iq standing $standing enhancer $enhancer pullup $pullup \
+        startup [expr {[dict get $start id_per_w] * [dict get $startup w]}]]
+}
+
+# Static VOUT error from the least loop gain and three sigma of the pair,
+# and the droop tap above the feedback tap against that error and the
+# comparator's three-sigma offset, both at the tap
+proc sizing::accuracy_figures {sizes figures corners} {
+    dict with sizes {}
     set pairw [expr {[dict get $pair current] / [dict get [devices::at [dict get $pair type] [dict get $pair l] tt [dict get $pair gm_id]] id_per_w]}]
-    dict set figures pair_w $pairw
     set sigma [offset_sigma [dict get $pair type] $pairw [dict get $pair l] 1]
-    dict set figures offset_sigma $sigma
     set gains {}
     foreach corner $corners {
         foreach name {light heavy} {
@@ -573,16 +599,56 @@ proc sizing::compute {sizes limits} {
         }
     }
     lassign [extremes $gains] least
-    dict set figures vout_error [vout_error [lindex $least 1] [expr {3.0 * $sigma}] $vref]
-    dict set figures vout_error_point [lindex $least 0]
+    set error [vout_error [lindex $least 1] [expr {3.0 * $sigma}] $vref]
+    set accuracy [dict create pair_w $pairw offset_sigma $sigma vout_error $error vout_error_point [lindex $least 0]]
 
-    # Droop tap above the feedback tap, against the static error and the
-    # comparator's three-sigma offset, both at the tap
-    set droopvolts [expr {$vref * [dict get $divider droop] / [dict get $divider bottom]}]
+    # Droop tap
     set comparator_sigma [offset_sigma [dict get $comparator type] [dict get $comparator w] [dict get $comparator l] [dict get $comparator fingers]]
-    dict set figures droop_gap $droopvolts
-    dict set figures droop_need [expr {[dict get $figures vout_error] / 100.0 * $vref + 3.0 * $comparator_sigma}]
-    return $figures
+    dict set accuracy droop_gap [expr {$vref * [dict get $divider droop] / [dict get $divider bottom]}]
+    dict set accuracy droop_need [expr {$error / 100.0 * $vref + 3.0 * $comparator_sigma}]
+    return $accuracy
+}
+
+proc sizing::compute {sizes limits} {
+    variable light
+    variable heavy
+    variable resistance
+    set corners [dict keys [dict get $limits corners]]
+    set bias [dict get $sizes bias]
+    set cells [dict get $sizes cells]
+    set b [beta [dict get $sizes divider]]
+    set figures [dict merge [dict create beta $b] [pass_figures [dict get $sizes pass]]]
+
+    # Lengths that the tables lack: the cells' against the longest table
+    set longest [tcl::mathfunc::max {*}[dict keys [dict get $::devices::saturation nfet]]]
+    dict set figures longest $longest
+    dict set figures cell_lengths [dict create load [cell $cells ldo_load -l] \
+        driver [cell $cells ldo_drive_n -l] pullup [cell $cells ldo_start_pull -l]]
+
+    # Small-signal, transient and current figures at each corner and load
+    foreach corner $corners {
+        if {![dict exists $resistance $corner]} {
+            error "sizing: no resistor figure for corner $corner"
+        }
+        set scale [expr {[bias_current $bias $corner [dict get $resistance $corner]] / [dict get $bias current]}]
+        set scaled [scaled $sizes $scale]
+        set amplifier [amplifier_figures $scaled $corner [dict get $limits corners $corner vdd]]
+        set results [dict merge [dict create bias_scale $scale] [dict get $amplifier figures]]
+        foreach current [list $light $heavy] name {light heavy} {
+            set point [pass_point $scaled $corner $current]
+            dict set results $name [dict merge [loop_figures $scaled $b $amplifier $point] \
+                [psrr_figures $scaled $b $amplifier $point]]
+        }
+        set results [dict merge $results [transient_figures $scaled $results]]
+        set results [dict merge $results [current_figures $scaled $corner $longest [dict get $amplifier standing]]]
+        dict set figures corner $corner $results
+        if {$corner eq "tt"} {
+            dict set figures widths [dict get $amplifier widths]
+        }
+    }
+
+    # Output accuracy and droop tap
+    return [dict merge $figures [accuracy_figures $sizes $figures $corners]]
 }
 
 # The figures at tt that are compared with the schematic, in sign-off's
@@ -640,25 +706,20 @@ proc sizing::bound {limits row key} {
     return [dict get $limits rows $row $key]
 }
 
-proc sizing::report {figures limits sizes schematic} {
-    variable pi
-    variable edges
-    variable aims
-    variable vin_low
-    set corners [dict keys [dict get $limits corners]]
-    set pmlimit [bound $limits pm min]
-    set dropoutlimit [bound $limits dropout max]
-    set undershootlimit [bound $limits undershoot max]
-    set psrrlimit [bound $limits psrr max]
-    set voutlimit [bound $limits vout max]
-    set iqlimit [bound $limits iq max]
+# Limits of the binding rows
+proc sizing::bounds {limits} {
+    return [dict create \
+        pm         [bound $limits pm min] \
+        dropout    [bound $limits dropout max] \
+        undershoot [bound $limits undershoot max] \
+        psrr       [bound $limits psrr max] \
+        vout       [bound $limits vout max] \
+        iq         [bound $limits iq max]]
+}
 
-    set lines [list \
-        ".. Generated by sizing/ldo.tcl from sizing/devices.tcl, blocks/ldo/sizes.tcl, signoff/ldo.limits.toml and sizing/schematic.csv; do not edit." \
-        "" "============" "LDO sizing" "============" ""]
-
-    # Design
-    lappend lines "1. Design" "=========" "" \
+# Section 1, the design
+proc sizing::report_design {figures sizes} {
+    set lines [list "1. Design" "=========" "" \
         "The LDO regulates VOUT to 1.2 V from VIN of 1.6 to 1.95 V with a pfet_01v8 pass device" \
         "and [format %.1f [expr {[dict get $sizes cout] * 1e12}]] pF of MiM at the output. A pfet pair compares VFB with VREF" \
         "([dict get $sizes vref] V) into an nfet mirror. The amplifier output drives two paths into the pass gate: Mn6" \
@@ -667,7 +728,7 @@ proc sizing::report {figures limits sizes schematic} {
         "and Mn6 are a quarter of the load's diode, so the load sets their standing currents." \
         "Every other standing current is a mirror of a beta multiplier (a 1:4 nfet pair under a 1:1" \
         "pfet mirror, with [format %.1f [expr {[dict get $sizes bias resistor] / 1e3}]] kohm of xhigh_po) at [format %.1f [expr {[dict get $sizes bias current] * 1e6}]] uA a side. Its start-up nfet is" \
-        "turned on by a weak pfet pull-up and turned off by a sense nfet once NB rises." ""
+        "turned on by a weak pfet pull-up and turned off by a sense nfet once NB rises." ""]
     dict with sizes divider {}
     lappend lines \
         "The loop is compensated by nested Miller capacitors. Cm1 ([format %.2f [expr {[dict get $sizes cm1] * 1e12}]] pF) runs from VOUT to" \
@@ -676,9 +737,19 @@ proc sizing::report {figures limits sizes schematic} {
         "the bias generator's nfet line NB, at [format %.1f [expr {[dict get $sizes psrr gm] * 1e6}]] uS. The divider is [expr {round(($top + $droop + $bottom) / $droop)}] equal xhigh_po segments" \
         "of [format %.1f [expr {$droop / 1e3}]] kohm, [expr {round($top / $droop)}] above VDROOP, one between VDROOP and VFB and [expr {round($bottom / $droop)}] below VFB, for a" \
         "feedback factor of [format %.3f [dict get $figures beta]]." ""
+    return $lines
+}
 
-    # Binding rows
-    set worst {}
+# Section 1, the predicted worst figure of each binding row
+proc sizing::report_binding {figures corners bounds} {
+    variable edges
+    variable aims
+    set pmlimit [dict get $bounds pm]
+    set dropoutlimit [dict get $bounds dropout]
+    set undershootlimit [dict get $bounds undershoot]
+    set psrrlimit [dict get $bounds psrr]
+    set voutlimit [dict get $bounds vout]
+    set iqlimit [dict get $bounds iq]
     foreach corner $corners {
         foreach name {light heavy} {
             lappend pms $corner.$name [dict get $figures corner $corner $name pm]
@@ -706,8 +777,8 @@ proc sizing::report {figures limits sizes schematic} {
         [list "vout, vout_mc" [format "%.2f %% (static)" $error] "$voutlimit % or less" [format %.2f [expr {$voutlimit - $error}]]] \
         [list dropout [expr {$d eq "" ? "beyond the table" : [format "%.0f mV (ss_cold)" [expr {$d * 1000}]]}] "$dropoutlimit mV or less" [expr {$d eq "" ? "-" : [format %.0f [expr {$dropoutlimit - $d * 1000}]]}]] \
         [list iq [format "%.1f uA (%s)" [lindex $iqworst 1] [lindex $iqworst 0]] "$iqlimit uA or less" [format %.1f [expr {$iqlimit - [lindex $iqworst 1]}]]]]
-    lappend lines "The predicted worst figure of each binding row is given in the following table, beside" \
-        "the specification's limit. A negative margin is a predicted miss." ""
+    set lines [list "The predicted worst figure of each binding row is given in the following table, beside" \
+        "the specification's limit. A negative margin is a predicted miss." ""]
     lappend lines {*}[table {Row Predicted Limit Margin} $rows]
     lappend lines \
         "The nested-Miller topology of the paper is kept. The amplifier output as the pass gate" \
@@ -722,9 +793,14 @@ proc sizing::report {figures limits sizes schematic} {
         lappend lines "By these first-order relations the rows [join $misses {, }] are predicted to miss. They stay" \
             "open in signoff/pending until the schematic's benches measure them." ""
     }
+    return $lines
+}
 
-    # Pass device
-    lappend lines "2. Pass device" "==============" "" \
+# Section 2, the pass device
+proc sizing::report_pass {figures sizes bounds} {
+    variable aims
+    set dropoutlimit [dict get $bounds dropout]
+    set lines [list "2. Pass device" "==============" "" \
         "The dropout is worst at ss_cold, where the pfet's threshold is highest. The pass width" \
         "is read from the pfet's current per um at the drop, less the extracted on-resistance" \
         "penalty of the finger array ([format %.0f [expr {[dict get $sizes pass penalty] * 100}]] % at ss_cold, the primitives' datasheet, section 6.4)." \
@@ -733,7 +809,7 @@ proc sizing::report {figures limits sizes schematic} {
         "by the overdrive less half the drop at the dropout point against the table's, as the square" \
         "law has it in triode, with the threshold of the pfet's table at L = [dict get $sizes pass l] um. The dropout at tt is" \
         "read in the same way without the penalty, because the schematic that it is compared with" \
-        "has no wiring. The figures are given in the following table." ""
+        "has no wiring. The figures are given in the following table." ""]
     set rows {}
     lappend rows [list "width for $dropoutlimit mV at 10 mA" [format "%.0f um" [dict get $figures pass_w300]] "" ""]
     set d [dict get $figures dropout]
@@ -751,15 +827,21 @@ proc sizing::report {figures limits sizes schematic} {
         [expr {$dh eq "" ? "above 500 mV" : [format "%.0f mV" [expr {$dh * 1000}]]}] \
         "above $dropoutlimit mV, so that the fault is caught" ""]
     lappend lines {*}[table {Figure Predicted Limit Margin} $rows]
+    return $lines
+}
 
-    # Stability
-    lappend lines "3. Stability" "============" "" \
+# Section 3, stability
+proc sizing::report_stability {figures sizes corners bounds} {
+    variable pi
+    variable aims
+    set pmlimit [dict get $bounds pm]
+    set lines [list "3. Stability" "============" "" \
         "The unity-gain frequency is beta gm1 / Cm1. The two-pole margin is 90 degrees less" \
         "atan(UGB / p2), with p2 = gmL / Cout, and the nested-Miller margin is read on the" \
         "three-pole loop gain beta gm1 / (s Cm1) / (1 + s Cm2 / gm2 + s^2 Cout Cm2 / (gm2 gmL)) at" \
         "every 0 dB crossing, with the gain margin at every -180 degree crossing (the opamp" \
         "performance lecture, chapter 3, on phase margin and gain margin). The aim at tt and" \
-        "0.1 mA is [dict get $aims pm_low] to [dict get $aims pm_high] degrees, and Cm1 / 4 must fall below $pmlimit." ""
+        "0.1 mA is [dict get $aims pm_low] to [dict get $aims pm_high] degrees, and Cm1 / 4 must fall below $pmlimit." ""]
     set zeros {}
     foreach corner $corners {
         lappend zeros $corner [dict get $figures corner $corner light rhp_zero]
@@ -794,9 +876,14 @@ proc sizing::report {figures limits sizes schematic} {
         }
     }
     lappend lines {*}[table {Corner Load "UGB (MHz)" "PM two-pole" "PM nested" "GM (dB)" "PM at Cm1/4" "Margin"} $rows]
+    return $lines
+}
 
-    # Load transient
-    lappend lines "4. Load transient" "=================" "" \
+# Section 4, the load transient
+proc sizing::report_transient {figures corners bounds} {
+    variable edges
+    set undershootlimit [dict get $bounds undershoot]
+    set lines [list "4. Load transient" "=================" "" \
         "The capacitor-less LDO paper (section 1.1) bounds the undershoot of an abrupt step by" \
         "dI / Cout (1 / BW + Cpar dVg / Isr). For an undershoot PGATE must fall, so Isr is the" \
         "most that Mn7 can sink, and Cpar holds every capacitance at PGATE: the pass gate, Cd and" \
@@ -804,7 +891,7 @@ proc sizing::report {figures limits sizes schematic} {
         "For an edge of t_edge, the output capacitor carries only the part of the ramp that the" \
         "loop has not answered, dI dt^2 / (2 Cout t_edge), with dt = 1 / BW + Cpar dVg / Isr." \
         "The figures are given in the following table, against $undershootlimit mV for the 1 us edge (the 100 ns" \
-        "edge is a stretch row of 100 mV)." ""
+        "edge is a stretch row of 100 mV)." ""]
     set rows {}
     foreach corner $corners {
         set f [dict get $figures corner $corner]
@@ -818,9 +905,15 @@ proc sizing::report {figures limits sizes schematic} {
             [format %.0f [expr {$undershootlimit - [dict get $ramp [lindex $edges 0]] * 1000}]]]
     }
     lappend lines {*}[table {Corner "Isr (uA)" "dVg (V)" "Step (V)" "1 us (mV)" "100 ns (mV)" "Margin (mV)"} $rows]
+    return $lines
+}
 
-    # Supply rejection
-    lappend lines "5. Supply rejection" "===================" "" \
+# Section 5, supply rejection
+proc sizing::report_rejection {figures corners bounds} {
+    variable pi
+    variable aims
+    set psrrlimit [dict get $bounds psrr]
+    set lines [list "5. Supply rejection" "===================" "" \
         "The pass gate sees VIN through the conductance and capacitance above it (Mp9, the pass" \
         "device's Cgs, Cd) against those below it (Mn7, the pass device's Cgd, Cm2). Cm2 counts" \
         "below because the loop holds VOUT, its far plate. The PSRR-enhancing pfet, with its gate" \
@@ -830,7 +923,7 @@ proc sizing::report {figures limits sizes schematic} {
         "the fraction that the gate follows, which places a zero against the pole of the supply" \
         "path. Cgs and Cgd are taken as 70 and 30 % of the pass device's gate capacitance. The" \
         "figures at 1 MHz and 10 mA are given in the following table, against $psrrlimit dB (aim" \
-        "[dict get $aims psrr_db] dB)." ""
+        "[dict get $aims psrr_db] dB)." ""]
     set rows {}
     foreach corner $corners {
         set f [dict get $figures corner $corner heavy]
@@ -842,11 +935,15 @@ proc sizing::report {figures limits sizes schematic} {
             [format %.1f [expr {$psrrlimit - [dict get $f psrr_db]}]]]
     }
     lappend lines {*}[table {Corner "Pole (MHz)" "Zero (MHz)" "PSRR (dB)" "Margin (dB)"} $rows]
+    return $lines
+}
 
-    # PGB
-    lappend lines "6. Power-gain-bandwidth" "=======================" "" \
+# Section 6, the power-gain-bandwidth
+proc sizing::report_pgb {figures corners} {
+    variable pi
+    set lines [list "6. Power-gain-bandwidth" "=======================" "" \
         "The amplifier and driver's PGB is gm1 gm6 ro7 / (C1 + Cm1) (the notes on optimising the" \
-        "PSRR, section 2). The figures are given in the following table." ""
+        "PSRR, section 2). The figures are given in the following table." ""]
     set rows {}
     foreach corner $corners {
         set f [dict get $figures corner $corner]
@@ -856,11 +953,16 @@ proc sizing::report {figures limits sizes schematic} {
             [format %.1f [expr {[dict get $f pgb] / (2 * $pi) / 1e6}]]]
     }
     lappend lines {*}[table {Corner "gm1 (uS)" "ro7 (kohm)" "C1 (pF)" "PGB (MHz)"} $rows]
+    return $lines
+}
 
-    # Currents
+# Section 7, quiescent and standing currents
+proc sizing::report_currents {figures sizes corners bounds} {
+    variable vin_low
+    set iqlimit [dict get $bounds iq]
     set pullw [cell [dict get $sizes cells] ldo_start_pull -w]
     set pulll [dict get $figures cell_lengths pullup]
-    lappend lines "7. Quiescent and standing currents" "==================================" "" \
+    set lines [list "7. Quiescent and standing currents" "==================================" "" \
         "Every standing current is a mirror of the beta multiplier. Its nfet's gm follows 1 / R" \
         "over the corners, the constant-gm property of the 1:4 pair, with the bias current of" \
         "[format %.1f [expr {[dict get $sizes bias current] * 1e6}]] uA a side taken at tt. The resistor's corner ratios are those of resistor_8x_w069l8" \
@@ -871,7 +973,7 @@ proc sizing::report {figures limits sizes schematic} {
         "Mp9, the bias of Mn7d, the PSRR-enhancing pfet, the start-up pull-up and the divider." \
         "Mp9's current leaves PGATE through Mn7, so it is counted once, and the bias of Mn7d" \
         "(2 i5) carries Mn5 as well. The enhancer's current is taken as its gm over the driver's" \
-        "gm/ID of [dict get $sizes driver gm_id], [format %.2f [expr {[dict get $figures corner tt enhancer] * 1e6}]] uA. The pull-up ([format %.2f $pullw] by $pulll um) has its gate on VSS"
+        "gm/ID of [dict get $sizes driver gm_id], [format %.2f [expr {[dict get $figures corner tt enhancer] * 1e6}]] uA. The pull-up ([format %.2f $pullw] by $pulll um) has its gate on VSS"]
     if {$pulll > [dict get $figures longest]} {
         lappend lines "at VIN = $vin_low V, and its current is that of the [dict get $figures longest] um table at that drive scaled" \
             "by [dict get $figures longest] / $pulll, because the tables stop at [dict get $figures longest] um."
@@ -889,19 +991,26 @@ proc sizing::report {figures limits sizes schematic} {
             [format %.1f [expr {$iqlimit - [dict get $f iq] * 1e6}]]]
     }
     lappend lines {*}[table {Corner "Bias scale" "Standing (uA)" "Pull-up (uA)" "Iq (uA)" "Margin (uA)"} $rows]
+    return $lines
+}
 
-    # Accuracy
+# Section 8, output accuracy
+proc sizing::report_accuracy {figures sizes bounds} {
+    variable aims
+    set voutlimit [dict get $bounds vout]
     set error [dict get $figures vout_error]
-    lappend lines "8. Output accuracy" "==================" "" \
+    return [list "8. Output accuracy" "==================" "" \
         "The static VOUT error is the inverse of the least loop gain ([dict get $figures vout_error_point]) and three sigma of" \
         "the pair's Pelgrom offset ([format %.2f [expr {[dict get $figures offset_sigma] * 1e3}]] mV a sigma for" \
         "[format %.1f [dict get $figures pair_w]] um by [dict get $sizes pair l] um), over VREF: [format %.2f $error] %, against $voutlimit % (aim" \
-        "[dict get $aims vout_pct] %), a margin of [format %.2f [expr {$voutlimit - $error}]] %." ""
+        "[dict get $aims vout_pct] %), a margin of [format %.2f [expr {$voutlimit - $error}]] %." ""]
+}
 
-    # Start-up and droop tap
-    lappend lines "9. Start-up and droop tap" "=========================" "" \
+# Section 9, start-up and the droop tap
+proc sizing::report_startup {figures sizes corners} {
+    set lines [list "9. Start-up and droop tap" "=========================" "" \
         "The start-up device's current with the bias dead and its gate at [dict get $sizes startup vgs] V is given for every" \
-        "corner in the following table." ""
+        "corner in the following table." ""]
     set rows {}
     foreach corner $corners {
         lappend rows [list $corner [format %.2f [expr {[dict get $figures corner $corner startup] * 1e6}]]]
@@ -911,15 +1020,18 @@ proc sizing::report {figures limits sizes schematic} {
         "VDROOP stands [format %.1f [expr {[dict get $figures droop_gap] * 1e3}]] mV above VFB at regulation. The static error at the tap and" \
         "three sigma of the comparator's pair come to [format %.1f [expr {[dict get $figures droop_need] * 1e3}]] mV, a margin of" \
         "[format %.1f [expr {([dict get $figures droop_gap] - [dict get $figures droop_need]) * 1e3}]] mV." ""
+    return $lines
+}
 
-    # Schematic
+# Section 10, hand and schematic at tt
+proc sizing::report_schematic {figures schematic} {
     set results [compare::judge [at_tt $figures] $schematic]
-    lappend lines "10. Hand and schematic at tt" "============================" "" \
+    set lines [list "10. Hand and schematic at tt" "============================" "" \
         "The hand figures at tt are compared in the following table with the schematic run of" \
         "$compare::run recorded in sizing/schematic.csv. The ratio is hand" \
         "over schematic and the difference is hand less schematic. The bounds are those of" \
         "sizing/compare.tcl, which catch a factor of 2 either way and a phase margin of the wrong" \
-        "sign." ""
+        "sign." ""]
     set rows [lmap result $results {compare::cells $result}]
     lappend lines {*}[table {Figure Hand Schematic "Ratio or difference" Bound} $rows]
     set outside [compare::outside $results]
@@ -931,6 +1043,26 @@ proc sizing::report {figures limits sizes schematic} {
     } else {
         lappend lines "Every figure lies within its bound." ""
     }
+    return $lines
+}
+
+proc sizing::report {figures limits sizes schematic} {
+    set corners [dict keys [dict get $limits corners]]
+    set bounds [bounds $limits]
+    set lines [list \
+        ".. Generated by sizing/ldo.tcl from sizing/devices.tcl, blocks/ldo/sizes.tcl, signoff/ldo.limits.toml and sizing/schematic.csv; do not edit." \
+        "" "============" "LDO sizing" "============" ""]
+    lappend lines {*}[report_design $figures $sizes]
+    lappend lines {*}[report_binding $figures $corners $bounds]
+    lappend lines {*}[report_pass $figures $sizes $bounds]
+    lappend lines {*}[report_stability $figures $sizes $corners $bounds]
+    lappend lines {*}[report_transient $figures $corners $bounds]
+    lappend lines {*}[report_rejection $figures $corners $bounds]
+    lappend lines {*}[report_pgb $figures $corners]
+    lappend lines {*}[report_currents $figures $sizes $corners $bounds]
+    lappend lines {*}[report_accuracy $figures $sizes $bounds]
+    lappend lines {*}[report_startup $figures $sizes $corners]
+    lappend lines {*}[report_schematic $figures $schematic]
     return $lines
 }
 

@@ -8,7 +8,7 @@ if {[info commands ::suite::refusal] eq ""} {
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root sizing ldo.tcl]
+source [file join $root sizing compare.tcl]
 set comparecases [file join $root tests cases compare]
 
 # Schematic figures of good.csv, and hand figures that equal them
