@@ -5,7 +5,7 @@
 # Run by signoff as the post of the dropout deck, with SIGNOFF_DIR set. FILE
 # defaults to $SIGNOFF_DIR/dropout.dat, written by "wrdata dropout.dat v(vout)".
 
-source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval dropout {
     # VIN of the reference point, in V
@@ -31,7 +31,7 @@ proc dropout::read {path} {
     variable match
     variable least
     set points {}
-    foreach row [wrdata::rows $path "sweep file" 2 "VIN and VOUT" $least] {
+    foreach row [bench::rows $path "sweep file" 2 "VIN and VOUT" $least] {
         lappend points [lrange $row 1 2]
     }
 
@@ -86,27 +86,6 @@ proc dropout::measure {points} {
         [expr {100.0 * $fall}] $vref $reference [lindex $points 0 0]]
 }
 
-# ==============================================================================
-# Main
-# ==============================================================================
-
-proc dropout::main {arguments} {
-    if {[llength $arguments] > 1} {
-        error "usage: tclsh benches/dropout.tcl \[FILE\]"
-    }
-    if {[llength $arguments]} {
-        set path [lindex $arguments 0]
-    } else {
-        set path [file join [wrdata::folder file] dropout.dat]
-    }
-    foreach {name value} [measure [read $path]] {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {dropout::main $::argv} message]} {
-        puts stderr "dropout: $message"
-        exit 1
-    }
+if {[bench::invoked]} {
+    bench::main dropout {dropout::measure [dropout::read [bench::path $argv "tclsh benches/dropout.tcl \[FILE\]" dropout.dat]]}
 }

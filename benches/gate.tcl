@@ -26,22 +26,6 @@ namespace eval gate {
 }
 
 source [file join $gate::benches ron.tcl]
-source [file join $gate::benches offset.tcl]
-
-# ==============================================================================
-# Schematic
-# ==============================================================================
-
-# W and L in um and finger count; every finger must be the same size
-proc gate::size {cell description} {
-    set sizes [dict get $description sizes]
-    if {[llength [lsort -unique -real -index 0 $sizes]] != 1
-            || [llength [lsort -unique -real -index 1 $sizes]] != 1} {
-        error "the fingers of $cell differ in W or L ([lsort -unique $sizes])"
-    }
-    lassign [lindex $sizes 0] width length
-    return [list $width $length [llength $sizes]]
-}
 
 # ==============================================================================
 # Hand figures
@@ -52,22 +36,15 @@ proc gate::size {cell description} {
 # at low frequency, in series with its two end contacts in parallel. Each
 # end is taken as one licon. The m1 gate buses and the poly between the
 # diffusion edge and the contacts are left out.
-proc gate::resistance {width length fingers} {
+#
+# Magic's rc extraction gives each finger's gate one node, which the poly
+# reaches from both ends, so the finger presents a quarter of its line
+# resistance and not a twelfth: the share of 4 gives that lumped figure.
+proc gate::resistance {width length fingers {share 12.0}} {
     variable poly_ohms
     variable contact_ohms
     set line [expr {$poly_ohms * $width / $length}]
-    set finger [expr {$line / 12.0 + $contact_ohms / 2.0}]
-    return [expr {$finger / $fingers}]
-}
-
-# Gate resistance as Magic's rc extraction models it: each finger's gate is
-# one node, which the poly reaches from both ends, so the finger presents a
-# quarter of its line resistance and not a twelfth
-proc gate::lumped {width length fingers} {
-    variable poly_ohms
-    variable contact_ohms
-    set line [expr {$poly_ohms * $width / $length}]
-    set finger [expr {$line / 4.0 + $contact_ohms / 2.0}]
+    set finger [expr {$line / $share + $contact_ohms / 2.0}]
     return [expr {$finger / $fingers}]
 }
 
@@ -77,18 +54,11 @@ proc gate::finger {type width length header} {
     variable frequency
     lassign [ron::rails $type] source gate level
     return [join [list \
-        "* gate finger [dict get $models $type] W=$width L=$length" \
-        ".include \"$header\"" \
-        "vsupply supply 0 {vdd}" \
-        "vdrain drain 0 $level" \
+        {*}[bench::preamble "gate finger [dict get $models $type] W=$width L=$length" [list $header]] \
+        {*}[ron::supplies $type] \
         "vfinger gate_finger $gate dc 0 ac 1" \
         "xfinger drain gate_finger $source $source [dict get $models $type] W=$width L=$length" \
-        ".control" \
-        "set num_threads=1" \
-        "ac lin 1 $frequency $frequency" \
-        {*}[probes finger] \
-        ".endc" \
-        ".end" ""] \n]
+        {*}[bench::control "ac lin 1 $frequency $frequency" {*}[probes finger]]] \n]
 }
 
 # ==============================================================================
@@ -113,36 +83,15 @@ proc gate::probes {args} {
 # DC sources
 proc gate::deck {cell ports type header netlist schematic} {
     variable frequency
-    lassign [ron::rails $type] source gate level
-    set lines [list \
-        "* gate $cell" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        ".include \"$schematic\"" \
-        "vsupply supply 0 {vdd}" \
-        "vdrain drain 0 $level"]
-    foreach {suffix subckt} [list extracted $cell schematic ${cell}_schematic] {
-        set connect {}
-        foreach port $ports {
-            switch -- $port {
-                D       {lappend connect drain}
-                G       {lappend connect gate_$suffix}
-                S - B   {lappend connect $source}
-                default {error "port $port of $cell is not D, G, S or B"}
-            }
-        }
-        lappend lines \
-            "v$suffix gate_$suffix $gate dc 0 ac 1" \
-            "x$suffix [join $connect] $subckt"
-    }
-    lappend lines \
-        ".control" \
-        "set num_threads=1" \
-        "ac lin 1 $frequency $frequency" \
-        {*}[probes extracted schematic] \
-        ".endc" \
-        ".end" ""
-    return [join $lines \n]
+    lassign [ron::rails $type] source gate
+    set nodes [dict create D drain G gate_@ S $source B $source]
+    return [join [list \
+        {*}[bench::preamble "gate $cell" [list $header $netlist $schematic]] \
+        {*}[ron::supplies $type] \
+        "vextracted gate_extracted $gate dc 0 ac 1" \
+        "vschematic gate_schematic $gate dc 0 ac 1" \
+        {*}[bench::instances $cell $ports $nodes] \
+        {*}[bench::control "ac lin 1 $frequency $frequency" {*}[probes extracted schematic]]] \n]
 }
 
 # ==============================================================================
@@ -184,7 +133,7 @@ proc gate::impedances {output suffixes} {
         lappend names real_$suffix imag_$suffix
     }
     set values {}
-    foreach {real imaginary} [offset::readings $output $names] suffix $suffixes {
+    foreach {real imaginary} [bench::readings $output $names] suffix $suffixes {
         lappend values [impedance $suffix $real $imaginary]
     }
     return $values
@@ -213,73 +162,27 @@ proc gate::figures {resistance capacitance schematic hand_resistance hand_capaci
 # Main
 # ==============================================================================
 
-proc gate::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Runs a deck in folder under name, keeping its output, and returns the output
-proc gate::simulate {folder name text} {
-    set deckpath [file join $folder $name.spice]
-    write $deckpath $text
-    set failed [catch {exec ngspice -b $deckpath 2>@1} output]
-    write [file join $folder $name.out] $output
-    if {$failed} {
-        error "ngspice failed on $name.spice: [string range $output end-600 end]"
-    }
-    return $output
-}
-
 # Decks, outputs and figures
-proc gate::measure {cell text header netlist folder} {
-    set description [ron::describe $cell $text]
-    lassign [size $cell $description] width length fingers
-    set type [dict get $description type]
+proc gate::measure {cell description header netlist folder} {
+    set found [ron::describe $cell $description]
+    lassign [bench::size "fingers of $cell" [bench::devices $description M]] width length fingers
+    set type [dict get $found type]
 
-    set schematic [file join $folder schematic.spice]
-    write $schematic [rowid::rename $cell $text]
-    set output [simulate $folder gate \
-        [deck $cell [dict get $description ports] $type $header $netlist $schematic]]
+    set schematic [bench::schematic $cell $folder]
+    set output [bench::simulate $folder gate \
+        [deck $cell [dict get $found ports] $type $header $netlist $schematic]]
     lassign [impedances $output {extracted schematic}] extracted reference
 
     # Hand capacitance
     # The AC reading is used because @m[cgg] of the inner device leaves out
     # the overlap and fringe capacitance, about 11 % of the total at L = 0.15.
-    set output [simulate $folder gate_finger [finger $type $width $length $header]]
+    set output [bench::simulate $folder gate_finger [finger $type $width $length $header]]
     lassign [lindex [impedances $output finger] 0] -> single
 
     return [figures {*}$extracted [lindex $reference 1] \
-        [resistance $width $length $fingers] [expr {$single * $fingers}] [lumped $width $length $fingers]]
+        [resistance $width $length $fingers] [expr {$single * $fingers}] [resistance $width $length $fingers 4.0]]
 }
 
-proc gate::main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh benches/gate.tcl CELL"
-    }
-    set cell [lindex $arguments 0]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set; run this bench through signoff"
-        }
-    }
-    set path [file join build spice $cell.spice]
-    if {![file readable $path]} {
-        error "no schematic $path; run make first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set figures [measure $cell $text $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR)]
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
-if {[info exists argv0] && [file tail $argv0] eq "gate.tcl"} {
-    if {[catch {gate::main $argv} message]} {
-        puts stderr "gate: $message"
-        exit 1
-    }
+if {[bench::invoked]} {
+    bench::main gate {bench::command gate::measure $argv "tclsh benches/gate.tcl CELL"}
 }

@@ -11,6 +11,9 @@ namespace eval latch {
         nfet sky130_fd_pr__nfet_01v8 \
         pfet sky130_fd_pr__pfet_01v8]
 
+    # Gate and drain of each device's fingers, whose source is on S
+    variable wiring [dict create A {QB QA} B {QA QB}]
+
     # Bias
     variable density [dict create nfet 10e-6 pfet 3e-6]
 
@@ -34,117 +37,30 @@ namespace eval latch {
 source [file join [file dirname [file normalize [info script]]] offset.tcl]
 
 # ==============================================================================
-# Schematic
+# The cell
 # ==============================================================================
 
-# Type, ports, W and L, and the finger names of each device, from the
-# schematic. A finger may have its drain and source swapped.
-proc latch::describe {cell text} {
+# Type, ports, W and L, and the instance names of the fingers of each device
+proc latch::describe {cell description} {
     variable ports
-    variable models
-    set who "latch: the schematic of $cell"
-
-    set lines [split [string map {"\n+" " "} $text] \n]
-    set first [lsearch -regexp -nocase $lines "^\\.subckt\\s+${cell}(\\s|\$)"]
-    set last  [lsearch -start [expr {max($first, 0)}] -regexp -nocase $lines {^\.ends\M}]
-    if {$first < 0 || $last < 0} {
-        error "latch: the schematic has no .subckt $cell ... .ends"
-    }
-    set found [lrange [regexp -all -inline {\S+} [lindex $lines $first]] 2 end]
-    foreach port $ports {
-        if {$port ni $found} {
-            error "$who has no port $port (ports: $found)"
-        }
-    }
-
-    set types {}
-    set sizes [dict create A {} B {}]
-    set names [dict create A {} B {}]
-    foreach line [lrange $lines $first+1 $last-1] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase x* $line] || [llength $words] < 6} {
-            error "$who holds '$line', which is not a finger"
-        }
-        lassign $words name drain gate source bulk model
-        set type ""
-        dict for {kind known} $models {
-            if {[string equal -nocase $model $known]} {
-                set type $kind
-            }
-        }
-        if {$type eq ""} {
-            error "$who: finger $name is a $model, not nfet_01v8 or pfet_01v8"
-        }
-        lappend types $type
-
-        set size [dict create]
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                error "$who: finger $name has a parameter '$word' without a value"
-            }
-            set key [string toupper $key]
-            if {$key ni {W L}} {
-                error "$who: finger $name has $key, and only W and L are known"
-            }
-            if {![string is double -strict $value] || $value != $value || $value <= 0 || $value == Inf} {
-                error "$who: finger $name has $key = '$value', which is not a size in um"
-            }
-            dict set size $key $value
-        }
-        foreach key {W L} {
-            if {![dict exists $size $key]} {
-                error "$who: finger $name has no $key"
-            }
-        }
-
-        if {$bulk ne "B"} {
-            error "$who: finger $name has its body on $bulk, not B"
-        }
-        set sides [lsort [list $drain $source]]
-        if {$drain eq "S" && $gate eq "S" && $source eq "S"} {
-            continue
-        } elseif {$gate eq "QB" && $sides eq {QA S}} {
-            set device A
-        } elseif {$gate eq "QA" && $sides eq {QB S}} {
-            set device B
-        } else {
-            error "$who: finger $name on $drain $gate $source belongs to neither device A, device B nor the dummies"
-        }
-        dict lappend sizes $device [list [dict get $size W] [dict get $size L]]
-        dict lappend names $device $name
-    }
-
-    set types [lsort -unique $types]
-    if {[llength $types] > 1} {
-        error "$who holds both nfet and pfet"
-    }
+    variable wiring
+    set found [bench::ports $cell $description $ports]
+    set type [bench::type $cell $description]
+    offset::fingers $cell $description $wiring
+    lassign [offset::matched $cell $description] width length count
+    set names {}
     foreach device {A B} {
-        if {![llength [dict get $sizes $device]]} {
-            error "$who has no finger of device $device"
-        }
-        if {[llength [lsort -unique -real -index 0 [dict get $sizes $device]]] != 1
-                || [llength [lsort -unique -real -index 1 [dict get $sizes $device]]] != 1} {
-            error "$who: the fingers of device $device differ in W or L ([dict get $sizes $device])"
-        }
+        lappend names [lmap finger [bench::devices $description $device] {dict get $finger instance}]
     }
-    lassign [lindex [dict get $sizes A] 0] width length
-    lassign [lindex [dict get $sizes B] 0] width_b length_b
-    set count   [llength [dict get $sizes A]]
-    set count_b [llength [dict get $sizes B]]
-    if {$width != $width_b || $length != $length_b || $count != $count_b} {
-        error "$who: device A has $count fingers of W=$width L=$length, device B $count_b of W=$width_b L=$length_b"
-    }
-    return [dict create ports $found type [lindex $types 0] w $width l $length fingers $count \
-        a [dict get $names A] b [dict get $names B]]
+    return [dict create ports $found type $type w $width l $length fingers $count \
+        a [lindex $names 0] b [lindex $names 1]]
 }
 
 # Current into each output, in A
 proc latch::bias {type width length fingers} {
     variable density
     if {![dict exists $density $type]} {
-        error "latch: no bias density for '$type'"
+        error "no bias density for '$type'"
     }
     return [expr {[dict get $density $type] * $fingers * $width / $length}]
 }
@@ -169,7 +85,7 @@ proc latch::copy {suffix subckt ports type current tied} {
         switch -- $port {
             QA - QB {lappend connect [string tolower $port]_$suffix}
             S - B   {lappend connect $rail}
-            default {error "latch: port $port of $subckt is not QA, QB, S or B"}
+            default {error "port $port of $subckt is not QA, QB, S or B"}
         }
     }
     set lines {}
@@ -193,11 +109,7 @@ proc latch::copy {suffix subckt ports type current tied} {
 }
 
 proc latch::preamble {title header netlist schematic} {
-    return [list \
-        "* $title" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        ".include \"$schematic\"" \
+    return [list {*}[bench::preamble $title [list $header $netlist $schematic]] \
         "vsupply supply 0 {vdd}" \
         ".model clamp_diode d"]
 }
@@ -218,29 +130,25 @@ proc latch::balance_deck {cell description current header netlist schematic} {
     set lines [preamble "latch balance $cell" $header $netlist $schematic]
     lappend lines {*}[copy extracted $cell $ports $type $current 1]
     lappend lines {*}[copy schematic ${cell}_schematic $ports $type $current 1]
-    lappend lines \
-        ".control" \
-        "set num_threads=1" \
+    set commands [list \
         "op" \
         "let supply_voltage = v(supply)" \
         "let balance_extracted = v(middle_extracted)" \
-        "let balance_schematic = v(middle_schematic)"
+        "let balance_schematic = v(middle_schematic)"]
     set names {supply_voltage balance_extracted balance_schematic}
     set inner m[dict get $models $type]
     set index 0
     foreach finger $a {
         incr index
         set path @m.xschematic.[string tolower $finger].$inner
-        lappend lines "let gm_a$index = $path\[gm\]" "let gds_a$index = $path\[gds\]"
+        lappend commands "let gm_a$index = $path\[gm\]" "let gds_a$index = $path\[gds\]"
         lappend names gm_a$index gds_a$index
     }
-    lappend lines \
+    lappend lines {*}[bench::control {*}$commands \
         "print [join $names]" \
         "ac lin 1 $frequency $frequency" \
         "let susceptance = -imag(i(vqa_extracted))" \
-        "print susceptance" \
-        ".endc" \
-        ".end" ""
+        "print susceptance"]
     return [join $lines \n]
 }
 
@@ -271,18 +179,15 @@ proc latch::transient_deck {cell description current balances header netlist sch
     }
     lappend lines \
         ".nodeset [join $nodes]" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        [format "tran %.6g %.6g 0 %.6g" $step [expr {$steps * $step}] $step] \
-        "let difference_extracted = v(qa_extracted) - v(qb_extracted)" \
-        "let difference_schematic = v(qa_schematic) - v(qb_schematic)" \
-        "wrdata $waveform difference_extracted difference_schematic" \
-        "let steps = length(time)" \
-        "print steps" \
-        ".endc" \
-        ".end" ""
+        {*}[bench::control \
+            "set wr_singlescale" \
+            "set wr_vecnames" \
+            [format "tran %.6g %.6g 0 %.6g" $step [expr {$steps * $step}] $step] \
+            "let difference_extracted = v(qa_extracted) - v(qb_extracted)" \
+            "let difference_schematic = v(qa_schematic) - v(qb_schematic)" \
+            "wrdata $waveform difference_extracted difference_schematic" \
+            "let steps = length(time)" \
+            "print steps"]
     return [join $lines \n]
 }
 
@@ -290,32 +195,20 @@ proc latch::transient_deck {cell description current balances header netlist sch
 # Balance and estimate
 # ==============================================================================
 
-# Values of the named vectors. ngspice can print an error on the end of the
-# line before it (as in "0.00000e+00Error: no such device"), where it is not a
-# word of its own and offset::readings passes it by, so it is looked for here
-# first.
-proc latch::readings {output names} {
-    set errors [regexp -all -inline -line -nocase {^.*error:.*$} $output]
-    if {[llength $errors]} {
-        error "latch: ngspice reported: [string trim [lindex $errors 0]]"
-    }
-    return [offset::readings $output $names]
-}
-
 # Supply, balanced points and capacitance of QA in F. Each latch must balance
 # between the rails.
 proc latch::balance {output} {
     variable frequency
-    lassign [readings $output {supply_voltage balance_extracted balance_schematic susceptance}] \
+    lassign [bench::readings $output {supply_voltage balance_extracted balance_schematic susceptance}] \
         supply extracted schematic susceptance
     foreach suffix {extracted schematic} {
         set value [set $suffix]
         if {$value <= 0 || $value >= $supply} {
-            error [format "latch: the %s latch balances at %.7g V, outside the rails at 0 and %.7g V" $suffix $value $supply]
+            error [format "the %s latch balances at %.7g V, outside the rails at 0 and %.7g V" $suffix $value $supply]
         }
     }
     if {$susceptance <= 0} {
-        error [format "latch: QA has a susceptance of %.6g S at %g Hz, so no capacitance" $susceptance $frequency]
+        error [format "QA has a susceptance of %.6g S at %g Hz, so no capacitance" $susceptance $frequency]
     }
     return [dict create extracted $extracted schematic $schematic \
         capacitance [expr {$susceptance / (2.0 * acos(-1) * $frequency)}]]
@@ -331,16 +224,16 @@ proc latch::transconductance {output fingers} {
         lappend names gm_a$index gds_a$index
     }
     if {![llength $names]} {
-        error "latch: device A has no finger to read gm from"
+        error "device A has no finger to read gm from"
     }
     set gm 0.0
     set gds 0.0
-    foreach {transconductance conductance} [readings $output $names] {
+    foreach {transconductance conductance} [bench::readings $output $names] {
         set gm  [expr {$gm + $transconductance}]
         set gds [expr {$gds + $conductance}]
     }
     if {$gm <= $gds} {
-        error [format "latch: device A has gm %.6g uS and gds %.6g uS, so the latch cannot regenerate" \
+        error [format "device A has gm %.6g uS and gds %.6g uS, so the latch cannot regenerate" \
             [expr {$gm * 1e6}] [expr {$gds * 1e6}]]
     }
     return [expr {$gm - $gds}]
@@ -350,75 +243,17 @@ proc latch::transconductance {output fingers} {
 # Regeneration
 # ==============================================================================
 
-# Columns of an ngspice wrdata file, as a dict of name to values. The file
-# must hold a header naming time and every column, and finite numbers with
-# time rising.
+# Columns of the transient's wrdata file, as a dict of time and each of
+# names to values
 proc latch::waveform {path names} {
-    if {![file readable $path]} {
-        error "latch: no waveform $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set rows {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} {
-            lappend rows [regexp -all -inline {\S+} $line]
-        }
-    }
-    if {![llength $rows]} {
-        error "latch: the waveform $path is empty"
-    }
-    set header [lindex $rows 0]
-    if {[lindex $header 0] ne "time"} {
-        error "latch: the waveform $path does not start with a header naming time"
-    }
-    set columns [dict create time 0]
-    foreach name $names {
-        set found [lsearch -all -exact $header $name]
-        if {[llength $found] != 1} {
-            error "latch: the waveform $path names $name [llength $found] times, not once"
-        }
-        dict set columns $name [lindex $found 0]
-    }
-
-    set values [dict create]
-    dict for {name column} $columns {
-        dict set values $name {}
-    }
-    set number 1
-    set previous -Inf
-    foreach row [lrange $rows 1 end] {
-        incr number
-        if {[llength $row] != [llength $header]} {
-            error "latch: line $number of the waveform $path holds [llength $row] values for [llength $header] columns"
-        }
-        foreach value $row {
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                error "latch: line $number of the waveform $path holds '$value', which is not a number"
-            }
-        }
-        set time [lindex $row 0]
-        if {$time <= $previous} {
-            error "latch: time falls or stands still at line $number of the waveform $path"
-        }
-        set previous $time
-        dict for {name column} $columns {
-            dict lappend values $name [lindex $row $column]
-        }
-    }
-    if {[llength [dict get $values time]] < 2} {
-        error "latch: the waveform $path holds fewer than two samples"
-    }
-    return $values
+    return [bench::columns $path waveform time $names 2]
 }
 
 # First time at which |value| reaches level. Between two samples the growth
 # is taken as exponential, which is exact for the waveform being measured.
 proc latch::crossing {times values level} {
     if {![llength $values] || [llength $times] != [llength $values]} {
-        error "latch: [llength $times] times for [llength $values] values"
+        error "[llength $times] times for [llength $values] values"
     }
     set last_time ""
     set last_value ""
@@ -426,7 +261,7 @@ proc latch::crossing {times values level} {
         set value [expr {abs($value)}]
         if {$value >= $level} {
             if {$last_time eq ""} {
-                error [format "latch: the outputs start %.6g mV apart, already past %.6g mV" \
+                error [format "the outputs start %.6g mV apart, already past %.6g mV" \
                     [expr {$value * 1e3}] [expr {$level * 1e3}]]
             }
             if {$last_value > 0} {
@@ -439,7 +274,7 @@ proc latch::crossing {times values level} {
         set last_time $time
         set last_value $value
     }
-    error [format "latch: the outputs never separate to %.6g mV (at most %.6g mV)" \
+    error [format "the outputs never separate to %.6g mV (at most %.6g mV)" \
         [expr {$level * 1e3}] [expr {[tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]] * 1e3}]]
 }
 
@@ -473,13 +308,13 @@ proc latch::tau {times values} {
         incr inside [expr {$time >= $start && $time <= $end}]
     }
     if {$inside < $samples} {
-        error "latch: only $inside samples between [expr {$low * 1e3}] and [expr {$high * 1e3}] mV, fewer than $samples"
+        error "only $inside samples between [expr {$low * 1e3}] and [expr {$high * 1e3}] mV, fewer than $samples"
     }
 
     set lower [expr {($turn - $start) / log($middle / $low)}]
     set upper [expr {($end - $turn) / log($high / $middle)}]
     if {![agree $lower $upper]} {
-        error [format "latch: the outputs do not separate exponentially, tau is %.6g ps up to %.6g mV and %.6g ps above" \
+        error [format "the outputs do not separate exponentially, tau is %.6g ps up to %.6g mV and %.6g ps above" \
             [expr {$lower * 1e12}] [expr {$middle * 1e3}] [expr {$upper * 1e12}]]
     }
     return [expr {($end - $start) / log($high / $low)}]
@@ -501,55 +336,36 @@ proc latch::figures {tau schematic capacitance transconductance} {
 # Main
 # ==============================================================================
 
-proc latch::simulate {deckpath outpath} {
-    set status [catch {exec ngspice -b $deckpath 2>@1} output]
-    offset::write $outpath $output
-    if {$status} {
-        error "latch: ngspice failed: [string range $output end-600 end]"
-    }
-    return $output
-}
-
 # The transient must have run its full count of steps
 proc latch::finished {output} {
     variable steps
-    set count [readings $output steps]
+    set count [bench::readings $output steps]
     if {$count < $steps} {
-        error [format "latch: the transient stopped after %.0f of %d steps" $count $steps]
+        error [format "the transient stopped after %.0f of %d steps" $count $steps]
     }
     return $count
 }
 
 # Simulates the latch in folder and returns its figures
-proc latch::run {cell path header netlist folder} {
+proc latch::measure {cell description header netlist folder} {
     variable span
     variable steps
-    if {![file readable $path]} {
-        error "latch: no schematic $path; run make first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set description [describe $cell $text]
-    dict with description {}
+    set found [describe $cell $description]
+    dict with found {}
     set current [bias $type $w $l $fingers]
 
-    set schematic [file join $folder schematic.spice]
-    offset::write $schematic [rowid::rename $cell $text]
-    set deckpath [file join $folder latch_balance.spice]
-    offset::write $deckpath [balance_deck $cell $description $current $header $netlist $schematic]
-    set output [simulate $deckpath [file join $folder latch_balance.out]]
+    set schematic [bench::schematic $cell $folder]
+    set output [bench::simulate $folder latch_balance \
+        [balance_deck $cell $found $current $header $netlist $schematic]]
     set balances [balance $output]
     set capacitance [dict get $balances capacitance]
     set transconductance [transconductance $output $fingers]
 
     set waveform [file join $folder latch_waveform.txt]
     set step [expr {$span * $capacitance / $transconductance / $steps}]
-    set deckpath [file join $folder latch_transient.spice]
-    offset::write $deckpath [transient_deck $cell $description $current $balances \
-        $header $netlist $schematic $waveform $step]
     file delete $waveform
-    finished [simulate $deckpath [file join $folder latch_transient.out]]
+    finished [bench::simulate $folder latch_transient [transient_deck $cell $found $current $balances \
+        $header $netlist $schematic $waveform $step]]
     set values [waveform $waveform {difference_extracted difference_schematic}]
     set times [dict get $values time]
     return [figures \
@@ -558,26 +374,6 @@ proc latch::run {cell path header netlist folder} {
         $capacitance $transconductance]
 }
 
-proc latch::main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh benches/latch.tcl CELL"
-    }
-    set cell [lindex $arguments 0]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)]} {
-            error "latch: $name is not set; run this bench through signoff"
-        }
-    }
-    set figures [run $cell [file join build spice $cell.spice] \
-        $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR)]
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
-if {[info exists argv0] && [file tail $argv0] eq "latch.tcl"} {
-    if {[catch {latch::main $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+if {[bench::invoked]} {
+    bench::main latch {bench::command latch::measure $argv "tclsh benches/latch.tcl CELL"}
 }

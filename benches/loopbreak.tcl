@@ -22,24 +22,9 @@ proc loopbreak::compare {tianpath brokenpath} {
         ugf_ratio     [expr {[dict get $broken ugf_hz] / [dict get $probe ugf_hz]}]]
 }
 
-proc loopbreak::main {arguments} {
-    if {[llength $arguments] > 1} {
-        error "usage: tclsh benches/loopbreak.tcl \[FOLDER\]"
-    }
-    if {[llength $arguments]} {
-        set folder [lindex $arguments 0]
-    } else {
-        set folder [wrdata::folder folder]
-    }
-    set figures [compare [file join $folder tian.dat] [file join $folder broken.dat]]
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {loopbreak::main $::argv} message]} {
-        puts stderr "loopbreak: $message"
-        exit 1
+if {[bench::invoked]} {
+    bench::main loopbreak {
+        set folder [bench::path $argv "tclsh benches/loopbreak.tcl \[FOLDER\]" ""]
+        loopbreak::compare [file join $folder tian.dat] [file join $folder broken.dat]
     }
 }

@@ -13,53 +13,28 @@ namespace eval mimcap {
     # sky130_fd_pr__cap_mim_m3_1 subcircuit as ca (W + dw) (L + dw)
     variable area_farads 2e-15
     variable grow_microns 0.15
-
-    variable model sky130_fd_pr__cap_mim_m3_1
 }
 
-source [file join [file dirname [file normalize [info script]]] rowid.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 # ==============================================================================
-# Schematic
+# The cell
 # ==============================================================================
 
-# Ports, and W, L and count of the units between TOP and BOT. Dummy units
-# (both plates on BOT) are counted apart.
-proc mimcap::describe {cell text} {
-    variable model
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
-        error "mimcap: the schematic has no .subckt $cell"
-    }
-    set ports [string trim $ports]
-    foreach port {TOP BOT SUB} {
-        if {$port ni $ports} {
-            error "mimcap: the schematic of $cell has no port $port (ports: $ports)"
+# Ports, and W, L and count of the units between TOP and BOT, and the count
+# of dummy units, whose plates are both on BOT
+proc mimcap::describe {cell description} {
+    set ports [bench::ports $cell $description {TOP BOT SUB}]
+    set plates {unit {TOP BOT} dummy {BOT BOT}}
+    foreach device [dict get $description devices] {
+        set role [dict get $device role]
+        set nets [lrange [dict get $device nets] 0 end]
+        if {![dict exists $plates $role] || $nets ne [dict get $plates $role]} {
+            error "device [dict get $device instance] of $cell ($role on $nets) is neither a unit between TOP and BOT nor a dummy on BOT"
         }
     }
-    set units 0
-    set dummies 0
-    set sizes {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase "^X\\S+\\s+(\\S+)\\s+(\\S+)\\s+$model\\s+W=(\\S+)\\s+L=(\\S+)\\s*\$" $line -> top bottom w l]} continue
-        if {![string is double -strict $w] || ![string is double -strict $l]} {
-            error "mimcap: unit '$line' has no W and L in um"
-        }
-        lappend sizes [list $w $l]
-        if {$top eq "TOP" && $bottom eq "BOT"} {
-            incr units
-        } elseif {$top eq "BOT" && $bottom eq "BOT"} {
-            incr dummies
-        } else {
-            error "mimcap: unit '$line' is neither between TOP and BOT nor a dummy on BOT"
-        }
-    }
-    if {$units == 0} {
-        error "mimcap: the schematic of $cell has no unit between TOP and BOT"
-    }
-    if {[llength [lsort -unique $sizes]] != 1} {
-        error "mimcap: the units of $cell differ in W or L"
-    }
-    lassign [lindex $sizes 0] w l
+    lassign [bench::size "units of $cell" [bench::devices $description unit]] w l units
+    set dummies [llength [bench::devices $description dummy]]
     return [dict create ports $ports units $units dummies $dummies w $w l $l]
 }
 
@@ -80,7 +55,7 @@ proc mimcap::nominal {description} {
 # read the current that each capacitance carries.
 proc mimcap::deck {cell ports header netlist schematic} {
     variable frequency
-    set lines [list "* mimcap $cell" ".include \"$header\"" ".include \"$netlist\"" ".include \"$schematic\""]
+    set lines [bench::preamble "mimcap $cell" [list $header $netlist $schematic]]
     foreach {copy subckt driven} [list top $cell TOP bottom $cell BOT schematic ${cell}_schematic TOP] {
         set connect {}
         foreach port $ports {
@@ -94,13 +69,8 @@ proc mimcap::deck {cell ports header netlist schematic} {
         }
         lappend lines "x$copy [join $connect] $subckt"
     }
-    lappend lines \
-        ".control" \
-        "set num_threads=1" \
-        "ac lin 1 $frequency $frequency" \
-        "print imag(i(vtop_bot)) imag(i(vtop_sub)) imag(i(vbottom_sub)) imag(i(vschematic_bot))" \
-        ".endc" \
-        ".end" ""
+    set prints {imag(i(vtop_bot)) imag(i(vtop_sub)) imag(i(vbottom_sub)) imag(i(vschematic_bot))}
+    lappend lines {*}[bench::control "ac lin 1 $frequency $frequency" "print $prints"]
     return [join $lines \n]
 }
 
@@ -112,26 +82,14 @@ proc mimcap::deck {cell ports header netlist schematic} {
 # printed once, finite and positive
 proc mimcap::capacitances {output} {
     variable frequency
-    set errors [regexp -all -inline -line -nocase {^.*(?:\merror\M|simulation\(s\) aborted|timestep too small).*$} $output]
-    if {[llength $errors]} {
-        error "mimcap: ngspice reported: [lindex $errors 0]"
-    }
+    set sources {vtop_bot vtop_sub vbottom_sub vschematic_bot}
     set values {}
-    foreach name {vtop_bot vtop_sub vbottom_sub vschematic_bot} {
-        set found [regexp -all -inline -line -nocase "^\\s*imag\\(i\\($name\\)\\)\\s*=\\s*(\\S+)\\s*\$" $output]
-        if {[llength $found] != 2} {
-            error "mimcap: ngspice printed [expr {[llength $found] / 2}] currents of $name, not one"
-        }
-        set value [lindex $found 1]
-        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-            error "mimcap: current of $name '$value' is not a number"
-        }
-
+    foreach name $sources value [bench::readings $output [lmap name $sources {string cat "imag(i($name))"}]] {
         # A source that holds a node takes the displacement current in
         # through its plus terminal, so its reading is positive
         set capacitance [expr {$value / (2.0 * acos(-1) * $frequency)}]
         if {$capacitance <= 0} {
-            error "mimcap: current of $name '$value' gives no positive capacitance"
+            error "current of $name '$value' gives no positive capacitance"
         }
         lappend values $capacitance
     }
@@ -139,63 +97,20 @@ proc mimcap::capacitances {output} {
 }
 
 proc mimcap::figures {capacitance top bottom schematic nominal} {
-    return [list \
-        c_pf            [expr {$capacitance * 1e12}] \
-        c_schematic_pf  [expr {$schematic * 1e12}] \
-        c_nominal_pf    [expr {$nominal * 1e12}] \
-        c_ratio         [expr {$capacitance / $nominal}] \
-        c_top_sub_pf    [expr {$top * 1e12}] \
-        c_bottom_sub_pf [expr {$bottom * 1e12}]]
+    lassign [lmap value [list $capacitance $schematic $nominal $top $bottom] {expr {$value * 1e12}}] \
+        picofarads schematic_pf nominal_pf top_pf bottom_pf
+    return [list c_pf $picofarads c_schematic_pf $schematic_pf c_nominal_pf $nominal_pf \
+        c_ratio [expr {$capacitance / $nominal}] c_top_sub_pf $top_pf c_bottom_sub_pf $bottom_pf]
 }
 
-# ==============================================================================
-# Main
-# ==============================================================================
-
-proc mimcap::main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh benches/mimcap.tcl CELL"
-    }
-    set cell [lindex $arguments 0]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)]} {
-            error "mimcap: $name is not set; run this bench through signoff"
-        }
-    }
-    set path [file join build spice $cell.spice]
-    if {![file readable $path]} {
-        error "mimcap: no schematic $path; run make first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set description [describe $cell $text]
-
-    set folder $::env(SIGNOFF_DIR)
-    set schematic [file join $folder schematic.spice]
-    set channel [open $schematic w]
-    puts -nonewline $channel [rowid::rename $cell $text]
-    close $channel
-    set deckpath [file join $folder mimcap.spice]
-    set channel [open $deckpath w]
-    puts -nonewline $channel [deck $cell [dict get $description ports] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $schematic]
-    close $channel
-
-    set status [catch {exec ngspice -b $deckpath 2>@1} output]
-    set channel [open [file join $folder mimcap.out] w]
-    puts -nonewline $channel $output
-    close $channel
-    if {$status} {
-        error "mimcap: ngspice failed: [string range $output end-600 end]"
-    }
-    foreach {name value} [figures {*}[capacitances $output] [nominal $description]] {
-        puts [format "%s = %.6g" $name $value]
-    }
+# Deck, output and figures
+proc mimcap::measure {cell description header netlist folder} {
+    set found [describe $cell $description]
+    set schematic [bench::schematic $cell $folder]
+    set output [bench::simulate $folder mimcap [deck $cell [dict get $found ports] $header $netlist $schematic]]
+    return [figures {*}[capacitances $output] [nominal $found]]
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "mimcap.tcl"} {
-    if {[catch {mimcap::main $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+if {[bench::invoked]} {
+    bench::main mimcap {bench::command mimcap::measure $argv "tclsh benches/mimcap.tcl CELL"}
 }

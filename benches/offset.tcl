@@ -11,6 +11,9 @@ namespace eval offset {
         nfet sky130_fd_pr__nfet_01v8 \
         pfet sky130_fd_pr__pfet_01v8]
 
+    # Gate and drain of each device's fingers, whose source is on S
+    variable wiring [dict create A {GA DA} B {GB DB}]
+
     # Bias
     variable density [dict create nfet 10e-6 pfet 3e-6]
     variable drop    0.3
@@ -31,112 +34,69 @@ namespace eval offset {
     variable matching [dict create nfet 3.356e-3 pfet 5.856e-3]
 }
 
-source [file join [file dirname [file normalize [info script]]] rowid.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 # ==============================================================================
-# Schematic
+# The cell
 # ==============================================================================
 
-# Type, ports, and W, L and finger count of each device, from the schematic.
-# A finger may have its drain and source swapped.
-proc offset::describe {cell text} {
+# Type, ports, and W, L and finger count of devices A and B, which must agree
+proc offset::describe {cell description} {
     variable ports
+    variable wiring
+    set found [bench::ports $cell $description $ports]
+    set type [bench::type $cell $description]
+    fingers $cell $description $wiring
+    lassign [matched $cell $description] width length count
+    return [dict create ports $found type $type w $width l $length fingers $count]
+}
+
+# Every device must be a finger of the cell's type with its body on B, and
+# either a dummy with every terminal on S or a finger of a device in wiring,
+# on that device's nets with drain and source either way round. The bench
+# simulates the SPICE but takes sizes and counts from the roles, so a role
+# that disagrees with its nets is refused.
+proc offset::fingers {cell description wiring} {
     variable models
-    set who "offset: the schematic of $cell"
-
-    set lines [split [string map {"\n+" " "} $text] \n]
-    set first [lsearch -regexp -nocase $lines "^\\.subckt\\s+${cell}(\\s|\$)"]
-    set last  [lsearch -start [expr {max($first, 0)}] -regexp -nocase $lines {^\.ends\M}]
-    if {$first < 0 || $last < 0} {
-        error "offset: the schematic has no .subckt $cell ... .ends"
-    }
-    set found [lrange [regexp -all -inline {\S+} [lindex $lines $first]] 2 end]
-    foreach port $ports {
-        if {$port ni $found} {
-            error "$who has no port $port (ports: $found)"
+    set model [dict get $models [bench::type $cell $description]]
+    set wiring [dict merge [dict create dummy {S S}] $wiring]
+    foreach device [dict get $description devices] {
+        set instance [dict get $device instance]
+        set role [dict get $device role]
+        set nets [dict get $device nets]
+        if {[dict get $device model] ne $model} {
+            error "$cell: device $instance is a [dict get $device model], not a $model"
+        }
+        if {![dict exists $wiring $role]} {
+            error "$cell: device $instance has the role $role, not [join [dict keys $wiring] {, }]"
+        }
+        if {[llength $nets] != 4} {
+            error "$cell: device $instance is on the nets {$nets}, not on a drain, gate, source and body"
+        }
+        lassign $nets drain gate source body
+        if {$body ne "B"} {
+            error "$cell: device $instance has its body on $body, not B"
+        }
+        lassign [dict get $wiring $role] on_gate on_drain
+        if {$gate ne $on_gate || [lsort [list $drain $source]] ne [lsort [list $on_drain S]]} {
+            error "$cell: device $instance of role $role is on $drain $gate $source, not on $on_drain $on_gate S"
         }
     }
+}
 
-    set types {}
-    set devices [dict create A {} B {}]
-    foreach line [lrange $lines $first+1 $last-1] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {![string match -nocase x* $line]} {
-            error "$who holds '$line', which is not a finger"
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] < 6} {
-            error "$who holds '$line', which is not a finger"
-        }
-        lassign $words name drain gate source bulk model
-        set type ""
-        dict for {kind known} $models {
-            if {[string equal -nocase $model $known]} {
-                set type $kind
-            }
-        }
-        if {$type eq ""} {
-            error "$who: finger $name is a $model, not nfet_01v8 or pfet_01v8"
-        }
-        lappend types $type
-
-        set size [dict create]
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                error "$who: finger $name has a parameter '$word' without a value"
-            }
-            set key [string toupper $key]
-            if {$key ni {W L}} {
-                error "$who: finger $name has $key, and only W and L are known"
-            }
-            if {![string is double -strict $value] || $value != $value || $value <= 0 || $value == Inf} {
-                error "$who: finger $name has $key = '$value', which is not a size in um"
-            }
-            dict set size $key $value
-        }
-        foreach key {W L} {
-            if {![dict exists $size $key]} {
-                error "$who: finger $name has no $key"
-            }
-        }
-
-        if {$bulk ne "B"} {
-            error "$who: finger $name has its body on $bulk, not B"
-        }
-        set sides [lsort [list $drain $source]]
-        if {$drain eq "S" && $gate eq "S" && $source eq "S"} {
-            continue
-        } elseif {$gate eq "GA" && $sides eq {DA S}} {
-            dict lappend devices A [list [dict get $size W] [dict get $size L]]
-        } elseif {$gate eq "GB" && $sides eq {DB S}} {
-            dict lappend devices B [list [dict get $size W] [dict get $size L]]
-        } else {
-            error "$who: finger $name on $drain $gate $source belongs to neither device A, device B nor the dummies"
-        }
-    }
-
-    set types [lsort -unique $types]
-    if {[llength $types] > 1} {
-        error "$who holds both nfet and pfet"
-    }
+# W, L and finger count of device A, which device B must share
+proc offset::matched {cell description} {
+    set sizes {}
     foreach device {A B} {
-        if {![llength [dict get $devices $device]]} {
-            error "$who has no finger of device $device"
-        }
-        if {[llength [lsort -unique -real -index 0 [dict get $devices $device]]] != 1
-                || [llength [lsort -unique -real -index 1 [dict get $devices $device]]] != 1} {
-            error "$who: the fingers of device $device differ in W or L ([dict get $devices $device])"
-        }
+        lappend sizes [bench::size "fingers of device $device of $cell" [bench::devices $description $device]]
     }
-    lassign [lindex [dict get $devices A] 0] width length
-    lassign [lindex [dict get $devices B] 0] width_b length_b
-    set count   [llength [dict get $devices A]]
-    set count_b [llength [dict get $devices B]]
-    if {$width != $width_b || $length != $length_b || $count != $count_b} {
-        error "$who: device A has $count fingers of W=$width L=$length, device B $count_b of W=$width_b L=$length_b"
+    lassign $sizes first second
+    if {[lindex $first 0] != [lindex $second 0] || [lindex $first 1] != [lindex $second 1]
+            || [lindex $first 2] != [lindex $second 2]} {
+        error [format "%s: device A has %d fingers of W=%s L=%s, device B %d of W=%s L=%s" $cell \
+            [lindex $first 2] [lindex $first 0] [lindex $first 1] [lindex $second 2] [lindex $second 0] [lindex $second 1]]
     }
-    return [dict create ports $found type [lindex $types 0] w $width l $length fingers $count]
+    return $first
 }
 
 # ==============================================================================
@@ -149,7 +109,7 @@ proc offset::describe {cell text} {
 proc offset::pelgrom {type width length fingers} {
     variable matching
     if {![dict exists $matching $type]} {
-        error "offset: no matching constant for '$type'"
+        error "no matching constant for '$type'"
     }
     set constant [dict get $matching $type]
     if {$type eq "nfet"} {
@@ -195,7 +155,7 @@ proc offset::pair {suffix subckt ports type bias} {
         switch -- $port {
             DA - DB - GA - GB - S {lappend connect [string tolower $port]_$suffix}
             B                     {lappend connect $low}
-            default {error "offset: port $port of $subckt is not DA, DB, GA, GB, S or B"}
+            default {error "port $port of $subckt is not DA, DB, GA, GB, S or B"}
         }
     }
     return [list \
@@ -244,44 +204,17 @@ proc offset::deck {cell description header netlist schematic} {
         lappend pairs {*}[pair $suffix $subckt $ports $type $bias]
     }
     return [join [list \
-        "* offset $cell" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        ".include \"$schematic\"" \
+        {*}[bench::preamble "offset $cell" [list $header $netlist $schematic]] \
         "vsupply supply 0 {vdd}" \
         {*}$pairs \
-        ".control" \
-        "set num_threads=1" \
-        "op" \
-        {*}[probes [suffixes] $type] \
-        ".endc" \
-        ".end" ""] \n]
+        {*}[bench::control \
+            "op" \
+            {*}[probes [suffixes] $type]]] \n]
 }
 
 # ==============================================================================
 # Result
 # ==============================================================================
-
-# Values of the named vectors in ngspice's output, each printed once and finite
-proc offset::readings {output names} {
-    set errors [regexp -all -inline -line -nocase {^.*(?:\merror\M|aborted|timestep too small|no convergence|iteration limit).*$} $output]
-    if {[llength $errors]} {
-        error "offset: ngspice reported: [lindex $errors 0]"
-    }
-    set values {}
-    foreach name $names {
-        set found [regexp -all -inline -line -nocase "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $output]
-        if {[llength $found] != 2} {
-            error "offset: ngspice printed $name [expr {[llength $found] / 2}] times, not once"
-        }
-        set value [lindex $found 1]
-        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-            error "offset: $name '$value' is not a number"
-        }
-        lappend values $value
-    }
-    return $values
-}
 
 # Offset of each pair in V. A pair whose outputs are left apart by more than
 # the limit has not been balanced by its servo, and fails, as does one whose
@@ -293,12 +226,12 @@ proc offset::offsets {output suffixes} {
         lappend names vos_$suffix balance_$suffix headroom_$suffix
     }
     set offsets {}
-    foreach {vos balance headroom} [readings $output $names] suffix $suffixes {
+    foreach {vos balance headroom} [bench::readings $output $names] suffix $suffixes {
         if {abs($balance) > $balance_limit} {
-            error [format "offset: the %s pair is not balanced, V(DA) - V(DB) = %.6g mV at the servo's solution" $suffix [expr {$balance * 1e3}]]
+            error [format "the %s pair is not balanced, V(DA) - V(DB) = %.6g mV at the servo's solution" $suffix [expr {$balance * 1e3}]]
         }
         if {$headroom < 0} {
-            error [format "offset: the tail node of the %s pair stands %.6g mV beyond its rail" $suffix [expr {-$headroom * 1e3}]]
+            error [format "the tail node of the %s pair stands %.6g mV beyond its rail" $suffix [expr {-$headroom * 1e3}]]
         }
         lappend offsets $vos
     }
@@ -327,59 +260,17 @@ proc offset::figures {offsets sigma tail} {
 # Main
 # ==============================================================================
 
-proc offset::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Simulates the pair in folder and returns its figures
-proc offset::run {cell path header netlist folder} {
-    if {![file readable $path]} {
-        error "offset: no schematic $path; run make first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set description [describe $cell $text]
-
-    set schematic [file join $folder schematic.spice]
-    write $schematic [rowid::rename $cell $text]
-    set deckpath [file join $folder offset.spice]
-    write $deckpath [deck $cell $description $header $netlist $schematic]
-
-    set status [catch {exec ngspice -b $deckpath 2>@1} output]
-    write [file join $folder offset.out] $output
-    if {$status} {
-        error "offset: ngspice failed: [string range $output end-600 end]"
-    }
-
-    dict with description {}
+proc offset::measure {cell description header netlist folder} {
+    set found [describe $cell $description]
+    set schematic [bench::schematic $cell $folder]
+    set output [bench::simulate $folder offset [deck $cell $found $header $netlist $schematic]]
+    dict with found {}
     set sigma [pelgrom $type $w $l $fingers]
     set tail [dict get [bias $type $w $l $fingers] tail]
     return [figures [offsets $output [suffixes]] $sigma $tail]
 }
 
-proc offset::main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh benches/offset.tcl CELL"
-    }
-    set cell [lindex $arguments 0]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)]} {
-            error "offset: $name is not set; run this bench through signoff"
-        }
-    }
-    set figures [run $cell [file join build spice $cell.spice] \
-        $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR)]
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
-if {[info exists argv0] && [file tail $argv0] eq "offset.tcl"} {
-    if {[catch {offset::main $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+if {[bench::invoked]} {
+    bench::main offset {bench::command offset::measure $argv "tclsh benches/offset.tcl CELL"}
 }

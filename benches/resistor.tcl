@@ -23,22 +23,16 @@ namespace eval resistor {
     variable hand_high  1.4
 }
 
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
 # ==============================================================================
-# Schematic
+# The cell
 # ==============================================================================
 
-# Ports, the tap and the resistor segments (model and L in um) from the
-# schematic text. The ports are A, B, SUB and exactly one tap.
-proc resistor::describe {cell text} {
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
-        error "resistor: the schematic has no .subckt $cell"
-    }
-    set ports [string trim $ports]
-    foreach port {A B SUB} {
-        if {$port ni $ports} {
-            error "resistor: the schematic of $cell has no port $port (ports: $ports)"
-        }
-    }
+# Ports, the tap and the resistor segments (model and L in um). The ports
+# are A, B, SUB and exactly one tap.
+proc resistor::describe {cell description} {
+    set ports [bench::ports $cell $description {A B SUB}]
     set taps {}
     foreach port $ports {
         if {$port ni {A B SUB}} {
@@ -46,29 +40,15 @@ proc resistor::describe {cell text} {
         }
     }
     if {[llength $taps] != 1} {
-        error "resistor: the schematic of $cell has [llength $taps] taps ([join $taps {, }]), not one besides A, B and SUB"
+        error "$cell has [llength $taps] taps ([join $taps {, }]), not one besides A, B and SUB"
     }
-    set segments {}
-    foreach {line model length} [regexp -all -inline -line -nocase \
-            {^XR\S*\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_xhigh_po_\d+p\d+)\s+L=(\S+)\s*$} $text] {
-        if {![string is double -strict $length] || $length <= 0} {
-            error "resistor: segment length '$length' of $cell is not a positive number"
-        }
-        lappend segments [list $model $length]
-    }
+    set segments [lmap device [bench::devices $description segment] {
+        list [dict get $device model] [dict get $device l]
+    }]
     if {[llength $segments] == 0} {
-        error "resistor: the schematic of $cell holds no xhigh_po segment"
+        error "$cell holds no xhigh_po segment"
     }
     return [dict create ports $ports tap [lindex $taps 0] segments $segments]
-}
-
-# The schematic under another name, so that it stands beside the extracted cell
-proc resistor::rename {cell text} {
-    set renamed [regsub -all -line -nocase "^(\\.subckt|\\.ends)(\\s+)$cell\\M" $text "\\1\\2${cell}_schematic"]
-    if {$renamed eq $text} {
-        error "resistor: cannot rename .subckt $cell"
-    }
-    return $renamed
 }
 
 # ==============================================================================
@@ -78,75 +58,32 @@ proc resistor::rename {cell text} {
 # Both cells from A to B at the drive, tap open, substrate at B
 proc resistor::deck {cell ports tap header netlist schematic} {
     variable drive
-    set nodes {}
-    foreach suffix {extracted schematic} {
-        set connect {}
-        foreach port $ports {
-            if {$port eq "A"} {
-                lappend connect a_$suffix
-            } elseif {$port eq $tap} {
-                lappend connect tap_$suffix
-            } elseif {$port in {B SUB}} {
-                lappend connect 0
-            } else {
-                error "resistor: port $port of $cell is not A, B, SUB or the tap $tap"
-            }
-        }
-        dict set nodes $suffix $connect
-    }
+    set nodes [dict create A a_@ $tap tap_@ B 0 SUB 0]
     return [join [list \
-        "* resistor $cell" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        ".include \"$schematic\"" \
+        {*}[bench::preamble "resistor $cell" [list $header $netlist $schematic]] \
         "vdrive drive 0 $drive" \
         "vextracted drive a_extracted 0" \
         "vschematic drive a_schematic 0" \
-        "xextracted [dict get $nodes extracted] $cell" \
-        "xschematic [dict get $nodes schematic] ${cell}_schematic" \
-        ".control" \
-        "set num_threads=1" \
-        "op" \
-        "print v(tap_extracted) v(tap_schematic) abs(i(vextracted)) abs(i(vschematic))" \
-        ".endc" \
-        ".end" ""] \n]
+        {*}[bench::instances $cell $ports $nodes] \
+        {*}[bench::control op "print v(tap_extracted) v(tap_schematic) abs(i(vextracted)) abs(i(vschematic))"]] \n]
 }
 
 # ==============================================================================
 # Result
 # ==============================================================================
 
-# One printed value of ngspice's output; it must be there once and finite
-proc resistor::reading {output name} {
-    set pattern "^\\s*[string map {( \\( ) \\)} $name]\\s*=\\s*(\\S+)\\s*\$"
-    set found [regexp -all -inline -line -nocase $pattern $output]
-    if {[llength $found] != 2} {
-        error "resistor: ngspice printed [expr {[llength $found] / 2}] values of $name, not one"
-    }
-    set value [lindex $found 1]
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-        error "resistor: $name '$value' is not a number"
-    }
-    return $value
-}
-
 # Tap voltage and current of each cell. The current must be above 1 nA and
 # the tap strictly between B and A.
 proc resistor::readings {output} {
     variable drive
-    set errors [regexp -all -inline -line -nocase {^.*(?:\merror\M|simulation\(s\) aborted|timestep too small).*$} $output]
-    if {[llength $errors]} {
-        error "resistor: ngspice reported: [lindex $errors 0]"
-    }
     set values {}
     foreach suffix {extracted schematic} {
-        set tap [reading $output v(tap_$suffix)]
-        set current [reading $output abs(i(v$suffix))]
+        lassign [bench::readings $output [list v(tap_$suffix) abs(i(v$suffix))]] tap current
         if {$current < 1e-9} {
-            error "resistor: current of the $suffix cell is $current A, so A and B are not joined"
+            error "current of the $suffix cell is $current A, so A and B are not joined"
         }
         if {$tap <= 0.0 || $tap >= $drive} {
-            error "resistor: tap of the $suffix cell is at $tap V, not between B at 0 V and A at $drive V"
+            error "tap of the $suffix cell is at $tap V, not between B at 0 V and A at $drive V"
         }
         dict set values $suffix [list $tap $current]
     }
@@ -183,7 +120,7 @@ proc resistor::figures {values} {
 # Width in um from the model's name, as 0p69 for 0.69 um
 proc resistor::width {model} {
     if {![regexp {_(\d+)p(\d+)$} $model -> whole fraction]} {
-        error "resistor: model $model carries no width"
+        error "model $model carries no width"
     }
     return [expr {double("$whole.$fraction")}]
 }
@@ -194,7 +131,7 @@ proc resistor::hand {width length} {
     variable head_ohm_um
     variable head_width_um
     if {$width <= 0 || $length <= 0} {
-        error "resistor: a segment of $width x $length um has no squares"
+        error "a segment of $width x $length um has no squares"
     }
     return [expr {$sheet_ohms * $length / $width + 2.0 * $head_ohm_um / ($width + $head_width_um)}]
 }
@@ -202,7 +139,7 @@ proc resistor::hand {width length} {
 # Segments, each a model and L, alone at 1 V in one deck; returns the ohms
 # of each
 proc resistor::simulate {segments header folder} {
-    set lines [list "* resistor segments" ".include \"$header\""]
+    set lines [bench::preamble "resistor segments" [list $header]]
     set prints {}
     set index 0
     foreach segment $segments {
@@ -211,22 +148,12 @@ proc resistor::simulate {segments header folder} {
         lappend lines "vsegment$index end$index 0 1" "xsegment$index end$index 0 0 $model L=$length"
         lappend prints "abs(i(vsegment$index))"
     }
-    lappend lines ".control" "set num_threads=1" "op" "print [join $prints]" ".endc" ".end" ""
-    set path [file join $folder segments.spice]
-    set channel [open $path w]
-    puts -nonewline $channel [join $lines \n]
-    close $channel
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        error "resistor: ngspice failed on the segments: [string range $output end-400 end]"
-    }
-    set channel [open [file join $folder segments.out] w]
-    puts -nonewline $channel $output
-    close $channel
+    lappend lines {*}[bench::control op "print [join $prints]"]
+    set output [bench::simulate $folder segments [join $lines \n]]
     set ohms {}
-    foreach name $prints {
-        set current [reading $output $name]
+    foreach name $prints current [bench::readings $output $prints] {
         if {$current < 1e-9} {
-            error "resistor: $name is $current A, so the segment is open"
+            error "$name is $current A, so the segment is open"
         }
         lappend ohms [expr {1.0 / $current}]
     }
@@ -238,7 +165,7 @@ proc resistor::compare {simulated hand} {
     variable hand_low
     variable hand_high
     if {$hand <= 0} {
-        error "resistor: a hand figure of $hand ohm cannot be compared"
+        error "a hand figure of $hand ohm cannot be compared"
     }
     set ratio [expr {$simulated / $hand}]
     return [list [expr {$ratio >= $hand_low && $ratio <= $hand_high}] $ratio]
@@ -248,50 +175,15 @@ proc resistor::compare {simulated hand} {
 # Main
 # ==============================================================================
 
-proc resistor::main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh benches/resistor.tcl CELL"
-    }
-    set cell [lindex $arguments 0]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)]} {
-            error "resistor: $name is not set; run this bench through signoff"
-        }
-    }
-    set path [file join build spice $cell.spice]
-    if {![file readable $path]} {
-        error "resistor: no schematic $path; run make first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set description [describe $cell $text]
-
-    set folder $::env(SIGNOFF_DIR)
-    set schematic [file join $folder schematic.spice]
-    set channel [open $schematic w]
-    puts -nonewline $channel [rename $cell $text]
-    close $channel
-    set deckpath [file join $folder resistor.spice]
-    set channel [open $deckpath w]
-    puts -nonewline $channel [deck $cell [dict get $description ports] [dict get $description tap] \
-        $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $schematic]
-    close $channel
-
-    if {[catch {exec ngspice -b $deckpath 2>@1} output]} {
-        error "resistor: ngspice failed: [string range $output end-600 end]"
-    }
-    set channel [open [file join $folder resistor.out] w]
-    puts -nonewline $channel $output
-    close $channel
-    foreach {name value} [figures [readings $output]] {
-        puts [format "%s = %.6g" $name $value]
-    }
+# Deck, output and figures
+proc resistor::measure {cell description header netlist folder} {
+    set found [describe $cell $description]
+    set schematic [bench::schematic $cell $folder]
+    set output [bench::simulate $folder resistor \
+        [deck $cell [dict get $found ports] [dict get $found tap] $header $netlist $schematic]]
+    return [figures [readings $output]]
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "resistor.tcl"} {
-    if {[catch {resistor::main $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+if {[bench::invoked]} {
+    bench::main resistor {bench::command resistor::measure $argv "tclsh benches/resistor.tcl CELL"}
 }

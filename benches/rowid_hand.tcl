@@ -91,7 +91,7 @@ proc rowid_hand::model {cell options} {
     set mcons [lsort -integer -index 1 $mcons]
     set count [llength $row]
     if {[llength $areas] != $count + 1 || [llength $mcons] != $count + 1} {
-        error "rowid_hand: $cell plans [llength $areas] contact columns for $count fingers"
+        error "$cell plans [llength $areas] contact columns for $count fingers"
     }
 
     # Strips
@@ -108,7 +108,7 @@ proc rowid_hand::model {cell options} {
         set mcon [expr {[cuts [expr {$x2 - $x1}] {*}$mcon_grid] * [cuts [expr {$y2 - $y1}] {*}$mcon_grid]}]
         set via [llength [lsearch -all -exact $vias $middle]]
         if {$licon < 1 || $mcon < 1 || $via < 1} {
-            error "rowid_hand: the strip of $cell at x = $middle nm holds $licon licon, $mcon mcon, $via via1"
+            error "the strip of $cell at x = $middle nm holds $licon licon, $mcon mcon, $via via1"
         }
         set ohms [expr {[dict get $licon_ohms $type] / $licon + $mcon_ohms / $mcon + $via_ohms / $via}]
         lappend strips [dict create net $net middle $middle licon $licon mcon $mcon via $via ohms $ohms]
@@ -158,7 +158,7 @@ proc rowid_hand::deck {cell model} {
         lassign [dict get $finger finger] name d g s
         foreach net [list $d $g $s] {
             if {![dict exists $plain $net]} {
-                error "rowid_hand: $cell has net $net, not D, G or S"
+                error "$cell has net $net, not D, G or S"
             }
         }
         lappend lines "xplain[incr index] [dict get $plain $d] [dict get $plain $g] [dict get $plain $s] [dict get $plain B] [dict get $kind model] $size"
@@ -182,22 +182,13 @@ proc rowid_hand::deck {cell model} {
         incr index
     }
 
-    lappend lines ".control" "set num_threads=1" "op" "print abs(i(vplain)) abs(i(vwired))" ".endc" ".end" ""
+    lappend lines {*}[bench::control op "print abs(i(vplain)) abs(i(vwired))"]
     return [join $lines \n]
 }
 
 proc rowid_hand::simulate {cell model folder} {
     file mkdir $folder
-    set path [file join $folder rowid_hand.spice]
-    set channel [open $path w]
-    puts -nonewline $channel [deck $cell $model]
-    close $channel
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        error "rowid_hand: ngspice failed on $cell: [string range $output end-400 end]"
-    }
-    set channel [open [file join $folder rowid_hand.out] w]
-    puts -nonewline $channel $output
-    close $channel
+    set output [bench::simulate $folder rowid_hand [deck $cell $model]]
     lassign [rowid::currents $output {vplain vwired}] plain wired
     return [expr {100.0 * ($wired / $plain - 1.0)}]
 }
@@ -210,23 +201,23 @@ proc rowid_hand::simulate {cell model folder} {
 # must parse and every row and corner appear once
 proc rowid_hand::values {path} {
     if {![file readable $path]} {
-        error "rowid_hand: no $path; run signoff first"
+        error "no $path; run signoff first"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "rowid_hand: $path does not start with sign-off's header"
+        error "$path does not start with sign-off's header"
     }
     set values [dict create]
     foreach line [lrange $lines 1 end] {
         # csv::split reads an unclosed quote as text, so quotes are counted first
         if {[regexp -all {"} $line] % 2 || [catch {csv::split $line} fields] || [llength $fields] != 5} {
-            error "rowid_hand: cannot parse '$line' in $path"
+            error "cannot parse '$line' in $path"
         }
         lassign $fields row where value
         if {[dict exists $values $row $where]} {
-            error "rowid_hand: $path holds $row at $where twice"
+            error "$path holds $row at $where twice"
         }
         dict set values $row $where $value
     }
@@ -237,11 +228,11 @@ proc rowid_hand::values {path} {
 proc rowid_hand::extracted {values cell} {
     variable corner
     if {![dict exists $values rowid_$cell $corner]} {
-        error "rowid_hand: values.csv holds no rowid_$cell at $corner"
+        error "values.csv holds no rowid_$cell at $corner"
     }
     set value [dict get $values rowid_$cell $corner]
     if {![string is double -strict $value]} {
-        error "rowid_hand: value '$value' of rowid_$cell at $corner is not a number"
+        error "value '$value' of rowid_$cell at $corner is not a number"
     }
     return $value
 }
@@ -255,7 +246,7 @@ proc rowid_hand::compare {extracted hand} {
     variable ratio_low
     variable ratio_high
     if {$hand == 0.0} {
-        error "rowid_hand: the hand loss is zero, so nothing can be compared"
+        error "the hand loss is zero, so nothing can be compared"
     }
     set ratio [expr {$extracted / $hand}]
     set pass [expr {$ratio >= $ratio_low && $ratio <= $ratio_high}]
@@ -282,7 +273,7 @@ proc rowid_hand::rows {path} {
         }
     }
     if {[llength $rows] == 0} {
-        error "rowid_hand: $path holds no finger row"
+        error "$path holds no finger row"
     }
     return $rows
 }
@@ -309,15 +300,13 @@ proc rowid_hand::main {arguments} {
     }
     set failed [outside $losses]
     if {[llength $failed]} {
-        error [format "rowid_hand: extracted and hand losses disagree for %s (ratio bounds %.2f to %.2f)" \
+        error [format "extracted and hand losses disagree for %s (ratio bounds %.2f to %.2f)" \
             [join $failed {, }] $ratio_low $ratio_high]
     }
     puts [format "rowid_hand: pass (ratio bounds %.2f to %.2f)" $ratio_low $ratio_high]
+    return {}
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "rowid_hand.tcl"} {
-    if {[catch {rowid_hand::main $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+if {[bench::invoked]} {
+    bench::main rowid_hand {rowid_hand::main $argv}
 }

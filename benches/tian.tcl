@@ -5,7 +5,7 @@
 # Run by signoff as the post of the tian deck, with SIGNOFF_DIR set. FILE
 # defaults to $SIGNOFF_DIR/tian.dat, written by "wrdata tian.dat loopgain".
 
-source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval tian {
     # Points a sweep must hold
@@ -29,7 +29,7 @@ proc tian::read {path} {
     set frequencies {}
     set reals {}
     set imaginaries {}
-    foreach row [wrdata::rows $path "loop gain file" 3 "frequency, real and imaginary" $least] {
+    foreach row [bench::rows $path "loop gain file" 3 "frequency, real and imaginary" $least] {
         lassign $row line frequency real imaginary
         if {$frequency <= 0} {
             error "line $line of $path has frequency $frequency, which is not positive"
@@ -181,28 +181,6 @@ proc tian::margins {sweep} {
         gm_bound    $bound]
 }
 
-# ==============================================================================
-# Main
-# ==============================================================================
-
-proc tian::main {arguments} {
-    if {[llength $arguments] > 1} {
-        error "usage: tclsh benches/tian.tcl \[FILE\]"
-    }
-    if {[llength $arguments]} {
-        set path [lindex $arguments 0]
-    } else {
-        set path [file join [wrdata::folder file] tian.dat]
-    }
-    set figures [margins [read $path]]
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {tian::main $::argv} message]} {
-        puts stderr "tian: $message"
-        exit 1
-    }
+if {[bench::invoked]} {
+    bench::main tian {tian::margins [tian::read [bench::path $argv "tclsh benches/tian.tcl \[FILE\]" tian.dat]]}
 }

@@ -2,6 +2,7 @@
 # structure.py  guard rings, end dummies and centroids of MOS rows
 # ------------------------------------------------------------------------------
 # Usage: klayout -b -r checks/structure.py -rd files="A.gds B.gds ..."
+#    or: python3 checks/structure.py A.gds B.gds ...   (with KLayout's module)
 # Exit status: 0 when every cell passes, 1 on any finding, 2 when a file
 # cannot be checked. KLayout exits with the code given to sys.exit, and with
 # 1 after an uncaught exception.
@@ -11,7 +12,11 @@ import os
 import sys
 from fractions import Fraction
 
-import pya
+# Inside KLayout the module is pya; a plain Python has KLayout's own package
+try:
+    import pya
+except ImportError:
+    import klayout.db as pya
 
 
 # ==============================================================================
@@ -425,4 +430,7 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    sys.exit(main(globals().get("files", "")))
+    # KLayout passes the files with -rd, a plain Python on its command line
+    if "files" in globals():
+        sys.exit(main(globals()["files"]))
+    sys.exit(main(" ".join(sys.argv[1:])))

@@ -125,11 +125,8 @@ proc fukumag::fingers {cell args} {
     set straps [fukumag::fingers::straps $who $wnm $current $rows]
     set layout [fukumag::fingers::plan $who $type $wnm $lnm $nf $rows $contacts $current $straps $ringwidth]
 
-    set folder [fukumag::options::folder]
-    fukumag::geom::write_views $cell [dict get $layout shapes] [dict get $layout labels] \
-        [fukumag::netlist::subckt $cell [dict get $layout ports] [dict get $layout devices]] $folder
-    return [dict create cell $cell bbox [dict get $layout outer] pins [dict get $layout ports] \
-        devices [dict get $layout devices] straps $straps reach [dict get $layout reach]]
+    set result [fukumag::netlist::write fingers $cell $type $layout]
+    return [dict merge $result [dict create straps $straps reach [dict get $layout reach]]]
 }
 
 # The whole array in its ring, drawn in memory
@@ -232,7 +229,7 @@ proc fukumag::fingers::plan {who type wnm lnm nf rows contacts current straps ri
     set counter 0
     for {set index 0} {$index < $rows} {incr index} {
         for {set finger 0} {$finger < $nf} {incr finger} {
-            lappend devices [dict create name M[incr counter] model [dict get $kind model] \
+            lappend devices [dict create name M[incr counter] role M model [dict get $kind model] \
                 d D g G s S b "" w $wnm l $lnm]
         }
     }

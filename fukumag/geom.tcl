@@ -128,17 +128,18 @@ proc fukumag::geom::via1 {cx cy} {
 # ==============================================================================
 
 # Paints shapes and ports into a fresh Magic cell, then writes CELL.mag and
-# CELL.gds into folder/layout and the netlist into folder/spice. All views
-# are written into a scratch folder first and renamed together, so a failed
-# build leaves no half-written or mismatched view.
-proc fukumag::geom::write_views {cell shapes ports netlist folder} {
+# CELL.gds into folder/layout, and the netlist and the description into
+# folder/spice. All views are written into a scratch folder first and renamed
+# together, so a failed build leaves no half-written or mismatched view.
+proc fukumag::geom::write_views {cell shapes ports netlist description folder} {
     if {[catch {::magic::tech name}]} {
         error "geom: $cell must be drawn inside Magic"
     }
     set targets [dict create \
         $cell.mag   [file join $folder layout $cell.mag] \
         $cell.gds   [file join $folder layout $cell.gds] \
-        $cell.spice [file join $folder spice $cell.spice]]
+        $cell.spice [file join $folder spice $cell.spice] \
+        $cell.dict  [file join $folder spice $cell.dict]]
     dict for {name target} $targets {
         if {[file isdirectory $target]} {
             error "geom: $target is a folder, so $cell cannot be written"
@@ -182,9 +183,11 @@ proc fukumag::geom::write_views {cell shapes ports netlist folder} {
         if {$written} {
             return -options $options $message
         }
-        set channel [open [file join $scratch $cell.spice] w]
-        puts -nonewline $channel $netlist
-        close $channel
+        foreach {name text} [list $cell.spice $netlist $cell.dict $description] {
+            set channel [open [file join $scratch $name] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
         dict for {name target} $targets {
             if {![file isfile [file join $scratch $name]]} {
                 error "geom: Magic wrote no $name"

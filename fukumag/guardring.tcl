@@ -229,11 +229,7 @@ proc fukumag::guardring {cell args} {
         set drawn [fukumag::ring::around $who $type $corners $width $net $row]
     }
 
-    set folder [fukumag::options::folder]
-    fukumag::geom::write_views $cell [dict get $drawn shapes] [dict get $drawn labels] \
-        [fukumag::netlist::subckt $cell [dict get $drawn ports] [dict get $drawn devices]] $folder
-    return [dict create cell $cell bbox [dict get $drawn outer] pins [dict get $drawn ports] \
-        devices [dict get $drawn devices]]
+    return [fukumag::netlist::write guardring $cell [dict get $kind device] $drawn]
 }
 
 # The ring of a device type around a row, at its clearance, as the body (B

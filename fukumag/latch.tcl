@@ -31,9 +31,6 @@ proc fukumag::latch {cell args} {
     set row [fukumag::match::rows $who $type $options $rowfingers $devices $routing {QA QB S}]
 
     set drawn [fukumag::ring::enclose $who $type $row $ringwidth]
-    set folder [fukumag::options::folder]
-    fukumag::geom::write_views $cell [dict get $drawn shapes] [dict get $drawn labels] \
-        [fukumag::netlist::subckt $cell [dict get $drawn ports] [dict get $drawn devices]] $folder
-    return [dict create cell $cell bbox [dict get $drawn outer] pins [dict get $drawn ports] \
-        devices [dict get $drawn devices] placement $placement]
+    set result [fukumag::netlist::write latch $cell $type $drawn]
+    return [dict merge $result [dict create placement $placement]]
 }

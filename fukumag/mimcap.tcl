@@ -50,7 +50,7 @@ proc fukumag::mimcap::plan {wnm lnm rows cols dummies} {
             set edge [expr {$row < $ring || $row >= $allrows - $ring || $col < $ring || $col >= $allcols - $ring}]
             if {!$edge} {
                 lappend active [list $x1 $y1 $x2 $y2]
-                lappend devices [dict create name C[incr counter] model sky130_fd_pr__cap_mim_m3_1 \
+                lappend devices [dict create name C[incr counter] role unit model sky130_fd_pr__cap_mim_m3_1 \
                     pins {TOP BOT} w $wnm l $lnm]
                 continue
             }
@@ -76,7 +76,7 @@ proc fukumag::mimcap::plan {wnm lnm rows cols dummies} {
             lappend shapes [fukumag::geom::rect metal4 [expr {min($x1, $vx - $half)}] [expr {min($y1, $vy - $half)}] \
                 [expr {max($x2, $vx + $half)}] [expr {max($y2, $vy + $half)}]]
             lappend shapes [fukumag::geom::centred via3 $vx $vy $via $via]
-            lappend devices [dict create name CD[incr dummycount] model sky130_fd_pr__cap_mim_m3_1 \
+            lappend devices [dict create name CD[incr dummycount] role dummy model sky130_fd_pr__cap_mim_m3_1 \
                 pins {BOT BOT} w $wnm l $lnm]
         }
     }
@@ -118,9 +118,5 @@ proc fukumag::mimcap {cell args} {
         ports {TOP BOT} devices [dict get $plan devices]]
     set drawn [fukumag::ring::enclose $who nfet $row $ringwidth SUB]
 
-    set folder [fukumag::options::folder]
-    fukumag::geom::write_views $cell [dict get $drawn shapes] [dict get $drawn labels] \
-        [fukumag::netlist::subckt $cell [dict get $drawn ports] [dict get $drawn devices]] $folder
-    return [dict create cell $cell bbox [dict get $drawn outer] pins [dict get $drawn ports] \
-        devices [dict get $drawn devices]]
+    return [fukumag::netlist::write mimcap $cell "" $drawn]
 }

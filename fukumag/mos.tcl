@@ -238,7 +238,7 @@ proc fukumag::mos::row {who type options arguments {routing {}}} {
         } else {
             set instance M[incr counter]
         }
-        lappend devicelist [dict create name $instance model [dict get $kind model] \
+        lappend devicelist [dict create name $instance role $name model [dict get $kind model] \
             d $d g $g s $s b "" w $wnm l $lnm]
     }
 

@@ -16,9 +16,5 @@ proc fukumag::mosrow {cell args} {
 
     set drawn [fukumag::ring::enclose $who $type $row $ringwidth]
 
-    set folder [fukumag::options::folder]
-    fukumag::geom::write_views $cell [dict get $drawn shapes] [dict get $drawn labels] \
-        [fukumag::netlist::subckt $cell [dict get $drawn ports] [dict get $drawn devices]] $folder
-    return [dict create cell $cell bbox [dict get $drawn outer] pins [dict get $drawn ports] \
-        devices [dict get $drawn devices]]
+    return [fukumag::netlist::write mosrow $cell $type $drawn]
 }

@@ -169,7 +169,7 @@ proc fukumag::resistor::plan {who wnm lnm segments dummies taps ringwidth} {
     for {set index 0} {$index < $count} {incr index} {
         set segment [expr {$index - $dummies}]
         if {$segment >= 0 && $segment < $segments} {
-            lappend devices [dict create name R[expr {$segment + 1}] model $model \
+            lappend devices [dict create name R[expr {$segment + 1}] role segment model $model \
                 r0 [lindex $nets $segment] r1 [lindex $nets [expr {$segment + 1}]] sub $body w $wnm l $lnm]
             continue
         }
@@ -177,7 +177,7 @@ proc fukumag::resistor::plan {who wnm lnm segments dummies taps ringwidth} {
         lappend shapes \
             [fukumag::geom::rect locali $x1 $bottom [expr {$x1 + $wnm}] 0] \
             [fukumag::geom::rect locali $x1 $height [expr {$x1 + $wnm}] $top]
-        lappend devices [dict create name D[incr dummycount] model $model \
+        lappend devices [dict create name D[incr dummycount] role dummy model $model \
             r0 $body r1 $body sub $body w $wnm l $lnm]
     }
 
@@ -225,9 +225,5 @@ proc fukumag::resistor {cell args} {
 
     set drawn [fukumag::resistor::plan $who $wnm $lnm $segments $dummies $taps $ringwidth]
 
-    set folder [fukumag::options::folder]
-    fukumag::geom::write_views $cell [dict get $drawn shapes] [dict get $drawn labels] \
-        [fukumag::resistor::subckt $cell [dict get $drawn ports] [dict get $drawn devices]] $folder
-    return [dict create cell $cell bbox [dict get $drawn outer] pins [dict get $drawn ports] \
-        devices [dict get $drawn devices]]
+    return [fukumag::netlist::write resistor $cell "" $drawn fukumag::resistor::subckt]
 }

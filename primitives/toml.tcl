@@ -48,6 +48,74 @@ set half_limit_pct 1
 # Matched nets: capacitance difference over the mean
 set netcap_limit_pct 1.5
 
+# ==============================================================================
+# Benches of each primitive kind
+# ==============================================================================
+
+# Each kind lists its benches in order: the bench's name, whether it runs
+# only on a cell with equal branches, and its rows. A row is its name,
+# figure, least and greatest value, unit, about and extra lines; {cell}
+# stands for the cell's name.
+set benches [dict create \
+    mosrow [list \
+        [list rowid 0 [list \
+            [list rowid id_error_pct -$rowid_limit_pct $rowid_limit_pct % \
+                "drain current of {cell}, extracted with rc, against its schematic at |VGS| = |VDS| = VIN"]]]] \
+    mirror [list \
+        [list mirror 0 [list \
+            [list mirror error_pct -$mirror_limit_pct $mirror_limit_pct % \
+                "output current of {cell}, extracted with rc, against ratio times input current at equal drain voltages"]]] \
+        [list netcap 1 [list \
+            [list netcap_drain c_drain_mismatch_pct -$netcap_limit_pct $netcap_limit_pct % \
+                "capacitance of DA against DB of {cell}, extracted with rc, over their mean"]]]] \
+    diffpair [list \
+        [list offset 0 [list \
+            [list offset vos_mv -$offset_limit_mv $offset_limit_mv mV \
+                "systematic input offset of {cell}, extracted with rc, with matched loads"] \
+            [list sigma vos_rms_norm $sigma_low $sigma_high "" \
+                "offset sigma of {cell}, rms of eight extracted copies in each of 10 mismatch samples, against the Pelgrom estimate of the kit's threshold mismatch" \
+                [list "samples = 10" "statistic = \"mean\"" "corners = \[\"tt\"\]" \
+                    "reason = \"the Pelgrom estimate is one figure for a W and L, so it is compared at one point, the typical corner\""]]]] \
+        [list netcap 1 [list \
+            [list netcap_drain c_drain_mismatch_pct -$netcap_limit_pct $netcap_limit_pct % \
+                "capacitance of DA against DB of {cell}, extracted with rc, over their mean"] \
+            [list netcap_gate c_gate_mismatch_pct -$netcap_limit_pct $netcap_limit_pct % \
+                "capacitance of GA against GB of {cell}, extracted with rc, over their mean"]]]] \
+    latch [list \
+        [list latch 0 [list \
+            [list regen tau_ratio $hand_low $hand_high "" \
+                "regeneration time constant of {cell}, extracted with rc, over C / gm at its balanced point"]]] \
+        [list netcap 1 [list \
+            [list netcap_output c_output_mismatch_pct -$netcap_limit_pct $netcap_limit_pct % \
+                "capacitance of QA against QB of {cell}, extracted with rc, over their mean"]]]] \
+    fingers [list \
+        [list ron 0 [list \
+            [list ron ron_penalty_pct 0 $ron_limit_pct % \
+                "on-resistance of {cell}, extracted with rc, over its schematic's, less one, at |VGS| = VIN and |VDS| = 50 mV"]]] \
+        [list gate 0 [list \
+            [list gate_r gate_r_ratio $hand_low $hand_high "" \
+                "gate series resistance of {cell}, extracted with rc, over the hand figure of two-ended poly fingers"] \
+            [list gate_lumped gate_r_lumped_ratio $hand_low $hand_high "" \
+                "gate series resistance of {cell}, extracted with rc, over the hand figure of fingers fed from both ends to one gate node, as Magic extracts them"] \
+            [list gate_c gate_c_ratio $hand_low $hand_high "" \
+                "gate capacitance of {cell}, extracted with rc, over the kit's Cgg of one finger times the fingers"]]]] \
+    mimcap [list \
+        [list mimcap 0 [list \
+            [list cap c_ratio $mimcap_low $mimcap_high "" \
+                "capacitance between TOP and BOT of {cell}, extracted with c, over the nominal value of its units"]]]] \
+    resistor [list \
+        [list resistor 0 [list \
+            [list ratio ratio $ratio_low $ratio_high "" \
+                "voltage at the middle tap of {cell} over the voltage across it, extracted"] \
+            [list lower r_lower_error_pct -$half_limit_pct $half_limit_pct % \
+                "lower half of {cell}, extracted, against its schematic"] \
+            [list upper r_upper_error_pct -$half_limit_pct $half_limit_pct % \
+                "upper half of {cell}, extracted, against its schematic"]]]]]
+
+# ==============================================================================
+# Writer
+# ==============================================================================
+
 proc quoted {items} {
     set words {}
     foreach item $items {
@@ -56,23 +124,35 @@ proc quoted {items} {
     return "\[[join $words {, }]\]"
 }
 
-# A bench and its spec rows, each row a list of name, figure, min, max, unit,
-# about and optional extra lines
-proc rows {cell bench command rows} {
+# Three recorded attempts of a row out of reach, as listed in its row
+proc attempts {row} {
+    set records {}
+    foreach attempt {1 2 3} {
+        set record signoff/attempts/${row}_$attempt.txt
+        if {[file exists $record]} {
+            lappend records $record
+        }
+    }
+    return [expr {[llength $records] ? [list "out_of_reach = [quoted $records]"] : {}}]
+}
+
+# A bench of a cell and its spec rows
+proc rows {cell bench rows} {
     set lines [list "\[\[bench\]\]" \
-        "name = \"$bench\"" \
-        "command = \"$command\"" \
+        "name = \"${bench}_$cell\"" \
+        "command = \"tclsh benches/$bench.tcl $cell\"" \
         "cell = \"$cell\"" ""]
     foreach row $rows {
         lassign $row name figure min max unit about extra
+        set name ${name}_$cell
         lappend lines "\[\[spec\]\]" \
             "name = \"$name\"" \
-            "figure = \"$bench.$figure\"" \
+            "figure = \"${bench}_$cell.$figure\"" \
             "min = $min" \
             "max = $max" \
             "unit = \"$unit\"" \
-            "cell = \"$cell\"" {*}$extra \
-            "about = \"$about\"" ""
+            "cell = \"$cell\"" {*}$extra {*}[attempts $name] \
+            "about = \"[string map [list {{cell}} $cell] $about]\"" ""
     }
     return $lines
 }
@@ -88,8 +168,7 @@ proc equal {set} {
 }
 
 proc main {output} {
-    global root rowid_limit_pct mirror_limit_pct offset_limit_mv sigma_low sigma_high netcap_limit_pct \
-        ron_limit_pct hand_low hand_high mimcap_low mimcap_high ratio_low ratio_high half_limit_pct
+    global root benches
     set output [file normalize $output]
     cd $root
     set sets [fukumag::sets::read primitives/sets.tcl]
@@ -98,7 +177,7 @@ proc main {output} {
     foreach set $sets {
         set cell [dict get $set cell]
         lappend cells $cell
-        if {[dict get $set primitive] ne "guardring"} {
+        if {[dict exists $benches [dict get $set primitive]]} {
             lappend measured $set
         }
     }
@@ -118,94 +197,10 @@ proc main {output} {
         lappend lines "\[\[cell\]\]" "name = \"[dict get $set cell]\"" "parasitics = \"$parasitics\"" ""
     }
     foreach set $measured {
-        set cell [dict get $set cell]
-        switch -- [dict get $set primitive] {
-            mosrow {
-                lappend lines {*}[rows $cell rowid_$cell "tclsh benches/rowid.tcl $cell" [list \
-                    [list rowid_$cell id_error_pct -$rowid_limit_pct $rowid_limit_pct % \
-                        "drain current of $cell, extracted with rc, against its schematic at |VGS| = |VDS| = VIN"]]]
-            }
-            mirror {
-                lappend lines {*}[rows $cell mirror_$cell "tclsh benches/mirror.tcl $cell" [list \
-                    [list mirror_$cell error_pct -$mirror_limit_pct $mirror_limit_pct % \
-                        "output current of $cell, extracted with rc, against ratio times input current at equal drain voltages"]]]
-            }
-            diffpair {
-                lappend lines {*}[rows $cell offset_$cell "tclsh benches/offset.tcl $cell" [list \
-                    [list offset_$cell vos_mv -$offset_limit_mv $offset_limit_mv mV \
-                        "systematic input offset of $cell, extracted with rc, with matched loads"] \
-                    [list sigma_$cell vos_rms_norm $sigma_low $sigma_high "" \
-                        "offset sigma of $cell, rms of eight extracted copies in each of 10 mismatch samples, against the Pelgrom estimate of the kit's threshold mismatch" \
-                        [list "samples = 10" "statistic = \"mean\"" "corners = \[\"tt\"\]" \
-                            "reason = \"the Pelgrom estimate is one figure for a W and L, so it is compared at one point, the typical corner\""]]]]
-            }
-        }
-        if {[dict get $set primitive] eq "fingers"} {
-            set records {}
-            foreach attempt {1 2 3} {
-                set record signoff/attempts/ron_${cell}_$attempt.txt
-                if {[file exists $record]} {
-                    lappend records $record
-                }
-            }
-            set extra [expr {[llength $records] ? [list "out_of_reach = [quoted $records]"] : {}}]
-            lappend lines {*}[rows $cell ron_$cell "tclsh benches/ron.tcl $cell" [list \
-                [list ron_$cell ron_penalty_pct 0 $ron_limit_pct % \
-                    "on-resistance of $cell, extracted with rc, over its schematic's, less one, at |VGS| = VIN and |VDS| = 50 mV" \
-                    $extra]]]
-            lappend lines {*}[rows $cell gate_$cell "tclsh benches/gate.tcl $cell" [list \
-                [list gate_r_$cell gate_r_ratio $hand_low $hand_high "" \
-                    "gate series resistance of $cell, extracted with rc, over the hand figure of two-ended poly fingers"] \
-                [list gate_lumped_$cell gate_r_lumped_ratio $hand_low $hand_high "" \
-                    "gate series resistance of $cell, extracted with rc, over the hand figure of fingers fed from both ends to one gate node, as Magic extracts them"] \
-                [list gate_c_$cell gate_c_ratio $hand_low $hand_high "" \
-                    "gate capacitance of $cell, extracted with rc, over the kit's Cgg of one finger times the fingers"]]]
-        }
-        if {[dict get $set primitive] eq "mimcap"} {
-            lappend lines {*}[rows $cell mimcap_$cell "tclsh benches/mimcap.tcl $cell" [list \
-                [list cap_$cell c_ratio $mimcap_low $mimcap_high "" \
-                    "capacitance between TOP and BOT of $cell, extracted with c, over the nominal value of its units"]]]
-        }
-        if {[dict get $set primitive] eq "resistor"} {
-            lappend lines {*}[rows $cell resistor_$cell "tclsh benches/resistor.tcl $cell" [list \
-                [list ratio_$cell ratio $ratio_low $ratio_high "" \
-                    "voltage at the middle tap of $cell over the voltage across it, extracted"] \
-                [list lower_$cell r_lower_error_pct -$half_limit_pct $half_limit_pct % \
-                    "lower half of $cell, extracted, against its schematic"] \
-                [list upper_$cell r_upper_error_pct -$half_limit_pct $half_limit_pct % \
-                    "upper half of $cell, extracted, against its schematic"]]]
-        }
-        if {[dict get $set primitive] eq "latch"} {
-            lappend lines {*}[rows $cell latch_$cell "tclsh benches/latch.tcl $cell" [list \
-                [list regen_$cell tau_ratio $hand_low $hand_high "" \
-                    "regeneration time constant of $cell, extracted with rc, over C / gm at its balanced point"]]]
-        }
-        if {[dict get $set primitive] in {mirror diffpair latch} && [equal $set]} {
-            set netrows [list [list netcap_drain_$cell c_drain_mismatch_pct -$netcap_limit_pct $netcap_limit_pct % \
-                "capacitance of DA against DB of $cell, extracted with rc, over their mean"]]
-            if {[dict get $set primitive] eq "mimcap"} {
-            lappend lines {*}[rows $cell mimcap_$cell "tclsh benches/mimcap.tcl $cell" [list \
-                [list cap_$cell c_ratio $mimcap_low $mimcap_high "" \
-                    "capacitance between TOP and BOT of $cell, extracted with c, over the nominal value of its units"]]]
-        }
-        if {[dict get $set primitive] eq "resistor"} {
-            lappend lines {*}[rows $cell resistor_$cell "tclsh benches/resistor.tcl $cell" [list \
-                [list ratio_$cell ratio $ratio_low $ratio_high "" \
-                    "voltage at the middle tap of $cell over the voltage across it, extracted"] \
-                [list lower_$cell r_lower_error_pct -$half_limit_pct $half_limit_pct % \
-                    "lower half of $cell, extracted, against its schematic"] \
-                [list upper_$cell r_upper_error_pct -$half_limit_pct $half_limit_pct % \
-                    "upper half of $cell, extracted, against its schematic"]]]
-        }
-        if {[dict get $set primitive] eq "latch"} {
-                set netrows [list [list netcap_output_$cell c_output_mismatch_pct -$netcap_limit_pct $netcap_limit_pct % \
-                    "capacitance of QA against QB of $cell, extracted with rc, over their mean"]]
-            }
-            if {[dict get $set primitive] eq "diffpair"} {
-                lappend netrows [list netcap_gate_$cell c_gate_mismatch_pct -$netcap_limit_pct $netcap_limit_pct % \
-                    "capacitance of GA against GB of $cell, extracted with rc, over their mean"]
-            }
-            lappend lines {*}[rows $cell netcap_$cell "tclsh benches/netcap.tcl $cell" $netrows]
+        foreach bench [dict get $benches [dict get $set primitive]] {
+            lassign $bench name matched rows
+            if {$matched && ![equal $set]} continue
+            lappend lines {*}[rows [dict get $set cell] $name $rows]
         }
     }
 

@@ -60,12 +60,15 @@ proc ::suite::main {} {
         lappend broken "no test file"
     }
 
-    # Test files
+    # Test files, each timed. Magic's Tcl has no clock ensemble, so the
+    # core's own command is called.
+    set times {}
     foreach path $files {
         set name [file tail $path]
         set first [llength $outcomes]
         puts "---- $name"
         set note ""
+        set start [::tcl::clock::milliseconds]
         if {[catch {uplevel #0 [list source $path]} message options]} {
             puts "==== $name could not be loaded: $message"
             puts [dict get $options -errorinfo]
@@ -76,10 +79,22 @@ proc ::suite::main {} {
         foreach outcome [lrange $outcomes $first end] {
             dict incr counts [lindex $outcome 1]
         }
-        puts [format "%s: %d passed, %d failed, %d skipped%s" $name \
-            [dict get $counts passed] [dict get $counts failed] [dict get $counts skipped] $note]
+        set seconds [expr {([::tcl::clock::milliseconds] - $start) / 1000.0}]
+        lappend times $name $seconds
+        puts [format "%s: %d passed, %d failed, %d skipped%s, %.1f s" $name \
+            [dict get $counts passed] [dict get $counts failed] [dict get $counts skipped] $note $seconds]
     }
     file delete -force $scratch
+
+    # Time of each file, and the slowest tests
+    puts ""
+    foreach {name seconds} [lsort -real -decreasing -stride 2 -index 1 $times] {
+        puts [format "time %-18s %6.1f s" $name $seconds]
+    }
+    variable durations
+    foreach {name seconds} [lrange [lsort -real -decreasing -stride 2 -index 1 $durations] 0 19] {
+        puts [format "slow %-40s %6.1f s" $name $seconds]
+    }
 
     # Summary
     set passed 0

@@ -3,10 +3,15 @@
 # ------------------------------------------------------------------------------
 # Usage: klayout -b -r tests/mutate.py -rd source=A.gds -rd target=B.gds
 #            -rd steps="cut left 5 tap; move psdm nsdm; ..."
+#    or: python3 tests/mutate.py A.gds B.gds "cut left 5 tap; ..."
 
 import sys
 
-import pya
+# Inside KLayout the module is pya; a plain Python has KLayout's own package
+try:
+    import pya
+except ImportError:
+    import klayout.db as pya
 
 # ==============================================================================
 # Layers and the ring
@@ -170,5 +175,9 @@ def main(source, target, steps):
 
 
 if __name__ == "__main__":
-    main(source, target, globals().get("steps", ""))
+    # KLayout passes the files with -rd, a plain Python on its command line
+    if "source" in globals():
+        main(globals()["source"], globals()["target"], globals().get("steps", ""))
+    else:
+        main(*sys.argv[1:4])
     sys.exit(0)

@@ -295,7 +295,7 @@ test mosrow-rebuild {a second build of a cell replaces its views} -body {
     set first [::suite::listing $::fukumag::output]
     fukumag::mosrow row -type nfet -w 2 -l 0.15 -nf 4
     lsort [::suite::changes $first [::suite::listing $::fukumag::output]]
-} -result {{changed layout/row.gds} {changed layout/row.mag} {changed spice/row.spice}}
+} -result {{changed layout/row.gds} {changed layout/row.mag} {changed spice/row.dict} {changed spice/row.spice}}
 
 # ==============================================================================
 # Failed writes

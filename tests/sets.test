@@ -124,7 +124,7 @@ test sets-build-bad-device {a ring's device out of bounds is refused with the se
 test sets-build-good {a good set file builds every view} -body {
     set results [buildsets [setfile sets_good.tcl]]
     list [llength $results] [lsort [dict keys [::suite::listing $::fukumag::output]]]
-} -result {2 {layout/ layout/guardring_n_2x2_w029.gds layout/guardring_n_2x2_w029.mag layout/mosrow_n_2x_w1l015.gds layout/mosrow_n_2x_w1l015.mag spice/ spice/guardring_n_2x2_w029.spice spice/mosrow_n_2x_w1l015.spice}}
+} -result {2 {layout/ layout/guardring_n_2x2_w029.gds layout/guardring_n_2x2_w029.mag layout/mosrow_n_2x_w1l015.gds layout/mosrow_n_2x_w1l015.mag spice/ spice/guardring_n_2x2_w029.dict spice/guardring_n_2x2_w029.spice spice/mosrow_n_2x_w1l015.dict spice/mosrow_n_2x_w1l015.spice}}
 
 # ==============================================================================
 # The real parameter sets
@@ -170,13 +170,13 @@ test sets-real-guardring-device {every guardring set holds a device, and one hol
     list [expr {"none" in $devices}] [expr {{-w 0.42 -l 0.15 -nf 1 -dummies 0} in $devices}]
 } -result {0 1}
 
-test sets-real-build {every real set builds its three views} -body {
+test sets-real-build {every real set builds its four views} -body {
     set sets [realsets]
     fukumag::sets::build $sets
     set expected {}
     foreach set $sets {
         set cell [dict get $set cell]
-        lappend expected layout/$cell.gds layout/$cell.mag spice/$cell.spice
+        lappend expected layout/$cell.gds layout/$cell.mag spice/$cell.spice spice/$cell.dict
     }
     set found {}
     foreach name [dict keys [::suite::listing $::fukumag::output]] {

@@ -9,6 +9,12 @@ namespace import -force ::tcltest::*
 
 namespace eval structure_test {
     variable check  [file join $::suite::root checks structure.py]
+
+    # The check and the mutations run in a plain Python with KLayout's
+    # module, because each start of KLayout itself takes about 2 s; the
+    # clean run of every set goes through KLayout, as make check-structure
+    # runs it.
+    variable python python3
     variable mutate [file join $::suite::tests mutate.py]
     variable sets   [file join $::suite::root primitives sets.tcl]
     variable cases  [file join $::suite::cases structure]
@@ -29,12 +35,23 @@ namespace eval structure_test {
 # that exits non-zero.
 proc structure_test::run {args} {
     variable check
+    variable python
+    return [outcome [list $python $check {*}$args]]
+}
+
+# The same run inside KLayout
+proc structure_test::run_klayout {args} {
+    variable check
+    return [outcome [list klayout -b -r $check -rd files=[join $args]]]
+}
+
+proc structure_test::outcome {command} {
     set log [file join $::fukumag::output structure.log]
-    set status [catch {exec klayout -b -r $check -rd files=[join $args] > $log 2>@1} message options]
+    set status [catch {exec {*}$command > $log 2>@1} message options]
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "structure: klayout did not run: $message"
+            error "structure: [lindex $command 0] did not run: $message"
         }
         set status [lindex $code 2]
     }
@@ -97,7 +114,8 @@ proc structure_test::row {units {ends {left right}}} {
 proc structure_test::mutate {source steps} {
     variable mutate
     set target [file join $::fukumag::output mutant.gds]
-    exec klayout -b -r $mutate -rd source=$source -rd target=$target -rd steps=$steps 2>@1
+    variable python
+    exec $python $mutate $source $target $steps 2>@1
     return $target
 }
 
@@ -119,7 +137,7 @@ proc structure_test::clean {} {
         foreach set $chosen {
             lappend paths [gds [dict get $set cell]]
         }
-        set clean [list $chosen {*}[run {*}$paths]]
+        set clean [list $chosen {*}[run_klayout {*}$paths]]
     }
     return $clean
 }
@@ -160,7 +178,8 @@ proc structure_test::evaluate {expressions} {
         "        value = 'error: %s' % problem" \
         "    print(str(value).replace('\\n', ' '))"]
     set path [write [file join $folder units.py] [join $lines \n]\n]
-    if {[catch {exec klayout -b -r $path 2>@1} output]} {
+    variable python
+    if {[catch {exec $python $path 2>@1} output]} {
         error "structure: units did not run: $output"
     }
     set values [split [string trimright $output \n] \n]
@@ -170,8 +189,7 @@ proc structure_test::evaluate {expressions} {
     return $values
 }
 
-# Values of one table of unit cases, all evaluated in one run of KLayout on
-# first use, because each start of KLayout takes about 2 s
+# Values of one table of unit cases, all evaluated in one run on first use
 proc structure_test::unit {name} {
     variable units
     variable values

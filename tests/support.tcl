@@ -9,6 +9,7 @@ namespace eval ::suite {
     variable root    [file dirname $tests]
     variable cases   [file join $tests cases]
     variable outcomes {}
+    variable durations {}
     variable misses  [dict create]
     variable count   0
 
@@ -69,7 +70,9 @@ if {[info commands ::tcltest::RunWithoutFolder] eq ""} {
         set failed $numTests(Failed)
         set skipped $numTests(Skipped)
         ::suite::fresh
+        set start [::tcl::clock::milliseconds]
         set status [catch {uplevel 1 [list ::tcltest::RunWithoutFolder $name {*}$args]} result options]
+        lappend ::suite::durations $name [expr {([::tcl::clock::milliseconds] - $start) / 1000.0}]
         ::suite::clear
         if {$numTests(Failed) > $failed} {
             ::suite::record $name failed
@@ -133,13 +136,43 @@ proc ::suite::changes {before after} {
 
 # Earlier views of a cell, which a refused call must leave alone
 proc ::suite::seed {cell} {
-    foreach {folder suffix} {layout .mag layout .gds spice .spice} {
+    foreach {folder suffix} {layout .mag layout .gds spice .spice spice .dict} {
         set path [file join $::fukumag::output $folder $cell$suffix]
         file mkdir [file dirname $path]
         set channel [open $path w]
         puts $channel "earlier view of $cell"
         close $channel
     }
+}
+
+# ==============================================================================
+# Simulation headers
+# ==============================================================================
+
+# Models, temperature and supply at the typical corner, as signoff's header
+# gives them, written into folder. The kit's continuous models are included
+# one by one: the lib's tt section also loads the legacy discrete models,
+# which no bench uses and which take about 5 s of each run. With mismatch,
+# the devices draw their mismatch from the given seed, as in a signoff
+# sample.
+proc ::suite::header {folder {seed 1} {mismatch 0}} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set lines [list \
+        ".param MC_MM_SWITCH=$mismatch" \
+        ".param MC_PR_SWITCH=0" \
+        ".param corner_factor=1" \
+        ".param process_mc_factor=1" \
+        ".param mismatch_factor=1"]
+    foreach name {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global
+            models_fet models_resistors models_capacitors} {
+        lappend lines ".include \"[file join $kit $name.spice]\""
+    }
+    lappend lines ".option seed=$seed" ".temp 27" ".param vdd=1.8" ""
+    set path [file join $folder header.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $path
 }
 
 # ==============================================================================
@@ -191,14 +224,14 @@ proc ::suite::refusal {call words} {
     return $problems
 }
 
-# Runs a call that must succeed and write exactly the three views of cell.
+# Runs a call that must succeed and write exactly the four views of cell.
 # Returns its problems.
 proc ::suite::views {call cell} {
     set folder $::fukumag::output
     if {[catch {uplevel 1 $call} message]} {
         return [list "refused: $message"]
     }
-    set expected [lsort [list layout/ layout/$cell.gds layout/$cell.mag spice/ spice/$cell.spice]]
+    set expected [lsort [list layout/ layout/$cell.gds layout/$cell.mag spice/ spice/$cell.spice spice/$cell.dict]]
     set found [lsort [dict keys [listing $folder]]]
     set problems {}
     if {$found ne $expected} {
