@@ -12,7 +12,7 @@ namespace eval bench {
     # on the end of the line before it (as in "0.00000e+00Error: no such
     # device"), where it is not a word of its own, so "error:" is looked for
     # anywhere.
-    variable failures {^.*(?:\merror\M|error:|simulation\(s\) aborted|timestep too small|no convergence|iteration limit).*$}
+    variable failures {^.*(?:\merror\M|error:|aborted|timestep too small|no convergence|iteration limit).*$}
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -67,13 +67,28 @@ proc bench::ports {cell description required} {
     return $ports
 }
 
-# The device type of a MOS cell
+# The device type of a MOS cell, whose every device must be of its model
 proc bench::type {cell description} {
     set type [dict get $description type]
     if {$type ni {nfet pfet}} {
         error "$cell holds no nfet_01v8 or pfet_01v8 row"
     }
+    set model [dict get $fukumag::mos::kinds $type model]
+    foreach device [dict get $description devices] {
+        if {[dict get $device model] ne $model} {
+            error "device [dict get $device instance] of $cell is a [dict get $device model], not a $model"
+        }
+    }
     return $type
+}
+
+# Refuses a device of any role but those allowed
+proc bench::roles {cell description allowed} {
+    foreach device [dict get $description devices] {
+        if {[dict get $device role] ni $allowed} {
+            error "device [dict get $device instance] of $cell has the role '[dict get $device role]', not [join $allowed {, }]"
+        }
+    }
 }
 
 # ==============================================================================

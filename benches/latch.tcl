@@ -7,9 +7,6 @@
 
 namespace eval latch {
     variable ports  {QA QB S B}
-    variable models [dict create \
-        nfet sky130_fd_pr__nfet_01v8 \
-        pfet sky130_fd_pr__pfet_01v8]
 
     # Gate and drain of each device's fingers, whose source is on S
     variable wiring [dict create A {QB QA} B {QA QB}]
@@ -124,7 +121,6 @@ proc latch::preamble {title header netlist schematic} {
 # falls as QA rises, which is also what happens while the latch regenerates.
 # The gm term stays in the real part, so the imaginary part gives C alone.
 proc latch::balance_deck {cell description current header netlist schematic} {
-    variable models
     variable frequency
     dict with description {}
     set lines [preamble "latch balance $cell" $header $netlist $schematic]
@@ -136,7 +132,7 @@ proc latch::balance_deck {cell description current header netlist schematic} {
         "let balance_extracted = v(middle_extracted)" \
         "let balance_schematic = v(middle_schematic)"]
     set names {supply_voltage balance_extracted balance_schematic}
-    set inner m[dict get $models $type]
+    set inner m[dict get $fukumag::mos::kinds $type model]
     set index 0
     foreach finger $a {
         incr index

@@ -16,12 +16,8 @@ namespace eval mirror {}
 # Ports, type, finger counts of branches A and B, and the squares of A
 proc mirror::describe {cell description} {
     set ports [bench::ports $cell $description {DA DB G S B}]
-    set type [rowid::type $cell $description]
-    foreach device [dict get $description devices] {
-        if {[dict get $device role] ni {A B dummy}} {
-            error "device [dict get $device instance] of $cell has the role '[dict get $device role]', in neither branch nor a dummy"
-        }
-    }
+    set type [bench::type $cell $description]
+    bench::roles $cell $description {A B dummy}
     set squares 0.0
     foreach device [bench::devices $description A] {
         set squares [expr {$squares + double([dict get $device w]) / [dict get $device l]}]

@@ -21,6 +21,7 @@ namespace eval netcap {
 proc netcap::describe {cell description} {
     set ports [bench::ports $cell $description {S B}]
     set type [bench::type $cell $description]
+    bench::roles $cell $description {A B dummy}
     set devices [bench::devices $description {A B}]
     set measured {}
     set matched {}

@@ -7,9 +7,6 @@
 
 namespace eval offset {
     variable ports  {DA DB GA GB S B}
-    variable models [dict create \
-        nfet sky130_fd_pr__nfet_01v8 \
-        pfet sky130_fd_pr__pfet_01v8]
 
     # Gate and drain of each device's fingers, whose source is on S
     variable wiring [dict create A {GA DA} B {GB DB}]
@@ -51,25 +48,18 @@ proc offset::describe {cell description} {
     return [dict create ports $found type $type w $width l $length fingers $count]
 }
 
-# Every device must be a finger of the cell's type with its body on B, and
-# either a dummy with every terminal on S or a finger of a device in wiring,
-# on that device's nets with drain and source either way round. The bench
-# simulates the SPICE but takes sizes and counts from the roles, so a role
-# that disagrees with its nets is refused.
+# Every device must be either a dummy with every terminal on S or a finger
+# of a device in wiring, on that device's nets with drain and source either
+# way round, and its body on B. The bench simulates the SPICE but takes sizes
+# and counts from the roles, so a role that disagrees with its nets is
+# refused.
 proc offset::fingers {cell description wiring} {
-    variable models
-    set model [dict get $models [bench::type $cell $description]]
     set wiring [dict merge [dict create dummy {S S}] $wiring]
+    bench::roles $cell $description [dict keys $wiring]
     foreach device [dict get $description devices] {
         set instance [dict get $device instance]
         set role [dict get $device role]
         set nets [dict get $device nets]
-        if {[dict get $device model] ne $model} {
-            error "$cell: device $instance is a [dict get $device model], not a $model"
-        }
-        if {![dict exists $wiring $role]} {
-            error "$cell: device $instance has the role $role, not [join [dict keys $wiring] {, }]"
-        }
         if {[llength $nets] != 4} {
             error "$cell: device $instance is on the nets {$nets}, not on a drain, gate, source and body"
         }

@@ -42,9 +42,15 @@ proc resistor::describe {cell description} {
     if {[llength $taps] != 1} {
         error "$cell has [llength $taps] taps ([join $taps {, }]), not one besides A, B and SUB"
     }
-    set segments [lmap device [bench::devices $description segment] {
-        list [dict get $device model] [dict get $device l]
-    }]
+    bench::roles $cell $description {segment dummy}
+    set segments {}
+    foreach device [bench::devices $description segment] {
+        set model [dict get $device model]
+        if {![regexp {^sky130_fd_pr__res_xhigh_po_\d+p\d+$} $model]} {
+            error "segment [dict get $device instance] of $cell is a $model, not an xhigh_po"
+        }
+        lappend segments [list $model [dict get $device l]]
+    }
     if {[llength $segments] == 0} {
         error "$cell holds no xhigh_po segment"
     }

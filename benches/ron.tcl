@@ -19,12 +19,8 @@ namespace eval ron {
 # Ports, type and the W and L of each finger
 proc ron::describe {cell description} {
     set ports [bench::ports $cell $description {D G S B}]
-    set type [rowid::type $cell $description]
-    foreach device [dict get $description devices] {
-        if {[dict get $device role] ni {M dummy}} {
-            error "device [dict get $device instance] of $cell has the role '[dict get $device role]', neither a finger nor a dummy"
-        }
-    }
+    set type [bench::type $cell $description]
+    bench::roles $cell $description {M dummy}
     set sizes [lmap device [bench::devices $description M] {list [dict get $device w] [dict get $device l]}]
     if {![llength $sizes]} {
         error "$cell has no finger between D and S"

@@ -10,23 +10,6 @@ source [file join [file dirname [file normalize [info script]]] bench.tcl]
 namespace eval rowid {}
 
 # ==============================================================================
-# The cell
-# ==============================================================================
-
-# The device type of a MOS cell. Every device must be of the type's model,
-# because the deck biases the whole cell by that type.
-proc rowid::type {cell description} {
-    set type [bench::type $cell $description]
-    set model [dict get $fukumag::mos::kinds $type model]
-    foreach device [dict get $description devices] {
-        if {[dict get $device model] ne $model} {
-            error "device [dict get $device instance] of $cell is a [dict get $device model], not a $model"
-        }
-    }
-    return $type
-}
-
-# ==============================================================================
 # Deck
 # ==============================================================================
 
@@ -67,7 +50,7 @@ proc rowid::figures {extracted schematic} {
 # Deck, output and figures
 proc rowid::measure {cell description header netlist folder} {
     set ports [bench::ports $cell $description {D G S B}]
-    set type [type $cell $description]
+    set type [bench::type $cell $description]
     set schematic [bench::schematic $cell $folder]
     set output [bench::simulate $folder rowid [deck $cell $ports $type $header $netlist $schematic]]
     return [figures {*}[currents $output]]

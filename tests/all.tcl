@@ -124,6 +124,13 @@ proc ::suite::main {} {
             }
         }
     }
+    # A name must stand for one test, so that a listed miss names one case
+    foreach name [lsort -unique $ran] {
+        set count [llength [lsearch -all -exact $ran $name]]
+        if {$count > 1} {
+            lappend broken "test $name ran $count times"
+        }
+    }
     if {[llength [tcltest::configure -match]] == 1 && [tcltest::configure -match] eq "*"
             && [tcltest::configure -file] eq "*.test"} {
         foreach name [dict keys $misses] {

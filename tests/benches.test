@@ -10,6 +10,11 @@ source [file join $root benches rowid.tcl]
 source [file join $root benches rowid_hand.tcl]
 set cases [file join $root tests cases]
 
+# Descriptions are read from the case folder, and the default is put back at
+# the end of the file
+set saved_cells $bench::cells
+set bench::cells [list $cases rowid]
+
 proc slurp {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -17,52 +22,69 @@ proc slurp {path} {
     return $text
 }
 
-set nrow {* test
+set nrow {cell row_n primitive mosrow type nfet ports {D G S B} devices {
+    {instance XM1 role M model sky130_fd_pr__nfet_01v8 nets {D G S B} w 2 l 1}
+}}
+set prow {cell row_p primitive mosrow type pfet ports {D G S B} devices {
+    {instance XM1 role M model sky130_fd_pr__pfet_01v8 nets {D G S B} w 2 l 1}
+}}
+set nrow_spice {* test
 .subckt row_n D G S B
 XM1 D G S B sky130_fd_pr__nfet_01v8 W=2 L=1
 .ends row_n
 }
-set prow {.subckt row_p D G S B
-XM1 D G S B sky130_fd_pr__pfet_01v8 W=2 L=1
-.ends row_p
-}
 
 # ==============================================================================
-# rowid: schematic
+# rowid: the cell
 # ==============================================================================
 
 test rowid-describe-nfet {ports and type of an nfet row} -body {
-    rowid::describe row_n $nrow
+    list [bench::ports row_n $nrow {D G S B}] [bench::type row_n $nrow]
 } -result {{D G S B} nfet}
 
 test rowid-describe-pfet {ports and type of a pfet row} -body {
-    rowid::describe row_p $prow
+    list [bench::ports row_p $prow {D G S B}] [bench::type row_p $prow]
 } -result {{D G S B} pfet}
 
-test rowid-describe-nosubckt {a schematic without the cell fails} -body {
-    rowid::describe other $nrow
-} -returnCodes error -match glob -result {*has no .subckt other*}
+test rowid-describe-nosubckt {a description of another cell fails} -body {
+    bench::description row_other
+} -returnCodes error -match glob -result {*is of cell row_n, not row_other*}
 
-test rowid-describe-noport {a missing body port fails} -body {
-    rowid::describe row_n [string map {"D G S B\n" "D G S\n"} $nrow]
-} -returnCodes error -match glob -result {*has no port B*}
+test rowid-describe-noport {a missing body port fails before any run} -body {
+    set folder $::fukumag::output
+    set status [catch {rowid::measure row_n [dict replace $nrow ports {D G S}] h.spice n.spice $folder} message]
+    list $status [string match {*row_n has no port B*} $message] [glob -nocomplain -directory $folder *]
+} -result {1 1 {}}
 
-test rowid-describe-mixed {nfet and pfet in one row fail} -body {
-    rowid::describe row_n "$nrow\nXM2 D G S B sky130_fd_pr__pfet_01v8 W=2 L=1\n"
-} -returnCodes error -match glob -result {*both nfet and pfet*}
+test rowid-describe-mixed {a pfet in an nfet row fails before any run} -body {
+    set folder $::fukumag::output
+    set description [dict replace $nrow devices [list {*}[dict get $nrow devices] \
+        {instance XM2 role M model sky130_fd_pr__pfet_01v8 nets {D G S B} w 2 l 1}]]
+    set status [catch {rowid::measure row_n $description h.spice n.spice $folder} message]
+    list $status [string match {*XM2 of row_n is a sky130_fd_pr__pfet_01v8, not a sky130_fd_pr__nfet_01v8*} $message] \
+        [glob -nocomplain -directory $folder *]
+} -result {1 1 {}}
+
+test rowid-describe-othermodel {a row of another model than its type's fails} -body {
+    bench::type row_p [string map {pfet_01v8 pfet_01v8_lvt} $prow]
+} -returnCodes error -match glob -result {*XM1 of row_p is a sky130_fd_pr__pfet_01v8_lvt*}
+
+test rowid-describe-notype {a description without a device type fails} -body {
+    bench::type row_n [dict replace $nrow type {}]
+} -returnCodes error -match glob -result {*row_n holds no nfet_01v8 or pfet_01v8 row*}
 
 test rowid-describe-nodevice {a row without a device fails} -body {
-    rowid::describe row_n ".subckt row_n D G S B\n.ends row_n\n"
-} -returnCodes error -match glob -result {*no nfet_01v8 or pfet_01v8*}
+    bench::description row_empty
+} -returnCodes error -match glob -result {*holds no device*}
 
 test rowid-rename {both ends of the subcircuit are renamed} -body {
-    set text [rowid::rename row_n $nrow]
+    set text [bench::rename row_n $nrow_spice]
     list [regexp -line {^\.subckt row_n_schematic D G S B$} $text] \
          [regexp -line {^\.ends row_n_schematic$} $text]
 } -result {1 1}
 
 test rowid-rename-missing {renaming an absent cell fails} -body {
-    rowid::rename other $nrow
+    bench::rename other $nrow_spice
 } -returnCodes error -match glob -result {*cannot rename*}
 
 # ==============================================================================
@@ -99,8 +121,8 @@ test rowid-currents-good {both currents are read} -body {
 } -result {4.836330e-04 4.928040e-04}
 
 foreach {name pattern} {
-    missing  {*printed 0 currents of vextracted*}
-    twice    {*printed 2 currents of vextracted*}
+    missing  {*printed abs(i(vextracted)) 0 times*}
+    twice    {*printed abs(i(vextracted)) 2 times*}
     nan      {*is not a number*}
     garbled  {*is not a number*}
     below    {*not conducting*}
@@ -342,3 +364,5 @@ test hand-main-absent {a missing values.csv fails} -body {
 test hand-main-norow {values.csv without the first set fails} -body {
     rowid_hand::main [list [file join $cases rowid_hand norow.csv]]
 } -returnCodes error -match glob -result {*holds no rowid_mosrow_n_2x_w2l1 at tt*}
+
+set bench::cells $saved_cells

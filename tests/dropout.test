@@ -91,6 +91,15 @@ test dropout-read-three {a line of three fields fails} -body {
     dropout::read [dropout_test::write dropout.dat [join [lreplace $lines 2 2 "[lindex $lines 2] 0.0"] \n]]
 } -returnCodes error -match glob -result {line 3 of * holds 3 fields, not VIN and VOUT*}
 
+test dropout-read-header {a header of vector names (wr_vecnames) fails} -body {
+    dropout::read [dropout_test::write dropout.dat " v-sweep  v(vout)\n[dropout_test::descending]"]
+} -returnCodes error -match glob -result {*dropout.dat starts with a header, 'v-sweep v(vout)', and not with VIN and VOUT}
+
+test dropout-read-first {a first line that is not a number fails} -body {
+    set lines [split [dropout_test::descending] \n]
+    dropout::read [dropout_test::write dropout.dat [join [lreplace $lines 0 0 " 1.95a  1.2"] \n]]
+} -returnCodes error -match glob -result {*dropout.dat*'1.95a*}
+
 test dropout-read-duplicate {a VIN given twice fails} -body {
     set lines [split [dropout_test::descending] \n]
     dropout::read [dropout_test::write dropout.dat [join [linsert $lines 40 [lindex $lines 20]] \n]]
@@ -199,9 +208,10 @@ test dropout-main-path {a file given as argument} -body {
 
 test dropout-main-noenvironment {no file and no SIGNOFF_DIR fails} -body {
     lassign [dropout_test::run {} {-u SIGNOFF_DIR}] status output errors
-    list $status $output [string match {dropout: SIGNOFF_DIR is not set*} $errors]
-} -result {1 {} 1}
+    list $status $output [string trim $errors]
+} -result {1 {} {dropout: SIGNOFF_DIR is not set and no path is given; run this post through signoff}}
 
-test dropout-main-usage {two arguments fail} -body {
-    dropout::main {a b}
-} -returnCodes error -match glob -result {usage:*}
+test dropout-main-usage {two arguments: non-zero exit, the usage on stderr, no figure} -body {
+    lassign [dropout_test::run {a b}] status output errors
+    list $status $output [string trim $errors]
+} -result {1 {} {dropout: usage: tclsh benches/dropout.tcl [FILE]}}

@@ -11,7 +11,11 @@ source [file join $root benches gate.tcl]
 namespace eval gate_test {
     variable cases [file join $::root tests cases gate]
     variable bench [file join $::root benches gate.tcl]
-    variable kit   [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined]
+
+    # Descriptions and schematics are read from the case folder, and the
+    # default is put back at the end of the file
+    variable cells $bench::cells
+    set bench::cells [list $cases]
 }
 
 proc gate_test::text {name} {
@@ -22,25 +26,37 @@ proc gate_test::text {name} {
     return $text
 }
 
-proc gate_test::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+# A root folder for a script run, with the named case files in build/spice
+proc gate_test::root {folder names} {
+    variable cases
+    file mkdir [file join $folder build spice] [file join $folder run]
+    foreach name $names {
+        file copy [file join $cases $name] [file join $folder build spice]
+    }
+    return $folder
 }
 
-# Typical corner at 1.8 V and 27 C, as signoff's header gives it
-proc gate_test::header {folder} {
-    variable kit
-    set path [file join $folder header.spice]
-    write $path ".lib \"[file join $kit sky130.lib.spice]\" tt\n.temp 27\n.option seed=1\n.param vdd=1.8\n"
-    return $path
-}
-
-# Figures of the bench on the schematic of cell with the named extracted netlist
+# Figures of the bench on the case description and schematic of cell with
+# the named extracted netlist
 proc gate_test::measure {cell extracted} {
     variable cases
     set folder $::fukumag::output
-    gate::measure $cell [text $cell.spice] [header $folder] [file join $cases $extracted] $folder
+    gate::measure $cell [bench::description $cell] [::suite::header $folder] [file join $cases $extracted] $folder
+}
+
+# The description of cell with from replaced by to, which must change it
+proc gate_test::edit {cell from to} {
+    set description [bench::description $cell]
+    set edited [string map [list $from $to] $description]
+    if {$edited eq $description} {
+        error "'$from' is not in the description of $cell"
+    }
+    return $edited
+}
+
+# W, L and count of the fingers, as the bench sizes the array
+proc gate_test::size {cell description} {
+    bench::size "fingers of $cell" [bench::devices $description M]
 }
 
 # Real and imaginary current of the G source in front of R in series with C
@@ -59,30 +75,24 @@ proc gate_test::rounded {values} {
 }
 
 # ==============================================================================
-# Schematic
+# The cell
 # ==============================================================================
 
 test gate-size-pfet {four pfet fingers of W=20 L=0.15} -body {
-    gate::size fingers_p [ron::describe fingers_p [gate_test::text fingers_p.spice]]
+    gate_test::size fingers_p [bench::description fingers_p]
 } -result {20 0.15 4}
 
 test gate-size-dummies {dummies of another size are not counted} -body {
-    set text [string map {"XD1 S S S B sky130_fd_pr__nfet_01v8 W=20 L=0.15" "XD1 S S S B sky130_fd_pr__nfet_01v8 W=10 L=0.5"} \
-        [gate_test::text fingers_n.spice]]
-    gate::size fingers_n [ron::describe fingers_n $text]
+    gate_test::size fingers_n [gate_test::edit fingers_n "XD1 role dummy model sky130_fd_pr__nfet_01v8 nets {S S S B} w 20 l 0.15" \
+        "XD1 role dummy model sky130_fd_pr__nfet_01v8 nets {S S S B} w 10 l 0.5"]
 } -result {20 0.15 4}
 
 foreach {name from to} {
-    width   "XM3 D G S B sky130_fd_pr__pfet_01v8 W=20"  "XM3 D G S B sky130_fd_pr__pfet_01v8 W=19.5"
-    length  "XM4 S G D B sky130_fd_pr__pfet_01v8 W=20 L=0.15"  "XM4 S G D B sky130_fd_pr__pfet_01v8 W=20 L=0.18"
+    width   "XM3 role M model sky130_fd_pr__pfet_01v8 nets {D G S B} w 20"  "XM3 role M model sky130_fd_pr__pfet_01v8 nets {D G S B} w 19.5"
+    length  "XM4 role M model sky130_fd_pr__pfet_01v8 nets {S G D B} w 20 l 0.15"  "XM4 role M model sky130_fd_pr__pfet_01v8 nets {S G D B} w 20 l 0.18"
 } {
     test gate-size-$name "a finger of another $name fails" -body {
-        set original [gate_test::text fingers_p.spice]
-        set text [string map [list $from $to] $original]
-        if {$text eq $original} {
-            error "case $name does not change the schematic"
-        }
-        gate::size fingers_p [ron::describe fingers_p $text]
+        gate_test::size fingers_p [gate_test::edit fingers_p $from $to]
     } -returnCodes error -match glob -result {*fingers of fingers_p differ in W or L*}
 }
 
@@ -211,7 +221,7 @@ test gate-figures-lumped {with the lumped figure, its ratio is printed too} -bod
 # 152 ohm give 1682.7 ohm a finger, three times and a little less the
 # distributed figure
 test gate-lumped {a 20 by 0.15 um finger fed from both ends to one node: 1682.667 ohm} -body {
-    list [format %.3f [gate::lumped 20 0.15 1]] [format %.3f [gate::lumped 20 0.15 4]]
+    list [format %.3f [gate::resistance 20 0.15 1 4.0]] [format %.3f [gate::resistance 20 0.15 4 4.0]]
 } -result {1682.667 420.667}
 
 foreach {name factor} {half 0.5 double 2} {
@@ -238,12 +248,10 @@ test gate-run-series {100 ohm in series with 1 pF as extracted netlist: 100 ohm 
 # resistance, about 4.3 ohm a finger, and must stay small against the hand R.
 test gate-run-schematic {the schematic as extracted netlist, as signoff runs the bench} -setup {
     set here [pwd]
-    set folder $::fukumag::output
-    file mkdir [file join $folder build spice] [file join $folder run]
-    file copy [file join $gate_test::cases fingers_p.spice] [file join $folder build spice]
+    set folder [gate_test::root $::fukumag::output {fingers_p.spice fingers_p.dict}]
     cd $folder
 } -body {
-    set output [exec env SIGNOFF_HEADER=[gate_test::header $folder] \
+    set output [exec env SIGNOFF_HEADER=[::suite::header $folder] \
         SIGNOFF_NETLIST=[file join $gate_test::cases fingers_p.spice] SIGNOFF_DIR=[file join $folder run] \
         tclsh $gate_test::bench fingers_p]
     set figures {}
@@ -278,18 +286,19 @@ test gate-run-open {an extracted netlist whose G reaches nothing fails} -body {
 
 test gate-run-sizes {fingers of unequal W are refused before any run} -body {
     set folder $::fukumag::output
-    set text [string map {"XM2 S G D B sky130_fd_pr__pfet_01v8 W=20" "XM2 S G D B sky130_fd_pr__pfet_01v8 W=10"} \
-        [gate_test::text fingers_p.spice]]
-    set status [catch {gate::measure fingers_p $text h.spice n.spice $folder} message]
+    set description [gate_test::edit fingers_p "XM2 role M model sky130_fd_pr__pfet_01v8 nets {S G D B} w 20" \
+        "XM2 role M model sky130_fd_pr__pfet_01v8 nets {S G D B} w 10"]
+    set status [catch {gate::measure fingers_p $description h.spice n.spice $folder} message]
     list $status [string match {*differ in W or L*} $message] [glob -nocomplain -directory $folder *]
 } -result {1 1 {}}
 
 test gate-run-nonetlist {a missing extracted netlist fails, and the output is kept} -body {
     set folder $::fukumag::output
-    set status [catch {gate::measure fingers_p [gate_test::text fingers_p.spice] \
-        [gate_test::header $folder] [file join $folder absent.spice] $folder} message]
-    list $status [file exists [file join $folder gate.out]] [file exists [file join $folder gate_finger.out]]
-} -result {1 1 0}
+    set status [catch {gate::measure fingers_p [bench::description fingers_p] \
+        [::suite::header $folder] [file join $folder absent.spice] $folder} message]
+    list $status [string match {ngspice failed on gate.spice*} $message] \
+        [file exists [file join $folder gate.out]] [file exists [file join $folder gate_finger.out]]
+} -result {1 1 1 0}
 
 # ==============================================================================
 # Main
@@ -301,17 +310,32 @@ test gate-main-noenvironment {the bench outside signoff exits non-zero} -body {
     list $status [string match {gate: SIGNOFF_HEADER is not set*} $message]
 } -result {1 1}
 
-test gate-main-usage {a call without a cell fails} -body {
-    gate::main {}
-} -returnCodes error -match glob -result {usage:*}
+test gate-main-usage {a call without a cell exits non-zero} -body {
+    set status [catch {exec tclsh $gate_test::bench} message]
+    list $status [string match {gate: usage: tclsh benches/gate.tcl CELL} $message]
+} -result {1 1}
 
-test gate-main-noschematic {a cell without a schematic fails} -setup {
+test gate-main-nodescription {a cell without a description fails} -setup {
     set here [pwd]
-    cd $::fukumag::output
+    cd [gate_test::root $::fukumag::output {}]
 } -body {
-    set status [catch {exec env SIGNOFF_HEADER=h SIGNOFF_NETLIST=n SIGNOFF_DIR=. \
+    set status [catch {exec env SIGNOFF_HEADER=h SIGNOFF_NETLIST=n SIGNOFF_DIR=run \
         tclsh $gate_test::bench fingers_absent} message]
-    list $status [string match {*no schematic build/spice/fingers_absent.spice*} $message]
+    list $status [string match {gate: no description build/spice/fingers_absent.dict*} $message]
 } -cleanup {
     cd $here
 } -result {1 1}
+
+test gate-main-noschematic {a cell with a description and without a schematic fails} -setup {
+    set here [pwd]
+    cd [gate_test::root $::fukumag::output {fingers_p.dict}]
+} -body {
+    set status [catch {exec env SIGNOFF_HEADER=h SIGNOFF_NETLIST=n SIGNOFF_DIR=run \
+        tclsh $gate_test::bench fingers_p} message]
+    list $status [string match {gate: no schematic build/spice/fingers_p.spice*} $message] \
+        [glob -nocomplain -directory run *]
+} -cleanup {
+    cd $here
+} -result {1 1 {}}
+
+set bench::cells $gate_test::cells

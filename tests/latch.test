@@ -11,7 +11,6 @@ source [file join $root benches latch.tcl]
 namespace eval latch_test {
     variable cases [file join $::root tests cases latch]
     variable bench [file join $::root benches latch.tcl]
-    variable kit   [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined]
 
     # Ideal latch of latch_ideal.spice
     variable transconductance 1e-3
@@ -21,7 +20,15 @@ namespace eval latch_test {
 
     # Mismatch sample whose latch rests 18 mV apart
     variable seed 3
+
+    # Folder of the cells, put back at the end of the file
+    variable cells $::bench::cells
+
+    # Output of the one run of the bench on latch_n, which several tests read
+    variable plain {}
 }
+
+set bench::cells $latch_test::cases
 
 proc latch_test::text {name} {
     variable cases
@@ -31,45 +38,62 @@ proc latch_test::text {name} {
     return $text
 }
 
-# Typical corner at 1.8 V and 27 C, as signoff's header gives it
-proc latch_test::header {folder} {
-    variable kit
-    set path [file join $folder header.spice]
-    offset::write $path ".lib \"[file join $kit sky130.lib.spice]\" tt\n.temp 27\n.param vdd=1.8\n"
-    return $path
-}
-
-# The typical corner with mismatch switched on, as in a signoff sample
-proc latch_test::mismatch_header {folder seed} {
-    variable kit
-    set lines [list \
-        ".param MC_MM_SWITCH=1" \
-        ".param MC_PR_SWITCH=0" \
-        ".param corner_factor=1" \
-        ".param process_mc_factor=1" \
-        ".param mismatch_factor=1"]
-    foreach name {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet} {
-        lappend lines ".include \"[file join $kit continuous $name.spice]\""
-    }
-    lappend lines ".option seed=$seed" ".temp 27" ".param vdd=1.8"
-    set path [file join $folder header.spice]
-    offset::write $path [join $lines \n]\n
-    return $path
-}
-
-# Scratch project root holding the schematic of cell
-proc latch_test::project {folder cell} {
-    variable cases
-    file mkdir [file join $folder build spice] [file join $folder run]
-    file copy [file join $cases $cell.spice] [file join $folder build spice]
-}
-
 proc latch_test::figures {output} {
     set figures [dict create]
     foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
         dict set figures $name $value
     }
     return $figures
+}
+
+# The bench run as signoff runs it, on latch_n as its own netlist, from a
+# scratch project root holding its schematic and description. It runs once,
+# and its status, output and run folder are kept for every test that reads
+# them.
+proc latch_test::plain {} {
+    variable cases
+    variable bench
+    variable plain
+    if {[llength $plain]} {
+        return $plain
+    }
+    set project [file join $::suite::scratch latch_plain]
+    file mkdir [file join $project build spice] [file join $project run]
+    foreach suffix {.spice .dict} {
+        file copy -force [file join $cases latch_n$suffix] [file join $project build spice]
+    }
+    set ::env(SIGNOFF_HEADER)  [::suite::header $project]
+    set ::env(SIGNOFF_NETLIST) [file join $cases latch_n.spice]
+    set ::env(SIGNOFF_DIR)     [file join $project run]
+    set here [pwd]
+    cd $project
+    set status [catch {exec tclsh $bench latch_n} output]
+    cd $here
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_DIR)
+    set plain [dict create status $status output $output folder [file join $project run]]
+    return $plain
+}
+
+# Figures of the run on latch_n, which must have succeeded
+proc latch_test::plain_figures {} {
+    set run [plain]
+    if {[dict get $run status]} {
+        error "the bench failed on latch_n: [dict get $run output]"
+    }
+    return [figures [dict get $run output]]
+}
+
+# The description with key of device instance set to value
+proc latch_test::change {description instance key value} {
+    set devices {}
+    foreach device [dict get $description devices] {
+        if {[dict get $device instance] eq $instance} {
+            dict set device $key $value
+        }
+        lappend devices $device
+    }
+    dict set description devices $devices
+    return $description
 }
 
 # Samples of 2 mV growing with tau, one every step, up to limit
@@ -91,10 +115,10 @@ proc latch_test::replace {name value} {
     regsub -line "^$name = .*\$" [text good.out] "$name = $value"
 }
 
-set latch_n [latch_test::text latch_n.spice]
+set latch_n [bench::description latch_n]
 
 # ==============================================================================
-# Schematic
+# Description
 # ==============================================================================
 
 test latch-describe-nfet {nfet latch: ports, type, size and fingers of each device} -body {
@@ -102,63 +126,76 @@ test latch-describe-nfet {nfet latch: ports, type, size and fingers of each devi
 } -result {ports {QA QB S B} type nfet w 1 l 0.15 fingers 4 a {XA1 XA2 XA3 XA4} b {XB1 XB2 XB3 XB4}}
 
 test latch-describe-pfet {pfet latch: ports, type, size and fingers of each device} -body {
-    latch::describe latch_p [latch_test::text latch_p.spice]
+    latch::describe latch_p [bench::description latch_p]
 } -result {ports {QA QB S B} type pfet w 2 l 0.5 fingers 2 a {XA1 XA2} b {XB1 XB2}}
 
-test latch-describe-continuation {a finger continued on a + line is read} -body {
-    set text [string map {"XA1 QA QB S B sky130_fd_pr__nfet_01v8 W=1 L=0.15" "XA1 QA QB S B sky130_fd_pr__nfet_01v8\n+ W=1 L=0.15"} $latch_n]
-    dict get [latch::describe latch_n $text] a
-} -result {XA1 XA2 XA3 XA4}
-
-test latch-describe-nosubckt {a schematic without the cell fails} -body {
-    latch::describe other $latch_n
-} -returnCodes error -match glob -result {*has no .subckt other*}
-
-test latch-describe-noends {a subcircuit without .ends fails} -body {
-    latch::describe latch_n [string map {".ends latch_n" ""} $latch_n]
-} -returnCodes error -match glob -result {*has no .subckt latch_n ... .ends*}
-
 foreach port {QA QB S B} {
-    test latch-describe-no$port "a schematic without port $port fails" -body {
-        set ports [lsearch -all -inline -not -exact {QA QB S B} $port]
-        latch::describe latch_n [string map [list ".subckt latch_n QA QB S B" ".subckt latch_n $ports"] $latch_n]
+    test latch-describe-no$port "a description without port $port fails" -body {
+        latch::describe latch_n [dict replace $latch_n ports [lsearch -all -inline -not -exact {QA QB S B} $port]]
     } -returnCodes error -match glob -result "*has no port $port *"
 }
 
-foreach {name from to pattern} {
-    width-a     "XA2 S QB QA B sky130_fd_pr__nfet_01v8 W=1"  "XA2 S QB QA B sky130_fd_pr__nfet_01v8 W=2"  {*device A differ in W or L*}
-    width-b     "XB2 QB QA S B sky130_fd_pr__nfet_01v8 W=1"  "XB2 QB QA S B sky130_fd_pr__nfet_01v8 W=2"  {*device B differ in W or L*}
-    length-a    "XA3 QA QB S B sky130_fd_pr__nfet_01v8 W=1 L=0.15"  "XA3 QA QB S B sky130_fd_pr__nfet_01v8 W=1 L=0.18"  {*device A differ in W or L*}
-    length-b    "XB3 S QA QB B sky130_fd_pr__nfet_01v8 W=1 L=0.15"  "XB3 S QA QB B sky130_fd_pr__nfet_01v8 W=1 L=0.18"  {*device B differ in W or L*}
-    count-a     "XD2 S S S B"  "XA5 QA QB S B sky130_fd_pr__nfet_01v8 W=1 L=0.15\nXD2 S S S B"  {*device A has 5 fingers*B 4 of*}
-    count-b     "XD2 S S S B"  "XB5 QB QA S B sky130_fd_pr__nfet_01v8 W=1 L=0.15\nXD2 S S S B"  {*device A has 4 fingers*B 5 of*}
-    mixed       "XD2 S S S B sky130_fd_pr__nfet_01v8"  "XD2 S S S B sky130_fd_pr__pfet_01v8"  {*both nfet and pfet*}
-    model       "XD2 S S S B sky130_fd_pr__nfet_01v8"  "XD2 S S S B sky130_fd_pr__nfet_01v8_lvt"  {*finger XD2 is a sky130_fd_pr__nfet_01v8_lvt*}
-    diode       "XA1 QA QB S B"  "XA1 QA QA S B"  {*finger XA1 on QA QA S belongs to neither*}
-    stray       "XB2 QB QA S B"  "XB2 QB QA QA B"  {*finger XB2 on QB QA QA belongs to neither*}
-    body        "XA1 QA QB S B"  "XA1 QA QB S S"  {*finger XA1 has its body on S*}
-    element     "XD2 S S S B"  "R1 QA S 1k\nXD2 S S S B"  {*holds 'R1 QA S 1k', which is not a finger*}
-    short       "XD2 S S S B sky130_fd_pr__nfet_01v8 W=1 L=0.15"  "XD2 S S S B"  {*holds 'XD2 S S S B', which is not a finger*}
-    nowidth     "XA1 QA QB S B sky130_fd_pr__nfet_01v8 W=1 L=0.15"  "XA1 QA QB S B sky130_fd_pr__nfet_01v8 L=0.15"  {*finger XA1 has no W*}
-    nolength    "XA1 QA QB S B sky130_fd_pr__nfet_01v8 W=1 L=0.15"  "XA1 QA QB S B sky130_fd_pr__nfet_01v8 W=1"  {*finger XA1 has no L*}
-    garbled     "XA1 QA QB S B sky130_fd_pr__nfet_01v8 W=1"  "XA1 QA QB S B sky130_fd_pr__nfet_01v8 W=1x"  {*W = '1x', which is not a size*}
-    zero        "XA1 QA QB S B sky130_fd_pr__nfet_01v8 W=1"  "XA1 QA QB S B sky130_fd_pr__nfet_01v8 W=0"  {*W = '0', which is not a size*}
-    novalue     "XA1 QA QB S B sky130_fd_pr__nfet_01v8 W=1"  "XA1 QA QB S B sky130_fd_pr__nfet_01v8 W="  {*parameter 'W=' without a value*}
-    multiplier  "XA1 QA QB S B sky130_fd_pr__nfet_01v8 W=1 L=0.15"  "XA1 QA QB S B sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=2"  {*finger XA1 has M, and only W and L*}
+foreach {name instance key value pattern} {
+    width-a   XA2  w      2                            {*fingers of device A of latch_n differ in W or L*}
+    width-b   XB2  w      2                            {*fingers of device B of latch_n differ in W or L*}
+    length-a  XA3  l      0.18                         {*fingers of device A of latch_n differ in W or L*}
+    length-b  XB3  l      0.18                         {*fingers of device B of latch_n differ in W or L*}
+    mixed     XD2  model  sky130_fd_pr__pfet_01v8      {*device XD2 of latch_n is a sky130_fd_pr__pfet_01v8, not a sky130_fd_pr__nfet_01v8*}
+    model     XD2  model  sky130_fd_pr__nfet_01v8_lvt  {*device XD2 of latch_n is a sky130_fd_pr__nfet_01v8_lvt*}
+    diode     XA1  nets   {QA QA S B}                  {*device XA1 of role A is on QA QA S, not on QA QB S*}
+    stray     XB2  nets   {QB QA QA B}                 {*device XB2 of role B is on QB QA QA, not on QB QA S*}
+    body      XA1  nets   {QA QB S S}                  {*device XA1 has its body on S*}
 } {
-    test latch-describe-$name "schematic case $name fails" -body {
-        set text [string map [list $from $to] $latch_n]
-        if {$text eq $latch_n} {
-            error "case $name does not change the schematic"
+    test latch-describe-$name "description case $name fails" -body {
+        set description [latch_test::change $latch_n $instance $key $value]
+        if {$description eq $latch_n} {
+            error "case $name does not change the description"
         }
-        latch::describe latch_n $text
+        latch::describe latch_n $description
+    } -returnCodes error -match glob -result $pattern
+}
+
+foreach {name device pattern} {
+    count-a  {instance XA5 role A model sky130_fd_pr__nfet_01v8 nets {QA QB S B} w 1 l 0.15}
+             {*device A has 5 fingers*B 4 of*}
+    count-b  {instance XB5 role B model sky130_fd_pr__nfet_01v8 nets {QB QA S B} w 1 l 0.15}
+             {*device A has 4 fingers*B 5 of*}
+    element  {instance XR1 role segment model sky130_fd_pr__res_xhigh_po_0p35 nets {QA S B} w 0.35 l 1}
+             {*device XR1 of latch_n is a sky130_fd_pr__res_xhigh_po_0p35, not a sky130_fd_pr__nfet_01v8*}
+} {
+    test latch-describe-$name "description case $name fails" -body {
+        set description $latch_n
+        dict lappend description devices $device
+        latch::describe latch_n $description
     } -returnCodes error -match glob -result $pattern
 }
 
 foreach device {A B} {
-    test latch-describe-no$device "a latch without device $device fails" -body {
-        latch::describe latch_n [regsub -all -line "^X$device\\d .*\n" $latch_n ""]
-    } -returnCodes error -match glob -result "*has no finger of device $device*"
+    test latch-describe-nodevice-$device "a latch without device $device fails" -body {
+        set devices [lsearch -all -inline -not -glob [dict get $latch_n devices] "* role $device *"]
+        latch::describe latch_n [dict replace $latch_n devices $devices]
+    } -returnCodes error -match glob -result "*holds no fingers of device $device of latch_n*"
+}
+
+# Description files, read as the bench reads them
+test latch-describe-continuation {a device entry over two lines is read} -body {
+    dict get [latch::describe latch_n_continued [bench::description latch_n_continued]] a
+} -result {XA1 XA2 XA3 XA4}
+
+foreach {name file pattern} {
+    nosubckt    other       {*is of cell latch_n, not latch_n_other*}
+    noends      cut         {*latch_n_cut.dict is not a Tcl dict*}
+    short       short       {*holds the device 'instance XD2 role dummy nets {S S S B}', not a dict of instance role model nets w l*}
+    nowidth     nowidth     {*holds the device 'instance XA1 role A * nets {QA QB S B} l 0.15', not a dict of*}
+    nolength    nolength    {*holds the device 'instance XA1 role A * nets {QA QB S B} w 1', not a dict of*}
+    garbled     garbled     {*gives device XA1 w = '1x', not a size in um*}
+    zero        zero        {*gives device XA1 w = '0', not a size in um*}
+    novalue     novalue     {*holds the device 'instance XA1 role A * l 0.15 w', not a dict of*}
+    multiplier  multiplier  {*holds the device 'instance XA1 role A * l 0.15 m 2', not a dict of*}
+} {
+    test latch-describe-$name "description file latch_n_$file fails" -body {
+        latch::describe latch_n_$file [bench::description latch_n_$file]
+    } -returnCodes error -match glob -result $pattern
 }
 
 # ==============================================================================
@@ -202,22 +239,22 @@ test latch-deck-balance-probes {gm and gds are read from each finger of the sche
 } -result {4 1 1 1 1}
 
 test latch-deck-balance-pfet {pfet: sources and clamps to ground, body at the supply} -body {
-    set deck [latch::balance_deck latch_p [latch::describe latch_p [latch_test::text latch_p.spice]] 24e-6 h.spice n.spice s.spice]
+    set deck [latch::balance_deck latch_p [latch::describe latch_p [bench::description latch_p]] 24e-6 h.spice n.spice s.spice]
     list [regexp -line {^iqa_extracted qa_extracted 0 2.4e-05$} $deck] \
          [regexp -line {^dqa_extracted 0 qa_extracted clamp_diode$} $deck] \
          [regexp -line {^xextracted qa_extracted qb_extracted supply supply latch_p$} $deck] \
          [regexp -line {^let gm_a1 = @m\.xschematic\.xa1\.msky130_fd_pr__pfet_01v8\[gm\]$} $deck]
 } -result {1 1 1 1}
 
-test latch-deck-order {ports follow the schematic's order} -body {
-    set description [dict replace [latch::describe latch_n $latch_n] ports {B S QB QA}]
+test latch-deck-order {ports follow the description's order} -body {
+    set found [latch::describe latch_n [dict replace $latch_n ports {B S QB QA}]]
     regexp -line {^xextracted 0 0 qb_extracted qa_extracted latch_n$} \
-        [latch::balance_deck latch_n $description 1e-4 h.spice n.spice s.spice]
+        [latch::balance_deck latch_n $found 1e-4 h.spice n.spice s.spice]
 } -result 1
 
 test latch-deck-badport {a port other than QA, QB, S, B fails} -body {
-    set description [dict replace [latch::describe latch_n $latch_n] ports {QA QB S B X}]
-    latch::balance_deck latch_n $description 1e-4 h.spice n.spice s.spice
+    set found [latch::describe latch_n [dict replace $latch_n ports {QA QB S B X}]]
+    latch::balance_deck latch_n $found 1e-4 h.spice n.spice s.spice
 } -returnCodes error -match glob -result {*port X of latch_n*}
 
 # 1 mV of 10 fF is 10 aC, over four steps at full current and one in the edges
@@ -432,19 +469,20 @@ test latch-departure {each value less the first, whichever is the larger} -body 
 
 test latch-waveform-columns {time and the named columns are read} -body {
     set values [latch::waveform [file join $latch_test::cases exponential.txt] {difference_schematic}]
-    list [lsort [dict keys $values]] [llength [dict get $values time]] [lindex [dict get $values difference_schematic] 1]
+    list [lsort [dict keys $values]] [llength [dict get $values time]] \
+         [format %.8e [lindex [dict get $values difference_schematic] 1]]
 } -result {{difference_schematic time} 201 -2.07271940e-03}
 
 foreach {name pattern} {
-    empty     {*waveform * is empty*}
-    noheader  {*does not start with a header naming time*}
+    empty     {*waveform * does not start with a header naming time*}
+    noheader  {*waveform * does not start with a header naming time*}
     missing   {*names difference_schematic 0 times*}
     twice     {*names difference_extracted 2 times*}
-    garbled   {*line 3 of the waveform * holds '2.050#3024e-03', which is not a number*}
-    nan       {*line 3 of the waveform * holds 'nan', which is not a number*}
+    garbled   {*line 3 of * holds '2.050#3024e-03', which is not a number*}
+    nan       {*line 3 of * holds 'nan', which is not a number*}
     short     {*line 3 of the waveform * holds 2 values for 3 columns*}
     backward  {*time falls or stands still at line 4*}
-    single    {*fewer than two samples*}
+    single    {*holds 1 samples, fewer than 2*}
     absent    {*no waveform*}
 } {
     test latch-waveform-$name "waveform case $name fails" -body {
@@ -466,23 +504,19 @@ test latch-figures {times in ps, gm in uS, C in fF, and tau against C / gm} -bod
 test latch-hand-ideal {ideal latch: C is the capacitance to S and twice that between, tau is C / (gm - gds)} -body {
     set folder $::fukumag::output
     set netlist [file join $latch_test::cases latch_ideal.spice]
-    set header [latch_test::header $folder]
-    set schematic [file join $folder schematic.spice]
-    offset::write $schematic [rowid::rename latch_ideal [latch_test::text latch_ideal.spice]]
-    set description {ports {QA QB S B} type nfet w 1 l 1 fingers 0 a {} b {}}
+    set header [::suite::header $folder]
+    set schematic [bench::schematic latch_ideal $folder]
+    set found {ports {QA QB S B} type nfet w 1 l 1 fingers 0 a {} b {}}
 
-    set deckpath [file join $folder balance.spice]
-    offset::write $deckpath [latch::balance_deck latch_ideal $description $latch_test::current $header $netlist $schematic]
-    set balances [latch::balance [latch::simulate $deckpath [file join $folder balance.out]]]
+    set balances [latch::balance [bench::simulate $folder balance \
+        [latch::balance_deck latch_ideal $found $latch_test::current $header $netlist $schematic]]]
     set capacitance [dict get $balances capacitance]
 
     set net [expr {$latch_test::transconductance - $latch_test::conductance}]
     set hand [expr {$capacitance / $net}]
     set waveform [file join $folder waveform.txt]
-    set deckpath [file join $folder transient.spice]
-    offset::write $deckpath [latch::transient_deck latch_ideal $description $latch_test::current $balances \
-        $header $netlist $schematic $waveform [expr {$latch::span * $hand / $latch::steps}]]
-    latch::finished [latch::simulate $deckpath [file join $folder transient.out]]
+    latch::finished [bench::simulate $folder transient [latch::transient_deck latch_ideal $found $latch_test::current \
+        $balances $header $netlist $schematic $waveform [expr {$latch::span * $hand / $latch::steps}]]]
     set values [latch::waveform $waveform {difference_extracted difference_schematic}]
     set taus {}
     foreach name {difference_extracted difference_schematic} {
@@ -496,56 +530,41 @@ test latch-hand-ideal {ideal latch: C is the capacitance to S and twice that bet
 
 test latch-hand-decay {an ideal latch with gm below gds never separates} -body {
     set folder $::fukumag::output
-    set netlist [file join $folder latch_ideal.spice]
-    offset::write $netlist [string map {"QB S 1m" "QB S 0.05m" "QA S 1m" "QA S 0.05m"} [latch_test::text latch_ideal.spice]]
-    set header [latch_test::header $folder]
-    set schematic [file join $folder schematic.spice]
-    offset::write $schematic [rowid::rename latch_ideal [latch_test::text latch_ideal.spice]]
-    set description {ports {QA QB S B} type nfet w 1 l 1 fingers 0 a {} b {}}
+    set netlist [bench::write [file join $folder latch_ideal.spice] \
+        [string map {"QB S 1m" "QB S 0.05m" "QA S 1m" "QA S 0.05m"} [latch_test::text latch_ideal.spice]]]
+    set header [::suite::header $folder]
+    set schematic [bench::schematic latch_ideal $folder]
+    set found {ports {QA QB S B} type nfet w 1 l 1 fingers 0 a {} b {}}
     set balances {extracted 0.2333 schematic 0.0318 capacitance 14e-15}
     set waveform [file join $folder waveform.txt]
-    set deckpath [file join $folder transient.spice]
-    offset::write $deckpath [latch::transient_deck latch_ideal $description 35e-6 $balances \
-        $header $netlist $schematic $waveform 1.5e-13]
-    latch::finished [latch::simulate $deckpath [file join $folder transient.out]]
+    latch::finished [bench::simulate $folder transient [latch::transient_deck latch_ideal $found 35e-6 $balances \
+        $header $netlist $schematic $waveform 1.5e-13]]
     set values [latch::waveform $waveform {difference_extracted}]
     latch::tau [dict get $values time] [latch::departure [dict get $values difference_extracted]]
 } -returnCodes error -match glob -result {*never separate to 10 mV*}
 
 # The model's gm is read inside its series resistance, which puts tau_ratio
 # about 3 % above 1 at L = 0.15 um. A ratio within 10 % of 1 passes.
-test latch-hand-nfet {nfet test schematic as its own netlist: tau_ratio within 10 % of 1} -setup {
-    set folder $::fukumag::output
-    latch_test::project $folder latch_n
-    set ::env(SIGNOFF_HEADER)  [latch_test::header $folder]
-    set ::env(SIGNOFF_NETLIST) [file join $latch_test::cases latch_n.spice]
-    set ::env(SIGNOFF_DIR)     [file join $folder run]
-    set here [pwd]
-    cd $folder
-} -body {
-    set figures [latch_test::figures [exec tclsh $latch_test::bench latch_n]]
+test latch-hand-nfet {nfet test schematic as its own netlist: tau_ratio within 10 % of 1} -body {
+    set figures [latch_test::plain_figures]
     puts [tcltest::outputChannel] [format "latch-hand-nfet: tau %.4g ps, tau_ratio %.4f" \
         [dict get $figures tau_ps] [dict get $figures tau_ratio]]
     list [expr {abs([dict get $figures tau_ratio] - 1.0) < 0.1}] \
          [expr {abs([dict get $figures tau_ps] / [dict get $figures tau_schematic_ps] - 1.0) < 1e-6}] \
          [expr {abs([dict get $figures tau_hand_ps] - 1e3 * [dict get $figures c_ff] / [dict get $figures gm_us]) < 1e-3}] \
          [lmap name {latch_balance.spice latch_balance.out latch_transient.spice latch_transient.out latch_waveform.txt} {
-             file exists [file join $folder run $name]
+             file exists [file join [dict get [latch_test::plain] folder] $name]
          }]
-} -cleanup {
-    cd $here
-    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_DIR)
 } -result {1 1 1 {1 1 1 1 1}}
 
 # latch_n_wired.spice adds 2 fF from each output to S and 0.5 fF between
-# them, which is 2 + 2 x 0.5 = 3 fF on C
+# them, which is 2 + 2 x 0.5 = 3 fF on C. The plain figures are those of the
+# run in latch-hand-nfet.
 test latch-hand-wired {wiring capacitance adds to C with the capacitance between the outputs counted twice} -body {
     set folder $::fukumag::output
-    set header [latch_test::header $folder]
-    set path [file join $latch_test::cases latch_n.spice]
-    file mkdir [file join $folder plain] [file join $folder wired]
-    set plain [latch::run latch_n $path $header $path [file join $folder plain]]
-    set wired [latch::run latch_n $path $header [file join $latch_test::cases latch_n_wired.spice] [file join $folder wired]]
+    set plain [latch_test::plain_figures]
+    set wired [latch::measure latch_n $latch_n [::suite::header $folder] \
+        [file join $latch_test::cases latch_n_wired.spice] $folder]
     list [format %.2f [expr {[dict get $wired c_ff] - [dict get $plain c_ff]}]] \
          [expr {[dict get $wired tau_ps] > [dict get $wired tau_schematic_ps]}] \
          [expr {abs([dict get $wired tau_schematic_ps] / [dict get $plain tau_ps] - 1.0) < 1e-3}] \
@@ -554,8 +573,8 @@ test latch-hand-wired {wiring capacitance adds to C with the capacitance between
 
 test latch-hand-pfet {pfet test schematic: tau_ratio within 10 % of 1} -body {
     set folder $::fukumag::output
-    set path [file join $latch_test::cases latch_p.spice]
-    set figures [latch::run latch_p $path [latch_test::header $folder] $path $folder]
+    set figures [latch::measure latch_p [bench::description latch_p] [::suite::header $folder] \
+        [file join $latch_test::cases latch_p.spice] $folder]
     list [expr {abs([dict get $figures tau_ratio] - 1.0) < 0.1}] \
          [expr {abs([dict get $figures tau_ps] / [dict get $figures tau_schematic_ps] - 1.0) < 1e-6}]
 } -result {1 1}
@@ -565,9 +584,11 @@ test latch-hand-pfet {pfet test schematic: tau_ratio within 10 % of 1} -body {
 # misread. Its tau must still lie within 10 % of the estimate.
 test latch-hand-mismatch {a mismatched latch is measured from where it rests} -body {
     set folder $::fukumag::output
-    set path [file join $latch_test::cases latch_n.spice]
-    set figures [latch::run latch_n $path [latch_test::mismatch_header $folder $latch_test::seed] $path $folder]
+    set figures [latch::measure latch_n $latch_n [::suite::header $folder $latch_test::seed 1] \
+        [file join $latch_test::cases latch_n.spice] $folder]
     set values [latch::waveform [file join $folder latch_waveform.txt] {difference_extracted}]
+    puts [tcltest::outputChannel] [format "latch-hand-mismatch: rest %.4g mV, tau_ratio %.4f" \
+        [expr {1e3 * [lindex [dict get $values difference_extracted] 0]}] [dict get $figures tau_ratio]]
     list [expr {abs([lindex [dict get $values difference_extracted] 0]) > 0.01}] \
          [expr {abs([dict get $figures tau_ratio] - 1.0) < 0.1}]
 } -result {1 1}
@@ -590,21 +611,42 @@ test latch-main-environment {the bench run outside signoff exits non-zero} -setu
     dict for {name value} $saved {
         set ::env($name) $value
     }
-} -match glob -result {1 {*SIGNOFF_HEADER is not set*}}
+} -match glob -result {1 {latch: SIGNOFF_HEADER is not set*}}
 
 test latch-main-usage {a call without a cell fails} -body {
-    latch::main {}
-} -returnCodes error -match glob -result {usage:*}
+    list [catch {exec tclsh $latch_test::bench} message] $message
+} -match glob -result {1 {latch: usage: tclsh benches/latch.tcl CELL}}
+
+test latch-main-nodescription {a cell without a description fails} -setup {
+    set folder $::fukumag::output
+    file mkdir [file join $folder run]
+    set ::env(SIGNOFF_HEADER)  [file join $folder header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $latch_test::cases latch_n.spice]
+    set ::env(SIGNOFF_DIR)     [file join $folder run]
+    set here [pwd]
+    cd $folder
+} -body {
+    list [catch {exec tclsh $latch_test::bench latch_n} message] $message
+} -cleanup {
+    cd $here
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_DIR)
+} -match glob -result {1 {latch: no description build/spice/latch_n.dict; run make first}}
 
 test latch-main-noschematic {a cell without a schematic fails} -body {
     set folder $::fukumag::output
-    latch::run latch_x [file join $folder latch_x.spice] h.spice n.spice $folder
+    file copy [file join $latch_test::cases latch_n.dict] $folder
+    set bench::cells $folder
+    latch::measure latch_n [bench::description latch_n] h.spice n.spice $folder
+} -cleanup {
+    set bench::cells $latch_test::cases
 } -returnCodes error -match glob -result {*no schematic*run make first*}
 
 test latch-main-ngspice {a netlist that ngspice cannot read fails, and its output is kept} -body {
     set folder $::fukumag::output
-    set status [catch {latch::run latch_n [file join $latch_test::cases latch_n.spice] \
-        [latch_test::header $folder] [file join $folder absent.spice] $folder} message]
-    list $status [string match {*ngspice failed*absent.spice*} $message] \
+    set status [catch {latch::measure latch_n $latch_n \
+        [::suite::header $folder] [file join $folder absent.spice] $folder} message]
+    list $status [string match {*ngspice failed on latch_balance.spice*absent.spice*} $message] \
          [string match {*absent.spice*} [latch_test::text [file join $folder latch_balance.out]]]
 } -result {1 1 1}
+
+set bench::cells $latch_test::cells

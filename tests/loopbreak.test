@@ -29,6 +29,21 @@ proc loopbreak_test::folder {probe broken} {
     return $folder
 }
 
+# The post as signoff runs it: exit status, stdout and stderr
+proc loopbreak_test::run {arguments {environment {}}} {
+    set output [file join $::fukumag::output stdout.txt]
+    set errors [file join $::fukumag::output stderr.txt]
+    set status [catch {exec env {*}$environment tclsh [file join $::root benches loopbreak.tcl] {*}$arguments \
+        >$output 2>$errors}]
+    set texts {}
+    foreach path [list $output $errors] {
+        set channel [open $path r]
+        lappend texts [read $channel]
+        close $channel
+    }
+    return [list $status {*}$texts]
+}
+
 proc loopbreak_test::compare {probe broken} {
     set folder [folder $probe $broken]
     loopbreak::compare [file join $folder tian.dat] [file join $folder broken.dat]
@@ -62,11 +77,34 @@ test loopbreak-garbled {a garbled tian.dat fails} -body {
     puts $channel " 2e9 x 0"
     close $channel
     loopbreak::compare [file join $folder tian.dat] [file join $folder broken.dat]
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -match glob -result {line * of */tian.dat holds 'x', which is not a number}
 
 test loopbreak-main {the folder given as argument: every figure printed as name = value} -body {
     set folder [loopbreak_test::folder $loopbreak_test::probe $loopbreak_test::higher]
-    set text [exec tclsh [file join $::root benches loopbreak.tcl] $folder]
-    lsort [regexp -all -inline -line {^\w+(?= = \S+$)} $text]
-} -result {pm_broken_deg pm_diff_deg pm_tian_deg ugf_broken_hz ugf_ratio ugf_tian_hz}
+    lassign [loopbreak_test::run [list $folder] {-u SIGNOFF_DIR}] status text errors
+    list $status $errors [lsort [regexp -all -inline -line {^\w+(?= = \S+$)} $text]]
+} -result {0 {} {pm_broken_deg pm_diff_deg pm_tian_deg ugf_broken_hz ugf_ratio ugf_tian_hz}}
+
+test loopbreak-main-signoff {from SIGNOFF_DIR: the same figures as from the folder given} -body {
+    set folder [loopbreak_test::folder $loopbreak_test::probe $loopbreak_test::higher]
+    lassign [loopbreak_test::run {} [list SIGNOFF_DIR=$folder]] status text errors
+    lassign [loopbreak_test::run [list $folder] {-u SIGNOFF_DIR}] - given
+    list $status $errors [expr {$text eq $given}] [llength [split [string trim $text] \n]]
+} -result {0 {} 1 6}
+
+test loopbreak-main-missing {a folder without broken.dat: non-zero exit, the message on stderr, no figure} -body {
+    set folder [loopbreak_test::folder $loopbreak_test::probe ""]
+    lassign [loopbreak_test::run {} [list SIGNOFF_DIR=$folder]] status text errors
+    list $status $text [string match {loopbreak: no loop gain file */broken.dat} [string trim $errors]]
+} -result {1 {} 1}
+
+test loopbreak-main-noenvironment {no folder and no SIGNOFF_DIR fails} -body {
+    lassign [loopbreak_test::run {} {-u SIGNOFF_DIR}] status text errors
+    list $status $text [string trim $errors]
+} -result {1 {} {loopbreak: SIGNOFF_DIR is not set and no path is given; run this post through signoff}}
+
+test loopbreak-main-usage {two arguments fail} -body {
+    lassign [loopbreak_test::run {a b}] status text errors
+    list $status $text [string trim $errors]
+} -result {1 {} {loopbreak: usage: tclsh benches/loopbreak.tcl [FOLDER]}}
 

@@ -11,6 +11,16 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches mimcap.tcl]
 set mimcases [file join $root tests cases mimcap]
 
+# Plates of two units and a dummy, as the netlist writer describes them
+set mimcap_plates {
+    cell plates primitive mimcap type {} ports {TOP BOT SUB}
+    devices {
+        {instance XCD1 role dummy model sky130_fd_pr__cap_mim_m3_1 nets {BOT BOT} w 5 l 5}
+        {instance XC1 role unit model sky130_fd_pr__cap_mim_m3_1 nets {TOP BOT} w 5 l 5}
+        {instance XC2 role unit model sky130_fd_pr__cap_mim_m3_1 nets {TOP BOT} w 5 l 5}
+    }
+}
+
 proc refused {cell call words} {
     ::suite::seed $cell
     return [::suite::refusal $call $words]
@@ -86,33 +96,73 @@ test mimcap-gds {each unit is one capm plate in the GDS, and each dummy has one 
 } -result {20 14}
 
 # ==============================================================================
-# Bench: schematic and nominal value
+# Bench: description and nominal value
 # ==============================================================================
 
-test bench-describe {units and dummies of a schematic} -body {
-    mimcap::describe plates [slurp [file join $mimcases schematic.spice]]
+test mimcap-bench-describe {units and dummies of a description read from its file} -setup {
+    set bench::cells $mimcases
+} -body {
+    mimcap::describe plates [bench::description plates]
+} -cleanup {
+    set bench::cells {build spice}
 } -result {ports {TOP BOT SUB} units 2 dummies 1 w 5 l 5}
+
+test mimcap-bench-describe-drawn {the description that the primitive writes: 6 units and 14 dummies of 5 x 4 um} -body {
+    fukumag::mimcap cap -w 5 -l 4 -rows 2 -cols 3 -dummies 1
+    set bench::cells [file join $::fukumag::output spice]
+    mimcap::describe cap [bench::description cap]
+} -cleanup {
+    set bench::cells {build spice}
+} -result {ports {TOP BOT SUB} units 6 dummies 14 w 5 l 4}
 
 # 2 fF/um2 over (5 + 0.15) squared, 16 units: 0.84872 pF, as the kit's
 # subcircuit gives at tt for the set mimcap_4x4_w5
-test bench-nominal {16 units of 5 x 5 um: 0.84872 pF} -body {
+test mimcap-bench-nominal {16 units of 5 x 5 um: 0.84872 pF} -body {
     format %.5f [expr {[mimcap::nominal {units 16 w 5 l 5}] * 1e12}]
 } -result 0.84872
 
-test bench-nominal-order {W and L exchanged give the same value} -body {
+test mimcap-bench-nominal-order {W and L exchanged give the same value} -body {
     expr {[mimcap::nominal {units 3 w 4 l 9}] == [mimcap::nominal {units 3 w 9 l 4}]}
 } -result 1
 
-foreach {name text pattern} {
-    noport      ".subckt plates TOP BOT\nXC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=5\n.ends plates\n"  {*no port SUB*}
-    nounit      ".subckt plates TOP BOT SUB\nXCD1 BOT BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=5\n.ends plates\n"  {*no unit between TOP and BOT*}
-    sizes       ".subckt plates TOP BOT SUB\nXC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=5\nXC2 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=6\n.ends plates\n"  {*differ in W or L*}
-    stray       ".subckt plates TOP BOT SUB\nXC1 TOP SUB sky130_fd_pr__cap_mim_m3_1 W=5 L=5\n.ends plates\n"  {*neither between TOP and BOT*}
-    unit        ".subckt plates TOP BOT SUB\nXC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=5u L=5\n.ends plates\n"  {*no W and L in um*}
-    nosubckt    "* nothing\n"  {*no .subckt plates*}
+foreach {name old new pattern} {
+    noport  {ports {TOP BOT SUB}}
+            {ports {TOP BOT}}
+            {plates has no port SUB (ports: TOP BOT)}
+    nounit  {role unit model sky130_fd_pr__cap_mim_m3_1 nets {TOP BOT}}
+            {role dummy model sky130_fd_pr__cap_mim_m3_1 nets {BOT BOT}}
+            {the description holds no units of plates}
+    sizes   {XC2 role unit model sky130_fd_pr__cap_mim_m3_1 nets {TOP BOT} w 5 l 5}
+            {XC2 role unit model sky130_fd_pr__cap_mim_m3_1 nets {TOP BOT} w 5 l 6}
+            {the units of plates differ in W or L (5 5, 5 6)}
+    stray   {XC1 role unit model sky130_fd_pr__cap_mim_m3_1 nets {TOP BOT}}
+            {XC1 role unit model sky130_fd_pr__cap_mim_m3_1 nets {TOP SUB}}
+            {device XC1 of plates (unit on TOP SUB) is neither a unit between TOP and BOT nor a dummy on BOT}
+    lifted  {XCD1 role dummy model sky130_fd_pr__cap_mim_m3_1 nets {BOT BOT}}
+            {XCD1 role dummy model sky130_fd_pr__cap_mim_m3_1 nets {TOP BOT}}
+            {device XCD1 of plates (dummy on TOP BOT) is neither*}
+    role    {XC2 role unit}
+            {XC2 role segment}
+            {device XC2 of plates (segment on TOP BOT) is neither*}
 } {
-    test bench-describe-$name "schematic case $name fails" -body {
-        mimcap::describe plates $text
+    test mimcap-bench-describe-$name "description case $name fails" -body {
+        mimcap::describe plates [string map [list $old $new] $mimcap_plates]
+    } -returnCodes error -match glob -result $pattern
+}
+
+# Description files that the bench cannot read
+foreach {name cell pattern} {
+    unit      plates_unit     {the description */plates_unit.dict gives device XC1 w = '5u', not a size in um}
+    nosubckt  plates_absent   {no description */plates_absent.dict; run make first}
+    other     plates_other    {the description */plates_other.dict is of cell plates, not plates_other}
+    garbled   plates_garbled  {the description */plates_garbled.dict is not a Tcl dict}
+} {
+    test mimcap-bench-describe-$name "description file $cell.dict fails" -setup {
+        set bench::cells $mimcases
+    } -body {
+        mimcap::describe $cell [bench::description $cell]
+    } -cleanup {
+        set bench::cells {build spice}
     } -returnCodes error -match glob -result $pattern
 }
 
@@ -121,28 +171,28 @@ foreach {name text pattern} {
 # ==============================================================================
 
 # 1 pF at 1 MHz carries 6.283 uA for 1 V
-test bench-capacitances {currents of 6.283 uA, 12.57 nA and 0.6283 uA are 1 pF, 2 fF and 0.1 pF} -body {
+test mimcap-bench-capacitances {currents of 6.283 uA, 12.57 nA and 0.6283 uA are 1 pF, 2 fF and 0.1 pF} -body {
     lmap value [mimcap::capacitances [slurp [file join $mimcases good.out]]] {format %.4g [expr {$value * 1e12}]}
 } -result {1 0.002 0.1 1}
 
 foreach {name pattern} {
-    missing   {*printed 0 currents of vtop_sub*}
-    twice     {*printed 2 currents of vtop_sub*}
+    missing   {ngspice printed imag(i(vtop_sub)) 0 times, not once}
+    twice     {ngspice printed imag(i(vtop_sub)) 2 times, not once}
     nan       {*'nan' is not a number*}
-    garbled   {*is not a number*}
-    error     {*ngspice reported: Error*}
-    negative  {*no positive capacitance*}
+    garbled   {*'6.28#185e-07' is not a number*}
+    error     {ngspice reported: Error: unknown subckt*}
+    negative  {current of vbottom_sub '-6.283185e-07' gives no positive capacitance}
 } {
-    test bench-output-$name "output case $name fails" -body {
+    test mimcap-bench-output-$name "output case $name fails" -body {
         mimcap::capacitances [slurp [file join $mimcases $name.out]]
     } -returnCodes error -match glob -result $pattern
 }
 
-test bench-figures {figures in pF and the ratio to the nominal value} -body {
+test mimcap-bench-figures {figures in pF and the ratio to the nominal value} -body {
     dict map {key value} [mimcap::figures 1.1e-12 2e-15 1e-13 1.0e-12 1.0e-12] {format %.4g $value}
 } -result {c_pf 1.1 c_schematic_pf 1 c_nominal_pf 1 c_ratio 1.1 c_top_sub_pf 0.002 c_bottom_sub_pf 0.1}
 
-test bench-figures-order {TOP to SUB and BOT to SUB keep their places when their values are exchanged} -body {
+test mimcap-bench-figures-order {TOP to SUB and BOT to SUB keep their places when their values are exchanged} -body {
     set one [mimcap::figures 1e-12 2e-15 1e-13 1e-12 1e-12]
     set two [mimcap::figures 1e-12 1e-13 2e-15 1e-12 1e-12]
     list [expr {[dict get $one c_top_sub_pf] == [dict get $two c_bottom_sub_pf]}] \
@@ -153,24 +203,22 @@ test bench-figures-order {TOP to SUB and BOT to SUB keep their places when their
 # Bench: simulation
 # ==============================================================================
 
-# The deck's signs and frequency, on capacitors whose values are known; with
-# BOT driven and TOP held, SUB sees the 0.1 pF alone
-test bench-run {capacitors of 1 pF, 0.1 pF and 2 fF read back within 0.1 %} -body {
+# The deck's signs and frequency, on capacitors whose values are known,
+# standing in for both the extracted cell and its schematic; with BOT
+# driven and TOP held, SUB sees the 0.1 pF alone
+test mimcap-bench-run {capacitors of 1 pF, 0.1 pF and 2 fF read back within 0.1 %, the nominal value from the description} -setup {
+    set bench::cells $mimcases
+} -body {
     set folder $::fukumag::output
-    set header [file join $folder header.spice]
-    set channel [open $header w]
-    puts $channel "* no models needed"
-    close $channel
-    set deck [file join $folder mimcap.spice]
-    set channel [open $deck w]
-    puts -nonewline $channel [mimcap::deck plates {TOP BOT SUB} $header [file join $mimcases plates.spice] \
-        [file join $mimcases plates.spice]]
-    close $channel
-    set text [string map {plates_schematic plates} [slurp $deck]]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-    lassign [mimcap::capacitances [exec ngspice -b $deck 2>@1]] tb ts bs sb
-    list [expr {abs($tb / 1e-12 - 1) < 1e-3}] [expr {abs($ts / 2e-15 - 1) < 1e-3}] \
-         [expr {abs($bs / 1e-13 - 1) < 1e-3}] [expr {abs($sb / 1e-12 - 1) < 1e-3}]
-} -result {1 1 1 1}
+    set figures [mimcap::measure plates [bench::description plates] [::suite::header $folder] \
+        [file join $mimcases plates.spice] $folder]
+    list [expr {abs([dict get $figures c_pf] - 1) < 1e-3}] \
+         [expr {abs([dict get $figures c_schematic_pf] - 1) < 1e-3}] \
+         [expr {abs([dict get $figures c_top_sub_pf] / 0.002 - 1) < 1e-3}] \
+         [expr {abs([dict get $figures c_bottom_sub_pf] / 0.1 - 1) < 1e-3}] \
+         [format %.5f [dict get $figures c_nominal_pf]] \
+         [expr {abs([dict get $figures c_ratio] * [dict get $figures c_nominal_pf] - [dict get $figures c_pf]) < 1e-9}] \
+         [lsort [glob -tails -directory $folder *]]
+} -cleanup {
+    set bench::cells {build spice}
+} -result {1 1 1 1 0.10609 1 {header.spice mimcap.out mimcap.spice schematic.spice}}

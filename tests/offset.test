@@ -9,15 +9,18 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches offset.tcl]
 
 namespace eval offset_test {
-    variable root   $::root
     variable cases  [file join $::root tests cases offset]
     variable bench  [file join $::root benches offset.tcl]
-    variable kit    [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined]
 
     # Monte Carlo check
     variable copies 40
     variable seed   1
+
+    # Folder of the cells, put back at the end of the file
+    variable cells $::bench::cells
 }
+
+set bench::cells $offset_test::cases
 
 proc offset_test::text {name} {
     variable cases
@@ -27,43 +30,13 @@ proc offset_test::text {name} {
     return $text
 }
 
-proc offset_test::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Typical corner at 1.8 V and 27 C, as signoff's header gives it
-proc offset_test::header {folder} {
-    variable kit
-    set path [file join $folder header.spice]
-    write $path ".lib \"[file join $kit sky130.lib.spice]\" tt\n.temp 27\n.param vdd=1.8\n"
-    return $path
-}
-
-# The typical corner's continuous models with mismatch switched on. The tt
-# section of sky130.lib.spice sets MC_MM_SWITCH to 0, so the files are
-# included one by one after the switch.
-proc offset_test::mismatch_header {seed} {
-    variable kit
-    set lines [list \
-        ".param MC_MM_SWITCH=1" \
-        ".param MC_PR_SWITCH=0" \
-        ".param corner_factor=1" \
-        ".param process_mc_factor=1" \
-        ".param mismatch_factor=1"]
-    foreach name {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet} {
-        lappend lines ".include \"[file join $kit continuous $name.spice]\""
-    }
-    lappend lines ".option seed=$seed" ".temp 27" ".param vdd=1.8"
-    return $lines
-}
-
-# Scratch project root holding the schematic of cell
+# Scratch project root holding the schematic and description of cell
 proc offset_test::project {folder cell} {
     variable cases
     file mkdir [file join $folder build spice] [file join $folder run]
-    file copy [file join $cases $cell.spice] [file join $folder build spice]
+    foreach suffix {.spice .dict} {
+        file copy [file join $cases $cell$suffix] [file join $folder build spice]
+    }
 }
 
 proc offset_test::figures {output} {
@@ -74,10 +47,23 @@ proc offset_test::figures {output} {
     return $figures
 }
 
-set pair_n [offset_test::text pair_n.spice]
+# The description with key of device instance set to value
+proc offset_test::change {description instance key value} {
+    set devices {}
+    foreach device [dict get $description devices] {
+        if {[dict get $device instance] eq $instance} {
+            dict set device $key $value
+        }
+        lappend devices $device
+    }
+    dict set description devices $devices
+    return $description
+}
+
+set pair_n [bench::description pair_n]
 
 # ==============================================================================
-# Schematic
+# Description
 # ==============================================================================
 
 test offset-describe-nfet {nfet pair: ports, type and size of one device} -body {
@@ -85,64 +71,88 @@ test offset-describe-nfet {nfet pair: ports, type and size of one device} -body 
 } -result {ports {DA DB GA GB S B} type nfet w 2 l 0.5 fingers 2}
 
 test offset-describe-pfet {pfet pair: ports, type and size of one device} -body {
-    offset::describe pair_p [offset_test::text pair_p.spice]
+    offset::describe pair_p [bench::description pair_p]
 } -result {ports {DA DB GA GB S B} type pfet w 3 l 1 fingers 2}
 
 test offset-describe-swapped {a finger counts with its drain on either side} -body {
-    dict get [offset::describe pair_n [string map {"XB2 DB GB S B" "XB2 S GB DB B"} $pair_n]] fingers
-} -result 2
-
-test offset-describe-continuation {a finger continued on a + line is read} -body {
-    dict get [offset::describe pair_n [string map {"XA1 DA GA S B sky130_fd_pr__nfet_01v8 W=2 L=0.5" "XA1 DA GA S B sky130_fd_pr__nfet_01v8\n+ W=2 L=0.5"} $pair_n]] fingers
-} -result 2
-
-test offset-describe-nosubckt {a schematic without the cell fails} -body {
-    offset::describe other $pair_n
-} -returnCodes error -match glob -result {*has no .subckt other*}
-
-test offset-describe-noends {a subcircuit without .ends fails} -body {
-    offset::describe pair_n [string map {".ends pair_n" ""} $pair_n]
-} -returnCodes error -match glob -result {*has no .subckt pair_n ... .ends*}
+    set description [offset_test::change $pair_n XB2 nets {S GB DB B}]
+    list [dict get [offset::describe pair_n $description] fingers] \
+         [dict get [offset::describe pair_n [offset_test::change $description XA1 nets {S GA DA B}]] fingers]
+} -result {2 2}
 
 foreach port {DA DB GA GB S B} {
-    test offset-describe-no$port "a schematic without port $port fails" -body {
-        set ports [lsearch -all -inline -not -exact {DA DB GA GB S B} $port]
-        offset::describe pair_n [string map [list ".subckt pair_n DA DB GA GB S B" ".subckt pair_n $ports"] $pair_n]
+    test offset-describe-no$port "a description without port $port fails" -body {
+        offset::describe pair_n [dict replace $pair_n ports [lsearch -all -inline -not -exact {DA DB GA GB S B} $port]]
     } -returnCodes error -match glob -result "*has no port $port *"
 }
 
-foreach {name from to pattern} {
-    width-a     "XA2 S GA DA B sky130_fd_pr__nfet_01v8 W=2"  "XA2 S GA DA B sky130_fd_pr__nfet_01v8 W=3"  {*device A differ in W or L*}
-    width-b     "XB2 DB GB S B sky130_fd_pr__nfet_01v8 W=2"  "XB2 DB GB S B sky130_fd_pr__nfet_01v8 W=3"  {*device B differ in W or L*}
-    length-a    "XA2 S GA DA B sky130_fd_pr__nfet_01v8 W=2 L=0.5"  "XA2 S GA DA B sky130_fd_pr__nfet_01v8 W=2 L=0.6"  {*device A differ in W or L*}
-    length-b    "XB2 DB GB S B sky130_fd_pr__nfet_01v8 W=2 L=0.5"  "XB2 DB GB S B sky130_fd_pr__nfet_01v8 W=2 L=0.6"  {*device B differ in W or L*}
-    count-a     "XD2 S S S B"  "XA3 DA GA S B sky130_fd_pr__nfet_01v8 W=2 L=0.5\nXD2 S S S B"  {*device A has 3 fingers*B 2 of*}
-    count-b     "XD2 S S S B"  "XB3 DB GB S B sky130_fd_pr__nfet_01v8 W=2 L=0.5\nXD2 S S S B"  {*device A has 2 fingers*B 3 of*}
-    mixed       "XD2 S S S B sky130_fd_pr__nfet_01v8"  "XD2 S S S B sky130_fd_pr__pfet_01v8"  {*both nfet and pfet*}
-    model       "XD2 S S S B sky130_fd_pr__nfet_01v8"  "XD2 S S S B sky130_fd_pr__nfet_01v8_lvt"  {*finger XD2 is a sky130_fd_pr__nfet_01v8_lvt*}
-    stray       "XB2 DB GB S B"  "XB2 DA GB S B"  {*finger XB2 on DA GB S belongs to neither*}
-    body        "XA1 DA GA S B"  "XA1 DA GA S S"  {*finger XA1 has its body on S*}
-    element     "XD2 S S S B"  "R1 DA S 1k\nXD2 S S S B"  {*holds 'R1 DA S 1k', which is not a finger*}
-    short       "XD2 S S S B sky130_fd_pr__nfet_01v8 W=2 L=0.5"  "XD2 S S S B"  {*holds 'XD2 S S S B', which is not a finger*}
-    nowidth     "XA1 DA GA S B sky130_fd_pr__nfet_01v8 W=2 L=0.5"  "XA1 DA GA S B sky130_fd_pr__nfet_01v8 L=0.5"  {*finger XA1 has no W*}
-    nolength    "XA1 DA GA S B sky130_fd_pr__nfet_01v8 W=2 L=0.5"  "XA1 DA GA S B sky130_fd_pr__nfet_01v8 W=2"  {*finger XA1 has no L*}
-    garbled     "XA1 DA GA S B sky130_fd_pr__nfet_01v8 W=2"  "XA1 DA GA S B sky130_fd_pr__nfet_01v8 W=2x"  {*W = '2x', which is not a size*}
-    zero        "XA1 DA GA S B sky130_fd_pr__nfet_01v8 W=2"  "XA1 DA GA S B sky130_fd_pr__nfet_01v8 W=0"  {*W = '0', which is not a size*}
-    novalue     "XA1 DA GA S B sky130_fd_pr__nfet_01v8 W=2"  "XA1 DA GA S B sky130_fd_pr__nfet_01v8 W="  {*parameter 'W=' without a value*}
-    multiplier  "XA1 DA GA S B sky130_fd_pr__nfet_01v8 W=2 L=0.5"  "XA1 DA GA S B sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=2"  {*finger XA1 has M, and only W and L*}
+foreach {name instance key value pattern} {
+    width-a    XA2  w      3                                {*fingers of device A of pair_n differ in W or L*}
+    width-b    XB2  w      3                                {*fingers of device B of pair_n differ in W or L*}
+    length-a   XA2  l      0.6                              {*fingers of device A of pair_n differ in W or L*}
+    length-b   XB2  l      0.6                              {*fingers of device B of pair_n differ in W or L*}
+    mixed      XD2  model  sky130_fd_pr__pfet_01v8          {*device XD2 of pair_n is a sky130_fd_pr__pfet_01v8, not a sky130_fd_pr__nfet_01v8*}
+    model      XD2  model  sky130_fd_pr__nfet_01v8_lvt      {*device XD2 of pair_n is a sky130_fd_pr__nfet_01v8_lvt*}
+    stray      XB2  nets   {DA GB S B}                      {*device XB2 of role B is on DA GB S, not on DB GB S*}
+    gate       XA1  nets   {DA GB S B}                      {*device XA1 of role A is on DA GB S, not on DA GA S*}
+    dummy      XD1  nets   {S GA S B}                       {*device XD1 of role dummy is on S GA S*}
+    body       XA1  nets   {DA GA S S}                      {*device XA1 has its body on S*}
+    terminals  XA1  nets   {DA GA S}                        {*device XA1 is on the nets {DA GA S}, not on a drain*}
+    role       XD1  role   M                                {*device XD1 of pair_n has the role 'M', not dummy, A, B*}
 } {
-    test offset-describe-$name "schematic case $name fails" -body {
-        set text [string map [list $from $to] $pair_n]
-        if {$text eq $pair_n} {
-            error "case $name does not change the schematic"
+    test offset-describe-$name "description case $name fails" -body {
+        set description [offset_test::change $pair_n $instance $key $value]
+        if {$description eq $pair_n} {
+            error "case $name does not change the description"
         }
-        offset::describe pair_n $text
+        offset::describe pair_n $description
+    } -returnCodes error -match glob -result $pattern
+}
+
+foreach {name device pattern} {
+    count-a  {instance XA3 role A model sky130_fd_pr__nfet_01v8 nets {DA GA S B} w 2 l 0.5}
+             {*device A has 3 fingers*B 2 of*}
+    count-b  {instance XB3 role B model sky130_fd_pr__nfet_01v8 nets {DB GB S B} w 2 l 0.5}
+             {*device A has 2 fingers*B 3 of*}
+    element  {instance XR1 role segment model sky130_fd_pr__res_xhigh_po_0p35 nets {DA S B} w 0.35 l 1}
+             {*device XR1 of pair_n is a sky130_fd_pr__res_xhigh_po_0p35, not a sky130_fd_pr__nfet_01v8*}
+} {
+    test offset-describe-$name "description case $name fails" -body {
+        set description $pair_n
+        dict lappend description devices $device
+        offset::describe pair_n $description
     } -returnCodes error -match glob -result $pattern
 }
 
 test offset-describe-nodevice {a pair without device B fails} -body {
-    offset::describe pair_n [offset_test::text pair_n_one_sided.spice]
-} -returnCodes error -match glob -result {*has no finger of device B*}
+    set devices [lsearch -all -inline -not -glob [dict get $pair_n devices] {* role B *}]
+    offset::describe pair_n [dict replace $pair_n devices $devices]
+} -returnCodes error -match glob -result {*holds no fingers of device B of pair_n*}
+
+test offset-describe-type {a description of neither nfet nor pfet fails} -body {
+    offset::describe pair_n [dict replace $pair_n type {}]
+} -returnCodes error -match glob -result {*pair_n holds no nfet_01v8 or pfet_01v8 row*}
+
+# Description files, read as the bench reads them
+test offset-describe-continuation {a device entry over two lines is read} -body {
+    dict get [offset::describe pair_n_continued [bench::description pair_n_continued]] fingers
+} -result 2
+
+foreach {name file pattern} {
+    nosubckt    other       {*is of cell pair_n, not pair_n_other*}
+    noends      cut         {*pair_n_cut.dict is not a Tcl dict*}
+    short       short       {*holds the device 'instance XD2 role dummy nets {S S S B}', not a dict of instance role model nets w l*}
+    nowidth     nowidth     {*holds the device 'instance XA1 role A * nets {DA GA S B} l 0.5', not a dict of*}
+    nolength    nolength    {*holds the device 'instance XA1 role A * nets {DA GA S B} w 2', not a dict of*}
+    garbled     garbled     {*gives device XA1 w = '2x', not a size in um*}
+    zero        zero        {*gives device XA1 w = '0', not a size in um*}
+    novalue     novalue     {*holds the device 'instance XA1 role A * l 0.5 w', not a dict of*}
+    multiplier  multiplier  {*holds the device 'instance XA1 role A * l 0.5 m 2', not a dict of*}
+} {
+    test offset-describe-$name "description file pair_n_$file fails" -body {
+        offset::describe pair_n_$file [bench::description pair_n_$file]
+    } -returnCodes error -match glob -result $pattern
+}
 
 # ==============================================================================
 # Estimate and bias
@@ -193,8 +203,7 @@ test offset-deck-nfet {nfet: tail from S to ground, loads from the supply, body 
 } -result {1 1 1 1 1 1}
 
 test offset-deck-pfet {pfet: tail from the supply into S, loads to ground, body at the supply} -body {
-    set description [offset::describe pair_p [offset_test::text pair_p.spice]]
-    set deck [offset::deck pair_p $description h.spice n.spice s.spice]
+    set deck [offset::deck pair_p [offset::describe pair_p [bench::description pair_p]] h.spice n.spice s.spice]
     list [regexp -line {^itail_extracted supply s_extracted 3.6e-05$} $deck] \
          [regexp -line {^rda_extracted 0 da_extracted 16666.7$} $deck] \
          [regexp -line {^vcommon_extracted ga_extracted 0 0.15$} $deck] \
@@ -210,16 +219,29 @@ test offset-deck-servo {the servo drives GB from GA against the output differenc
          [regexp -line {^set num_threads=1$} $deck]
 } -result {1 1 1 1}
 
-test offset-deck-order {ports follow the schematic's order} -body {
-    set description [dict replace [offset::describe pair_n $pair_n] ports {B S GB GA DB DA}]
+test offset-deck-order {ports follow the description's order} -body {
+    set found [offset::describe pair_n [dict replace $pair_n ports {B S GB GA DB DA}]]
     regexp -line {^xextracted 0 s_extracted gb_extracted ga_extracted db_extracted da_extracted pair_n$} \
-        [offset::deck pair_n $description h.spice n.spice s.spice]
+        [offset::deck pair_n $found h.spice n.spice s.spice]
 } -result 1
 
 test offset-deck-badport {a port other than DA, DB, GA, GB, S, B fails} -body {
-    set description [dict replace [offset::describe pair_n $pair_n] ports {DA DB GA GB S B X}]
-    offset::deck pair_n $description h.spice n.spice s.spice
+    set found [offset::describe pair_n [dict replace $pair_n ports {DA DB GA GB S B X}]]
+    offset::deck pair_n $found h.spice n.spice s.spice
 } -returnCodes error -match glob -result {*port X of pair_n*}
+
+test offset-deck-headroom {the headroom read back is S for nfet and vdd less S for pfet} -body {
+    set nfet [offset::deck pair_n [offset::describe pair_n $pair_n] h.spice n.spice s.spice]
+    set pfet [offset::deck pair_p [offset::describe pair_p [bench::description pair_p]] h.spice n.spice s.spice]
+    list [regexp -line {^let headroom_extracted = v\(s_extracted\)$} $nfet] \
+         [regexp -line {^let headroom_schematic = v\(supply\) - v\(s_schematic\)$} $pfet]
+} -result {1 1}
+
+test offset-deck-copies {the deck holds eight extracted pairs and one schematic pair, the extracted first} -body {
+    set deck [offset::deck pair_n [offset::describe pair_n $pair_n] h.spice n.spice s.spice]
+    list [regexp -all -line {^x\S+ .* pair_n$} $deck] [regexp -all -line {^x\S+ .* pair_n_schematic$} $deck] \
+        [lindex [regexp -all -inline -line {^x\S+} $deck] 0] [llength [offset::suffixes]]
+} -result {8 1 xextracted 9}
 
 # ==============================================================================
 # Result
@@ -260,13 +282,6 @@ foreach {suffix value pass} {
     } -result [list $pass [expr {!$pass}]]
 }
 
-test offset-deck-headroom {the headroom read back is S for nfet and vdd less S for pfet} -body {
-    set nfet [offset::deck pair_n [offset::describe pair_n $pair_n] h.spice n.spice s.spice]
-    set pfet [offset::deck pair_p [offset::describe pair_p [offset_test::text pair_p.spice]] h.spice n.spice s.spice]
-    list [regexp -line {^let headroom_extracted = v\(s_extracted\)$} $nfet] \
-         [regexp -line {^let headroom_schematic = v\(supply\) - v\(s_schematic\)$} $pfet]
-} -result {1 1}
-
 test offset-offsets-empty {empty output fails} -body {
     offset::offsets "" {extracted schematic}
 } -returnCodes error -match glob -result {*printed vos_extracted 0 times*}
@@ -288,12 +303,6 @@ test offset-figures-rms-order {the rms does not depend on which copy holds the l
          [format %.6g [dict get [offset::figures {-3.0e-3 0.0 1.0e-3} 1.0e-3 1.6e-4] vos_rms_norm]]
 } -result {2.23607 2.23607}
 
-test offset-deck-copies {the deck holds eight extracted pairs and one schematic pair, the extracted first} -body {
-    set deck [offset::deck pair_n [offset::describe pair_n $pair_n] h.spice n.spice s.spice]
-    list [regexp -all -line {^x\S+ .* pair_n$} $deck] [regexp -all -line {^x\S+ .* pair_n_schematic$} $deck] \
-        [lindex [regexp -all -inline -line {^x\S+} $deck] 0] [llength [offset::suffixes]]
-} -result {8 1 xextracted 9}
-
 # ==============================================================================
 # Hand checks in ngspice
 # ==============================================================================
@@ -304,7 +313,7 @@ test offset-deck-copies {the deck holds eight extracted pairs and one schematic 
 test offset-hand-nfet {nfet: 1 mV on the gate of A reads -1 mV, the plain pair under 1 uV} -setup {
     set folder $::fukumag::output
     offset_test::project $folder pair_n
-    set ::env(SIGNOFF_HEADER)  [offset_test::header $folder]
+    set ::env(SIGNOFF_HEADER)  [::suite::header $folder]
     set ::env(SIGNOFF_NETLIST) [file join $offset_test::cases pair_n_shifted.spice]
     set ::env(SIGNOFF_DIR)     [file join $folder run]
     set here [pwd]
@@ -323,16 +332,16 @@ test offset-hand-nfet {nfet: 1 mV on the gate of A reads -1 mV, the plain pair u
 
 test offset-hand-pfet {pfet: 1 mV on the gate of A reads -1 mV, the plain pair under 1 uV} -body {
     set folder $::fukumag::output
-    set figures [offset::run pair_p [file join $offset_test::cases pair_p.spice] \
-        [offset_test::header $folder] [file join $offset_test::cases pair_p_shifted.spice] $folder]
+    set figures [offset::measure pair_p [bench::description pair_p] \
+        [::suite::header $folder] [file join $offset_test::cases pair_p_shifted.spice] $folder]
     list [expr {abs([dict get $figures vos_mv] + 1.0) < 0.02}] \
          [expr {abs([dict get $figures vos_schematic_mv]) < 1e-3}]
 } -result {1 1}
 
 test offset-hand-unbalanced {a pair that the servo cannot balance fails} -body {
     set folder $::fukumag::output
-    offset::run pair_n [file join $offset_test::cases pair_n.spice] \
-        [offset_test::header $folder] [file join $offset_test::cases pair_n_one_sided.spice] $folder
+    offset::measure pair_n $pair_n \
+        [::suite::header $folder] [file join $offset_test::cases pair_n_one_sided.spice] $folder
 } -returnCodes error -match glob -result {*extracted pair is not balanced*}
 
 # ==============================================================================
@@ -343,22 +352,21 @@ test offset-hand-unbalanced {a pair that the servo cannot balance fails} -body {
 # point. Their rms offset must lie within 0.7 to 1.4 of the estimate.
 test offset-monte-carlo {rms offset of 40 mismatched nfet pairs against the Pelgrom estimate} -body {
     set folder $::fukumag::output
-    set description [offset::describe pair_n $pair_n]
-    dict with description {}
+    set found [offset::describe pair_n $pair_n]
+    dict with found {}
     set bias [offset::bias $type $w $l $fingers]
 
-    set lines [list "* offset monte carlo pair_n" {*}[offset_test::mismatch_header $offset_test::seed]]
-    lappend lines ".include \"[file join $offset_test::cases pair_n.spice]\"" "vsupply supply 0 {vdd}"
+    set header [::suite::header $folder $offset_test::seed 1]
+    set lines [bench::preamble "offset monte carlo pair_n" [list $header [file join $offset_test::cases pair_n.spice]]]
+    lappend lines "vsupply supply 0 {vdd}"
     set suffixes {}
     for {set copy 1} {$copy <= $offset_test::copies} {incr copy} {
         lappend suffixes copy$copy
         lappend lines {*}[offset::pair copy$copy pair_n $ports $type $bias]
     }
-    lappend lines ".control" "set num_threads=1" "op" {*}[offset::probes $suffixes $type] ".endc" ".end"
-    set deck [file join $folder monte_carlo.spice]
-    offset_test::write $deck [join $lines \n]\n
+    lappend lines {*}[bench::control "op" {*}[offset::probes $suffixes $type]]
 
-    set offsets [offset::offsets [exec ngspice -b $deck 2>@1] $suffixes]
+    set offsets [offset::offsets [bench::simulate $folder monte_carlo [join $lines \n]] $suffixes]
     set sum 0.0
     foreach vos $offsets {
         set sum [expr {$sum + $vos * $vos}]
@@ -386,21 +394,42 @@ test offset-main-environment {the bench run outside signoff exits non-zero} -set
     dict for {name value} $saved {
         set ::env($name) $value
     }
-} -match glob -result {1 {*SIGNOFF_HEADER is not set*}}
+} -match glob -result {1 {offset: SIGNOFF_HEADER is not set*}}
 
 test offset-main-usage {a call without a cell fails} -body {
-    offset::main {}
-} -returnCodes error -match glob -result {usage:*}
+    list [catch {exec tclsh $offset_test::bench} message] $message
+} -match glob -result {1 {offset: usage: tclsh benches/offset.tcl CELL}}
+
+test offset-main-nodescription {a cell without a description fails} -setup {
+    set folder $::fukumag::output
+    file mkdir [file join $folder run]
+    set ::env(SIGNOFF_HEADER)  [file join $folder header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $offset_test::cases pair_n.spice]
+    set ::env(SIGNOFF_DIR)     [file join $folder run]
+    set here [pwd]
+    cd $folder
+} -body {
+    list [catch {exec tclsh $offset_test::bench pair_n} message] $message
+} -cleanup {
+    cd $here
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_DIR)
+} -match glob -result {1 {offset: no description build/spice/pair_n.dict; run make first}}
 
 test offset-main-noschematic {a cell without a schematic fails} -body {
     set folder $::fukumag::output
-    offset::run pair_x [file join $folder pair_x.spice] h.spice n.spice $folder
+    file copy [file join $offset_test::cases pair_n.dict] $folder
+    set bench::cells $folder
+    offset::measure pair_n [bench::description pair_n] h.spice n.spice $folder
+} -cleanup {
+    set bench::cells $offset_test::cases
 } -returnCodes error -match glob -result {*no schematic*run make first*}
 
 test offset-main-ngspice {a netlist that ngspice cannot read fails, and its output is kept} -body {
     set folder $::fukumag::output
-    set status [catch {offset::run pair_n [file join $offset_test::cases pair_n.spice] \
-        [offset_test::header $folder] [file join $folder absent.spice] $folder} message]
-    list $status [string match {*ngspice failed*absent.spice*} $message] \
+    set status [catch {offset::measure pair_n $pair_n \
+        [::suite::header $folder] [file join $folder absent.spice] $folder} message]
+    list $status [string match {*ngspice failed on offset.spice*absent.spice*} $message] \
          [string match {*absent.spice*} [offset_test::text [file join $folder offset.out]]]
 } -result {1 1 1}
+
+set bench::cells $offset_test::cells

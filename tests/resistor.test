@@ -12,7 +12,6 @@ source [file join $::suite::root benches resistor.tcl]
 namespace eval resistor_test {
     variable cases [file join $::suite::cases resistor]
     variable bench [file join $::suite::root benches resistor.tcl]
-    variable kit   [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined]
 
     # The divider of the LDO and two more sets
     variable sets [dict create \
@@ -33,13 +32,6 @@ proc resistor_test::write {path text} {
     puts -nonewline $channel $text
     close $channel
     return $path
-}
-
-# Typical corner at 27 C, as signoff's header gives it
-proc resistor_test::header {folder} {
-    variable kit
-    return [write [file join $folder header.spice] \
-        ".lib \"[file join $kit sky130.lib.spice]\" tt\n.temp 27\n.option seed=1\n.param vdd=1.8\n"]
 }
 
 # The netlist that a call writes
@@ -339,61 +331,91 @@ test resistor-extract-least {the least length is extracted as 0.51 um} -body {
 } -result [lrepeat 2 {sky130_fd_pr__res_xhigh_po_0p35 l=0.51}]
 
 # ==============================================================================
-# Bench: schematic
+# Bench: description
 # ==============================================================================
 
-set resistor_test::divider {* test
-.subckt div A M B SUB
-XD1 SUB SUB SUB sky130_fd_pr__res_xhigh_po_0p69 L=8
-XR1 A M SUB sky130_fd_pr__res_xhigh_po_0p69 L=8
-XR2 M B SUB sky130_fd_pr__res_xhigh_po_0p69 L=8
-XD2 SUB SUB SUB sky130_fd_pr__res_xhigh_po_0p69 L=8
-.ends div
+set resistor_test::divider {
+    cell div primitive resistor type {} ports {A M B SUB}
+    devices {
+        {instance XD1 role dummy model sky130_fd_pr__res_xhigh_po_0p69 nets {SUB SUB SUB} w 0.69 l 8}
+        {instance XR1 role segment model sky130_fd_pr__res_xhigh_po_0p69 nets {A M SUB} w 0.69 l 8}
+        {instance XR2 role segment model sky130_fd_pr__res_xhigh_po_0p69 nets {M B SUB} w 0.69 l 8}
+        {instance XD2 role dummy model sky130_fd_pr__res_xhigh_po_0p69 nets {SUB SUB SUB} w 0.69 l 8}
+    }
 }
 
-test bench-describe {ports, tap and segments of a divider, dummies left out} -body {
+# A description file of the bench's cases, read as the bench reads it
+proc resistor_test::description {cell} {
+    variable cases
+    set bench::cells $cases
+    try {
+        return [bench::description $cell]
+    } finally {
+        set bench::cells {build spice}
+    }
+}
+
+test resistor-bench-describe {ports, tap and segments of a divider, dummies left out} -body {
     resistor::describe div $resistor_test::divider
 } -result {ports {A M B SUB} tap M segments {{sky130_fd_pr__res_xhigh_po_0p69 8} {sky130_fd_pr__res_xhigh_po_0p69 8}}}
 
-test bench-describe-nosubckt {a schematic without the cell fails} -body {
-    resistor::describe other $resistor_test::divider
-} -returnCodes error -match glob -result {*has no .subckt other*}
+test resistor-bench-describe-file {the description file of a divider as the primitive writes it} -body {
+    resistor::describe div [resistor_test::description div]
+} -result {ports {A M B SUB} tap M segments {{sky130_fd_pr__res_xhigh_po_0p69 2} {sky130_fd_pr__res_xhigh_po_0p69 2}}}
 
-test bench-describe-nosub {a schematic without SUB fails} -body {
-    resistor::describe div [string map {"A M B SUB\n" "A M B\n"} $resistor_test::divider]
-} -returnCodes error -match glob -result {*has no port SUB*}
+test resistor-bench-describe-nosubckt {a description of another cell fails} -body {
+    resistor::describe resistor_other [resistor_test::description resistor_other]
+} -returnCodes error -match glob -result {the description */resistor_other.dict is of cell div, not resistor_other}
 
-test bench-describe-notap {a schematic without a tap fails} -body {
-    resistor::describe div [string map {"A M B SUB\n" "A B SUB\n"} $resistor_test::divider]
-} -returnCodes error -match glob -result {*has 0 taps*}
+test resistor-bench-describe-nosub {a description without SUB fails} -body {
+    resistor::describe div [dict replace $resistor_test::divider ports {A M B}]
+} -returnCodes error -result {div has no port SUB (ports: A M B)}
 
-test bench-describe-twotaps {a schematic with two taps fails} -body {
-    resistor::describe div [string map {"A M B SUB\n" "A M T B SUB\n"} $resistor_test::divider]
-} -returnCodes error -match glob -result {*has 2 taps (M, T)*}
+test resistor-bench-describe-notap {a description without a tap fails} -body {
+    resistor::describe div [dict replace $resistor_test::divider ports {A B SUB}]
+} -returnCodes error -result {div has 0 taps (), not one besides A, B and SUB}
 
-test bench-describe-nosegment {a schematic without xhigh_po segments fails} -body {
-    resistor::describe div ".subckt div A M B SUB\nXD1 SUB SUB SUB sky130_fd_pr__res_xhigh_po_0p69 L=8\n.ends div\n"
-} -returnCodes error -match glob -result {*holds no xhigh_po segment*}
+test resistor-bench-describe-twotaps {a description with two taps fails} -body {
+    resistor::describe div [dict replace $resistor_test::divider ports {A M T B SUB}]
+} -returnCodes error -result {div has 2 taps (M, T), not one besides A, B and SUB}
 
-test bench-describe-badlength {a segment of garbled length fails} -body {
-    resistor::describe div [string map {"XR2 M B SUB sky130_fd_pr__res_xhigh_po_0p69 L=8" \
-        "XR2 M B SUB sky130_fd_pr__res_xhigh_po_0p69 L=8#"} $resistor_test::divider]
-} -returnCodes error -match glob -result {*length '8#'*}
+test resistor-bench-describe-nosegment {a description without xhigh_po segments fails} -body {
+    resistor::describe div [dict replace $resistor_test::divider devices \
+        [bench::devices $resistor_test::divider dummy]]
+} -returnCodes error -result {div holds no xhigh_po segment}
 
-test bench-rename {both ends of the subcircuit are renamed} -body {
-    set text [resistor::rename div $resistor_test::divider]
+test resistor-bench-describe-model {a segment of another resistor model fails} -body {
+    set devices [dict get $resistor_test::divider devices]
+    set index [lsearch -index 3 $devices segment]
+    lset devices $index [dict replace [lindex $devices $index] model sky130_fd_pr__res_high_po_0p69]
+    resistor::describe div [dict replace $resistor_test::divider devices $devices]
+} -returnCodes error -match glob -result {segment XR1 of div is a sky130_fd_pr__res_high_po_0p69, not an xhigh_po}
+
+test resistor-bench-describe-role {a device that is neither a segment nor a dummy fails} -body {
+    set devices [dict get $resistor_test::divider devices]
+    set index [lsearch -index 3 $devices segment]
+    lset devices $index [dict replace [lindex $devices $index] role unit]
+    resistor::describe div [dict replace $resistor_test::divider devices $devices]
+} -returnCodes error -result {device XR1 of div has the role 'unit', not segment, dummy}
+
+test resistor-bench-describe-badlength {a segment of garbled length fails} -body {
+    resistor::describe div_badlength [resistor_test::description div_badlength]
+} -returnCodes error -match glob -result {the description */div_badlength.dict gives device XR2 l = '2#', not a size in um}
+
+test resistor-bench-rename {both ends of the subcircuit are renamed} -body {
+    set text [bench::rename div [resistor_test::text [file join $resistor_test::cases div.spice]]]
     list [regexp -line {^\.subckt div_schematic A M B SUB$} $text] [regexp -line {^\.ends div_schematic$} $text]
 } -result {1 1}
 
-test bench-rename-missing {renaming an absent cell fails} -body {
-    resistor::rename other $resistor_test::divider
-} -returnCodes error -match glob -result {*cannot rename*}
+test resistor-bench-rename-missing {renaming an absent cell fails} -body {
+    bench::rename other [resistor_test::text [file join $resistor_test::cases div.spice]]
+} -returnCodes error -result {cannot rename .subckt other}
 
 # ==============================================================================
 # Bench: deck
 # ==============================================================================
 
-test bench-deck-nodes {A at the drive through its ammeter, tap open, B and SUB at 0} -body {
+test resistor-bench-deck-nodes {A at the drive through its ammeter, tap open, B and SUB at 0} -body {
     set deck [resistor::deck div {A M B SUB} M h.spice n.spice s.spice]
     list [regexp -line {^xextracted a_extracted tap_extracted 0 0 div$} $deck] \
          [regexp -line {^xschematic a_schematic tap_schematic 0 0 div_schematic$} $deck] \
@@ -402,12 +424,12 @@ test bench-deck-nodes {A at the drive through its ammeter, tap open, B and SUB a
          [regexp -line {^set num_threads=1$} $deck]
 } -result {1 1 1 1 1}
 
-test bench-deck-order {ports follow the schematic's order} -body {
+test resistor-bench-deck-order {ports follow the schematic's order} -body {
     set deck [resistor::deck div {SUB B T A} T h.spice n.spice s.spice]
     regexp -line {^xextracted 0 0 tap_extracted a_extracted div$} $deck
 } -result 1
 
-test bench-deck-badport {a port other than A, B, SUB or the tap fails} -body {
+test resistor-bench-deck-badport {a port other than A, B, SUB or the tap fails} -body {
     resistor::deck div {A M B SUB X} M h.spice n.spice s.spice
 } -returnCodes error -match glob -result {*port X*}
 
@@ -415,13 +437,13 @@ test bench-deck-badport {a port other than A, B, SUB or the tap fails} -body {
 # Bench: readings and figures
 # ==============================================================================
 
-test bench-readings-good {tap voltage and current of both cells are read} -body {
+test resistor-bench-readings-good {tap voltage and current of both cells are read} -body {
     resistor::readings [resistor_test::output good]
 } -result {extracted {5.000656e-01 4.955055e-06} schematic {5.000656e-01 4.954892e-06}}
 
 foreach {name pattern} {
-    missing   {*printed 0 values of abs(i(vextracted))*}
-    twice     {*printed 2 values of v(tap_extracted)*}
+    missing   {ngspice printed abs(i(vextracted)) 0 times, not once}
+    twice     {ngspice printed v(tap_extracted) 2 times, not once}
     nan       {*'nan' is not a number*}
     garbled   {*'4.95#055e-06' is not a number*}
     error     {*ngspice reported: Error: unknown subckt*}
@@ -429,20 +451,20 @@ foreach {name pattern} {
     tap_at_b  {*tap of the extracted cell is at 0.000000e+00 V*}
     tap_at_a  {*tap of the schematic cell is at 1.000000e+00 V*}
 } {
-    test bench-readings-$name "output case $name fails" -body {
+    test resistor-bench-readings-$name "output case $name fails" -body {
         resistor::readings [resistor_test::output $name]
     } -returnCodes error -match glob -result $pattern
 }
 
-test bench-readings-above {1.1 nA, just above the floor, is read} -body {
+test resistor-bench-readings-above {1.1 nA, just above the floor, is read} -body {
     lindex [dict get [resistor::readings [resistor_test::output above]] extracted] 1
 } -result 1.1e-09
 
-test bench-readings-empty {an empty output fails} -body {
+test resistor-bench-readings-empty {an empty output fails} -body {
     resistor::readings ""
-} -returnCodes error -match glob -result {*printed 0 values*}
+} -returnCodes error -result {ngspice printed v(tap_extracted) 0 times, not once}
 
-test bench-readings-inside {taps 1 mV inside either end are read} -body {
+test resistor-bench-readings-inside {taps 1 mV inside either end are read} -body {
     set values [resistor::readings [resistor_test::output tap_inside]]
     list [lindex [dict get $values extracted] 0] [lindex [dict get $values schematic] 0]
 } -result {1.000000e-03 9.990000e-01}
@@ -456,19 +478,19 @@ proc resistor_test::figures {extracted schematic} {
     return $rounded
 }
 
-test bench-figures-lower {a tap below the middle: the lower half is the smaller} -body {
+test resistor-bench-figures-lower {a tap below the middle: the lower half is the smaller} -body {
     resistor_test::figures {0.4 1e-5} {0.5 1e-5}
 } -result {ratio 0.4000 ratio_schematic 0.5000 r_lower_kohm 40.0000 r_lower_schematic_kohm 50.0000 r_upper_kohm 60.0000 r_upper_schematic_kohm 50.0000 r_lower_error_pct -20.0000 r_upper_error_pct 20.0000 r_error_pct 0.0000}
 
-test bench-figures-upper {a tap above the middle: the lower half is the larger} -body {
+test resistor-bench-figures-upper {a tap above the middle: the lower half is the larger} -body {
     resistor_test::figures {0.6 1e-5} {0.5 1e-5}
 } -result {ratio 0.6000 ratio_schematic 0.5000 r_lower_kohm 60.0000 r_lower_schematic_kohm 50.0000 r_upper_kohm 40.0000 r_upper_schematic_kohm 50.0000 r_lower_error_pct 20.0000 r_upper_error_pct -20.0000 r_error_pct 0.0000}
 
-test bench-figures-error-low {an extracted current above the schematic's is a lower resistance} -body {
+test resistor-bench-figures-error-low {an extracted current above the schematic's is a lower resistance} -body {
     dict get [resistor_test::figures {0.5 1.02e-5} {0.5 1e-5}] r_error_pct
 } -result -1.9608
 
-test bench-figures-error-high {an extracted current below the schematic's is a higher resistance} -body {
+test resistor-bench-figures-error-high {an extracted current below the schematic's is a higher resistance} -body {
     dict get [resistor_test::figures {0.5 1e-5} {0.5 1.02e-5}] r_error_pct
 } -result 2.0000
 
@@ -476,19 +498,40 @@ test bench-figures-error-high {an extracted current below the schematic's is a h
 # Bench: runs
 # ==============================================================================
 
-# The bench on the schematic as extracted netlist, as signoff runs it
-proc resistor_test::run {cell options} {
-    set folder $::fukumag::output
-    set ::fukumag::output [file join $folder build]
-    fukumag::resistor $cell {*}$options
-    set ::fukumag::output $folder
-    file mkdir [file join $folder run]
+# A root that holds build/spice copies of the named cells' case files, each
+# of the given suffixes
+proc resistor_test::root {cells {suffixes {.spice .dict}}} {
+    variable cases
+    set folder [file join $::fukumag::output root]
+    file mkdir [file join $folder build spice] [file join $folder run]
+    foreach cell $cells {
+        foreach suffix $suffixes {
+            file copy [file join $cases $cell$suffix] [file join $folder build spice]
+        }
+    }
+    return $folder
+}
+
+# The bench run as a script from folder: exit status and output
+proc resistor_test::script {folder environment arguments} {
+    variable bench
     set here [pwd]
     cd $folder
-    set status [catch {exec env SIGNOFF_HEADER=[header $folder] \
-        SIGNOFF_NETLIST=[file join $folder build spice $cell.spice] SIGNOFF_DIR=[file join $folder run] \
-        tclsh $resistor_test::bench $cell} output]
+    set status [catch {exec env {*}$environment tclsh $bench {*}$arguments} output]
     cd $here
+    return [list $status $output]
+}
+
+# Signoff's environment for a run from folder, with netlist as the extracted
+# cell
+proc resistor_test::signoff {folder netlist} {
+    return [list SIGNOFF_HEADER=[::suite::header $folder] SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=[file join $folder run]]
+}
+
+# The bench on the schematic as extracted netlist
+proc resistor_test::run {cell} {
+    set folder [root $cell]
+    lassign [script $folder [signoff $folder [file join $folder build spice $cell.spice]] $cell] status output
     if {$status} {
         error $output
     }
@@ -502,98 +545,85 @@ proc resistor_test::run {cell options} {
     return $figures
 }
 
-test bench-run-divider {the divider's schematic as extracted netlist: halves of 100.9 kOhm, ratio 0.5} -body {
-    set figures [resistor_test::run resistor_8x_w069l8 [dict get $resistor_test::sets resistor_8x_w069l8]]
+test resistor-bench-run-divider {the divider's schematic as extracted netlist: halves of 100.9 kOhm, ratio 0.5} -body {
+    set figures [resistor_test::run resistor_8x_w069l8]
     list [dict keys $figures] \
          [expr {abs([dict get $figures ratio] - 0.5) < 1e-3}] \
          [format %.1f [dict get $figures r_lower_kohm]] \
          [format %.1f [dict get $figures r_upper_schematic_kohm]] \
          [expr {abs([dict get $figures r_error_pct]) < 0.01}] \
-         [file exists [file join $::fukumag::output run resistor.out]]
+         [file exists [file join $::fukumag::output root run resistor.out]]
 } -result {{ratio ratio_schematic r_lower_kohm r_lower_schematic_kohm r_upper_kohm r_upper_schematic_kohm r_lower_error_pct r_upper_error_pct r_error_pct} 1 100.9 100.9 1 1}
 
-# The bench on the schematic of a two-segment divider, with another
-# netlist standing in for the extracted one
+# The bench on the two-segment divider div, with another netlist standing in
+# for the extracted one
 proc resistor_test::misdrawn {netlist} {
-    set folder $::fukumag::output
-    set ::fukumag::output [file join $folder build]
-    fukumag::resistor div -width 0.69 -length 2 -segments 2 -taps {M half}
-    set ::fukumag::output $folder
-    set path [write [file join $folder extracted.spice] $netlist]
-    file mkdir [file join $folder run]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env SIGNOFF_HEADER=[header $folder] SIGNOFF_NETLIST=$path \
-        SIGNOFF_DIR=[file join $folder run] tclsh $resistor_test::bench div} message]
-    cd $here
-    return [list $status $message]
+    set folder [root div]
+    script $folder [signoff $folder [write [file join $folder extracted.spice] $netlist]] div
 }
 
-test bench-run-open {an extracted netlist whose tap reaches nothing fails} -body {
-    lassign [resistor_test::misdrawn ".subckt div A M B SUB\nXR1 A B SUB sky130_fd_pr__res_xhigh_po_0p69 L=4\n.ends div\n"] \
-        status message
-    list $status [string match {*printed 0 values of v(tap_extracted)*} $message]
-} -result {1 1}
+test resistor-bench-run-open {an extracted netlist whose tap reaches nothing fails} -body {
+    resistor_test::misdrawn ".subckt div A M B SUB\nXR1 A B SUB sky130_fd_pr__res_xhigh_po_0p69 L=4\n.ends div\n"
+} -result {1 {resistor: ngspice printed v(tap_extracted) 0 times, not once}}
 
-test bench-run-nolower {an extracted netlist without its lower half fails} -body {
+test resistor-bench-run-nolower {an extracted netlist without its lower half fails} -body {
     lassign [resistor_test::misdrawn ".subckt div A M B SUB\nXR1 A M SUB sky130_fd_pr__res_xhigh_po_0p69 L=2\n.ends div\n"] \
         status message
-    list $status [string match {*current of the extracted cell is * A, so A and B are not joined*} $message]
+    list $status [string match {resistor: current of the extracted cell is * A, so A and B are not joined} $message]
 } -result {1 1}
 
-test bench-main-noenvironment {the bench outside signoff exits non-zero} -body {
-    set status [catch {exec env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR \
-        tclsh $resistor_test::bench div} message]
-    list $status [string match {resistor: SIGNOFF_HEADER is not set*} $message]
-} -result {1 1}
+test resistor-bench-main-noenvironment {the bench outside signoff exits non-zero} -body {
+    resistor_test::script [resistor_test::root div] {-u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR} div
+} -result {1 {resistor: SIGNOFF_HEADER is not set; run this bench through signoff}}
 
-test bench-main-usage {a call without a cell fails} -body {
-    resistor::main {}
-} -returnCodes error -match glob -result {usage:*}
+test resistor-bench-main-usage {a call without a cell fails} -body {
+    set folder [resistor_test::root div]
+    resistor_test::script $folder [resistor_test::signoff $folder [file join $folder build spice div.spice]] {}
+} -result {1 {resistor: usage: tclsh benches/resistor.tcl CELL}}
 
-test bench-main-noschematic {a cell without a schematic fails} -setup {
-    set here [pwd]
-    cd $::fukumag::output
-} -body {
-    set status [catch {exec env SIGNOFF_HEADER=h SIGNOFF_NETLIST=n SIGNOFF_DIR=. \
-        tclsh $resistor_test::bench resistor_absent} message]
-    list $status [string match {*no schematic build/spice/resistor_absent.spice*} $message]
-} -cleanup {
-    cd $here
-} -result {1 1}
+test resistor-bench-main-noschematic {a cell without a schematic fails} -body {
+    set folder [resistor_test::root div .dict]
+    resistor_test::script $folder [resistor_test::signoff $folder [file join $resistor_test::cases div.spice]] div
+} -result {1 {resistor: no schematic build/spice/div.spice; run make first}}
+
+test resistor-bench-main-nodescription {a cell without a description fails} -body {
+    set folder [resistor_test::root div .spice]
+    resistor_test::script $folder [resistor_test::signoff $folder [file join $folder build spice div.spice]] div
+} -result {1 {resistor: no description build/spice/div.dict; run make first}}
 
 # ==============================================================================
 # Hand check
 # ==============================================================================
 
-test hand-width {the width is read from the model's name} -body {
+test resistor-hand-width {the width is read from the model's name} -body {
     list [resistor::width sky130_fd_pr__res_xhigh_po_0p35] [resistor::width sky130_fd_pr__res_xhigh_po_5p73]
 } -result {0.35 5.73}
 
-test hand-width-none {a model without a width fails} -body {
+test resistor-hand-width-none {a model without a width fails} -body {
     resistor::width sky130_fd_pr__res_xhigh_po
 } -returnCodes error -match glob -result {*carries no width*}
 
-test hand-figure {0.69 x 8 um: 2000 ohm/sq over 11.59 squares and two ends of 89.6 ohm each} -body {
+test resistor-hand-figure {0.69 x 8 um: 2000 ohm/sq over 11.59 squares and two ends of 89.6 ohm each} -body {
     format %.1f [resistor::hand 0.69 8]
 } -result 23367.6
 
-test hand-figure-zero {a segment without width fails} -body {
+test resistor-hand-figure-zero {a segment without width fails} -body {
     resistor::hand 0 8
 } -returnCodes error -match glob -result {*no squares*}
 
 # Schematic segment of each set, simulated at tt, against the hand figure.
 # Each must pass, and fail with half or double the hand figure.
-test hand-sets {the first segment of each set lies within 0.7 to 1.4 of its hand figure} -body {
+test resistor-hand-sets {the first segment of each set lies within 0.7 to 1.4 of its hand figure} -body {
     set segments {}
     set hands {}
     foreach {cell options} $resistor_test::sets {
         fukumag::resistor $cell {*}$options
-        set segment [lindex [dict get [resistor::describe $cell [resistor_test::netlist $cell]] segments] 0]
+        set bench::cells [file join $::fukumag::output spice]
+        set segment [lindex [dict get [resistor::describe $cell [bench::description $cell]] segments] 0]
         lappend segments $segment
         lappend hands [resistor::hand [resistor::width [lindex $segment 0]] [lindex $segment 1]]
     }
-    set ohms [resistor::simulate $segments [resistor_test::header $::fukumag::output] $::fukumag::output]
+    set ohms [resistor::simulate $segments [::suite::header $::fukumag::output] $::fukumag::output]
     set result {}
     foreach simulated $ohms hand $hands {
         lappend result [list [resistor::compare $simulated $hand] \
@@ -606,6 +636,8 @@ test hand-sets {the first segment of each set lies within 0.7 to 1.4 of its hand
         lappend checks [list [lindex $passed 0] [format %.2f [lindex $passed 1]] $half $double]
     }
     set checks
+} -cleanup {
+    set bench::cells {build spice}
 } -result {{1 1.08 0 0} {1 1.12 0 0} {1 1.02 0 0}}
 
 foreach {name ratio pass} {
@@ -614,18 +646,18 @@ foreach {name ratio pass} {
     high-in  1.399 1
     high-out 1.401 0
 } {
-    test hand-compare-$name "ratio $ratio [expr {$pass ? {passes} : {fails}}]" -body {
+    test resistor-hand-compare-$name "ratio $ratio [expr {$pass ? {passes} : {fails}}]" -body {
         lindex [resistor::compare [expr {$ratio * 1000.0}] 1000.0] 0
     } -result $pass
 }
 
-test hand-compare-zero {a zero hand figure cannot be compared} -body {
+test resistor-hand-compare-zero {a zero hand figure cannot be compared} -body {
     resistor::compare 1000.0 0.0
 } -returnCodes error -match glob -result {*cannot be compared*}
 
-test hand-simulate-open {a segment that ngspice cannot read fails} -body {
-    resistor::simulate {{sky130_fd_pr__res_xhigh_po_0p69 8#}} [resistor_test::header $::fukumag::output] \
+test resistor-hand-simulate-open {a segment that ngspice cannot read fails} -body {
+    resistor::simulate {{sky130_fd_pr__res_xhigh_po_0p69 8#}} [::suite::header $::fukumag::output] \
         $::fukumag::output
-} -returnCodes error -match glob -result {resistor: *}
+} -returnCodes error -match glob -result {ngspice failed on segments.spice: *}
 
 cleanupTests

@@ -11,12 +11,26 @@ source [file join $root benches ron.tcl]
 namespace eval ron_test {
     variable cases [file join $::root tests cases ron]
     variable bench [file join $::root benches ron.tcl]
-    variable kit   [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined]
 
     # Hand check
     variable series    1.0
     variable step      0.001
     variable tolerance 0.02
+
+    # Results of the runs that several cases read
+    variable runs [dict create]
+
+    # Descriptions and schematics are read from the case folder, and the
+    # default is put back at the end of the file
+    variable cells $bench::cells
+    set bench::cells [list $cases]
+
+    variable fingers_p {cell fingers_p primitive fingers type pfet ports {D G S B} devices {
+        {instance XM1 role M model sky130_fd_pr__pfet_01v8 nets {D G S B} w 20 l 0.15}
+        {instance XM2 role M model sky130_fd_pr__pfet_01v8 nets {S G D B} w 20 l 0.15}
+        {instance XM3 role M model sky130_fd_pr__pfet_01v8 nets {D G S B} w 20 l 0.15}
+        {instance XM4 role M model sky130_fd_pr__pfet_01v8 nets {S G D B} w 20 l 0.15}
+    }}
 }
 
 proc ron_test::text {name} {
@@ -27,38 +41,41 @@ proc ron_test::text {name} {
     return $text
 }
 
-proc ron_test::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+# A root folder for a script run, with the named case files in build/spice
+proc ron_test::root {folder names} {
+    variable cases
+    file mkdir [file join $folder build spice] [file join $folder run]
+    foreach name $names {
+        file copy [file join $cases $name] [file join $folder build spice]
+    }
+    return $folder
 }
 
-# Typical corner at 1.8 V and 27 C, as signoff's header gives it
-proc ron_test::header {folder} {
-    variable kit
-    set path [file join $folder header.spice]
-    write $path ".lib \"[file join $kit sky130.lib.spice]\" tt\n.temp 27\n.option seed=1\n.param vdd=1.8\n"
-    return $path
-}
-
-# Figures of the bench on the schematic of cell with the named extracted netlist
+# Figures of the bench on the case description and schematic of cell with
+# the named extracted netlist, simulated once for all the cases that read them
 proc ron_test::measure {cell extracted} {
     variable cases
-    set folder $::fukumag::output
-    ron::measure $cell [text $cell.spice] [header $folder] [file join $cases $extracted] $folder
+    variable runs
+    if {![dict exists $runs $cell $extracted]} {
+        set folder $::fukumag::output
+        dict set runs $cell $extracted [ron::measure $cell [bench::description $cell] \
+            [::suite::header $folder] [file join $cases $extracted] $folder]
+    }
+    return [dict get $runs $cell $extracted]
 }
 
 # Small-signal conductances of fingers_p at the bench's bias, in S, from
-# steps of 1 mV in |VDS|, |VGS| and the body's reverse bias
+# steps of 1 mV in |VDS|, |VGS| and the body's reverse bias, simulated once
 proc ron_test::conductances {} {
     variable cases
     variable step
+    variable runs
+    if {[dict exists $runs conductances]} {
+        return [dict get $runs conductances]
+    }
     set folder $::fukumag::output
-    set deck [file join $folder conductances.spice]
-    write $deck [join [list \
-        "* conductances fingers_p" \
-        ".include \"[header $folder]\"" \
-        ".include \"[file join $cases fingers_p.spice]\"" \
+    set output [bench::simulate $folder conductances [join [list \
+        {*}[bench::preamble "conductances fingers_p" [list [::suite::header $folder] [file join $cases fingers_p.spice]]] \
         "vsupply supply 0 {vdd}" \
         "vbody body 0 {vdd+$step}" \
         "vgate gate 0 -$step" \
@@ -72,18 +89,13 @@ proc ron_test::conductances {} {
         "xdrain drain_drain 0 supply supply fingers_p" \
         "xgate drain_gate gate supply supply fingers_p" \
         "xbody drain_body 0 supply body fingers_p" \
-        ".control" \
-        "set num_threads=1" \
-        "op" \
-        "print abs(i(vbase)) abs(i(vdrainstep)) abs(i(vgatestep)) abs(i(vbodystep))" \
-        ".endc" \
-        ".end" ""] \n]
-    lassign [rowid::currents [exec ngspice -b $deck 2>@1] {vbase vdrainstep vgatestep vbodystep}] \
-        base drain gate body
-    return [dict create \
+        {*}[bench::control op "print abs(i(vbase)) abs(i(vdrainstep)) abs(i(vgatestep)) abs(i(vbodystep))"]] \n]]
+    lassign [rowid::currents $output {vbase vdrainstep vgatestep vbodystep}] base drain gate body
+    dict set runs conductances [dict create \
         drain [expr {($drain - $base) / $step}] \
         gate  [expr {($gate - $base) / $step}] \
         body  [expr {($base - $body) / $step}]]
+    return [dict get $runs conductances]
 }
 
 proc ron_test::within {value expected} {
@@ -91,58 +103,67 @@ proc ron_test::within {value expected} {
     expr {abs($value / $expected - 1.0) <= $tolerance}
 }
 
+# The description with from replaced by to, which must change it
+proc ron_test::edit {description from to} {
+    set edited [string map [list $from $to] $description]
+    if {$edited eq $description} {
+        error "'$from' is not in the description"
+    }
+    return $edited
+}
+
 # ==============================================================================
-# Schematic
+# The cell
 # ==============================================================================
 
 test ron-describe-pfet {pfet array: ports, type and four fingers, drains on either side} -body {
-    ron::describe fingers_p [ron_test::text fingers_p.spice]
+    ron::describe fingers_p $ron_test::fingers_p
 } -result {ports {D G S B} type pfet sizes {{20 0.15} {20 0.15} {20 0.15} {20 0.15}}}
 
 test ron-describe-dummies {nfet array: the dummies are left out} -body {
-    set found [ron::describe fingers_n [ron_test::text fingers_n.spice]]
+    set found [ron::describe fingers_n [bench::description fingers_n]]
     list [dict get $found type] [llength [dict get $found sizes]]
 } -result {nfet 4}
 
-test ron-describe-continued {a finger continued on a + line is read} -body {
-    set text [string map {"XM4 S G D B sky130_fd_pr__pfet_01v8 W=20 L=0.15" "XM4 S G D B sky130_fd_pr__pfet_01v8\n+ W=20 L=0.15"} \
-        [ron_test::text fingers_p.spice]]
-    llength [dict get [ron::describe fingers_p $text] sizes]
+test ron-describe-continued {a description laid out as the netlist writer writes it is read} -body {
+    llength [dict get [ron::describe fingers_p [bench::description fingers_p]] sizes]
 } -result 4
 
-test ron-describe-nosubckt {a schematic without the cell fails} -body {
-    ron::describe other [ron_test::text fingers_p.spice]
-} -returnCodes error -match glob -result {*has no .subckt other*}
+test ron-describe-nosubckt {a description of another cell fails} -body {
+    bench::description fingers_other
+} -returnCodes error -match glob -result {*is of cell fingers_p, not fingers_other*}
 
 foreach port {D G S B} {
-    test ron-describe-no$port "a schematic without port $port fails" -body {
+    test ron-describe-no$port "a description without port $port fails" -body {
         set ports [lsearch -all -inline -not -exact {D G S B} $port]
-        ron::describe fingers_p [string map [list ".subckt fingers_p D G S B" ".subckt fingers_p $ports"] \
-            [ron_test::text fingers_p.spice]]
+        ron::describe fingers_p [dict replace $ron_test::fingers_p ports $ports]
     } -returnCodes error -match glob -result "*has no port $port *"
 }
 
 foreach {name from to pattern} {
-    gate      "XM2 S G D B"  "XM2 S S D B"  {*XM2 of fingers_p on S S D B is neither a finger nor a dummy*}
-    shorted   "XM2 S G D B"  "XM2 D G D B"  {*XM2 of fingers_p on D G D B is neither*}
-    body      "XM3 D G S B"  "XM3 D G S S"  {*XM3 of fingers_p on D G S S is neither*}
-    mixed     "XM4 S G D B sky130_fd_pr__pfet_01v8"  "XM4 S G D B sky130_fd_pr__nfet_01v8"  {*both nfet and pfet*}
-    model     "XM4 S G D B sky130_fd_pr__pfet_01v8"  "XM4 S G D B sky130_fd_pr__pfet_01v8_lvt"  {*XM4 of fingers_p is a sky130_fd_pr__pfet_01v8_lvt*}
-    nowidth   "XM1 D G S B sky130_fd_pr__pfet_01v8 W=20"  "XM1 D G S B sky130_fd_pr__pfet_01v8"  {*XM1 of fingers_p has no usable W*}
-    garbled   "XM1 D G S B sky130_fd_pr__pfet_01v8 W=20 L=0.15"  "XM1 D G S B sky130_fd_pr__pfet_01v8 W=20 L=0.1#5"  {*XM1 of fingers_p has no usable L*}
+    role-matched  "XM2 role M"  "XM2 role A"        {*XM2 of fingers_p has the role 'A', not M, dummy*}
+    role-unit     "XM2 role M"  "XM2 role unit"     {*XM2 of fingers_p has the role 'unit', not M, dummy*}
+    role-segment  "XM3 role M"  "XM3 role segment"  {*XM3 of fingers_p has the role 'segment', not M, dummy*}
+    mixed     "XM4 role M model sky130_fd_pr__pfet_01v8"  "XM4 role M model sky130_fd_pr__nfet_01v8"  {*XM4 of fingers_p is a sky130_fd_pr__nfet_01v8, not a sky130_fd_pr__pfet_01v8*}
+    model     "XM4 role M model sky130_fd_pr__pfet_01v8"  "XM4 role M model sky130_fd_pr__pfet_01v8_lvt"  {*XM4 of fingers_p is a sky130_fd_pr__pfet_01v8_lvt*}
 } {
-    test ron-describe-$name "schematic case $name fails" -body {
-        set original [ron_test::text fingers_p.spice]
-        set text [string map [list $from $to] $original]
-        if {$text eq $original} {
-            error "case $name does not change the schematic"
-        }
-        ron::describe fingers_p $text
+    test ron-describe-$name "description case $name fails" -body {
+        ron::describe fingers_p [ron_test::edit $ron_test::fingers_p $from $to]
+    } -returnCodes error -match glob -result $pattern
+}
+
+foreach {name pattern} {
+    nowidth   {*holds the device '*XM1*', not a dict of instance role model nets w l*}
+    garbled   {*gives device XM1 l = '0.1#5', not a size in um*}
+} {
+    test ron-describe-$name "description file case $name fails" -body {
+        bench::description fingers_$name
     } -returnCodes error -match glob -result $pattern
 }
 
 test ron-describe-dummiesonly {an array of dummies only fails} -body {
-    ron::describe fingers_n [regsub -all -line {^XM.*$} [ron_test::text fingers_n.spice] ""]
+    set description [bench::description fingers_n]
+    ron::describe fingers_n [dict replace $description devices [bench::devices $description dummy]]
 } -returnCodes error -match glob -result {*no finger between D and S*}
 
 test ron-rails {on-state rails of either type} -body {
@@ -188,8 +209,8 @@ test ron-currents-good {both currents are read} -body {
 } -result {1.171225e-03 1.198489e-03}
 
 foreach {name pattern} {
-    missing  {*printed 0 currents of vextracted*}
-    twice    {*printed 2 currents of vextracted*}
+    missing  {*printed abs(i(vextracted)) 0 times*}
+    twice    {*printed abs(i(vextracted)) 2 times*}
     nan      {*is not a number*}
     garbled  {*is not a number*}
     below    {*vschematic is 9.9e-10 A, so the row is not conducting*}
@@ -206,7 +227,7 @@ test ron-currents-above {1.1 nA, just above the floor, is read} -body {
 
 test ron-currents-empty {empty output fails} -body {
     rowid::currents ""
-} -returnCodes error -match glob -result {*printed 0 currents of vextracted*}
+} -returnCodes error -match glob -result {*printed abs(i(vextracted)) 0 times*}
 
 test ron-figures-lower {an extracted current below the schematic's is a penalty} -body {
     dict map {key value} [ron::figures 1.0e-3 1.25e-3] {format %.6g $value}
@@ -222,12 +243,10 @@ test ron-figures-higher {an extracted current above the schematic's is a negativ
 
 test ron-run-equal {the schematic as extracted netlist, as signoff runs the bench: no penalty} -setup {
     set here [pwd]
-    set folder $::fukumag::output
-    file mkdir [file join $folder build spice] [file join $folder run]
-    file copy [file join $ron_test::cases fingers_p.spice] [file join $folder build spice]
+    set folder [ron_test::root $::fukumag::output {fingers_p.spice fingers_p.dict}]
     cd $folder
 } -body {
-    set output [exec env SIGNOFF_HEADER=[ron_test::header $folder] \
+    set output [exec env SIGNOFF_HEADER=[::suite::header $folder] \
         SIGNOFF_NETLIST=[file join $ron_test::cases fingers_p.spice] SIGNOFF_DIR=[file join $folder run] \
         tclsh $ron_test::bench fingers_p]
     set figures {}
@@ -287,10 +306,10 @@ test ron-run-off {an array whose gates sit on S is not conducting} -body {
 
 test ron-run-nonetlist {a missing extracted netlist fails, and the output is kept} -body {
     set folder $::fukumag::output
-    set status [catch {ron::measure fingers_p [ron_test::text fingers_p.spice] \
-        [ron_test::header $folder] [file join $folder absent.spice] $folder} message]
-    list $status [file exists [file join $folder ron.out]]
-} -result {1 1}
+    set status [catch {ron::measure fingers_p [bench::description fingers_p] \
+        [::suite::header $folder] [file join $folder absent.spice] $folder} message]
+    list $status [string match {ngspice failed on ron.spice*} $message] [file exists [file join $folder ron.out]]
+} -result {1 1 1}
 
 # ==============================================================================
 # Main
@@ -302,17 +321,32 @@ test ron-main-noenvironment {the bench outside signoff exits non-zero} -body {
     list $status [string match {ron: SIGNOFF_HEADER is not set*} $message]
 } -result {1 1}
 
-test ron-main-usage {a call without a cell fails} -body {
-    ron::main {}
-} -returnCodes error -match glob -result {usage:*}
+test ron-main-usage {a call without a cell exits non-zero} -body {
+    set status [catch {exec tclsh $ron_test::bench} message]
+    list $status [string match {ron: usage: tclsh benches/ron.tcl CELL} $message]
+} -result {1 1}
 
-test ron-main-noschematic {a cell without a schematic fails} -setup {
+test ron-main-nodescription {a cell without a description fails} -setup {
     set here [pwd]
-    cd $::fukumag::output
+    cd [ron_test::root $::fukumag::output {}]
 } -body {
-    set status [catch {exec env SIGNOFF_HEADER=h SIGNOFF_NETLIST=n SIGNOFF_DIR=. \
+    set status [catch {exec env SIGNOFF_HEADER=h SIGNOFF_NETLIST=n SIGNOFF_DIR=run \
         tclsh $ron_test::bench fingers_absent} message]
-    list $status [string match {*no schematic build/spice/fingers_absent.spice*} $message]
+    list $status [string match {ron: no description build/spice/fingers_absent.dict*} $message]
 } -cleanup {
     cd $here
 } -result {1 1}
+
+test ron-main-noschematic {a cell with a description and without a schematic fails} -setup {
+    set here [pwd]
+    cd [ron_test::root $::fukumag::output {fingers_p.dict}]
+} -body {
+    set status [catch {exec env SIGNOFF_HEADER=h SIGNOFF_NETLIST=n SIGNOFF_DIR=run \
+        tclsh $ron_test::bench fingers_p} message]
+    list $status [string match {ron: no schematic build/spice/fingers_p.spice*} $message] \
+        [glob -nocomplain -directory run *]
+} -cleanup {
+    cd $here
+} -result {1 1 {}}
+
+set bench::cells $ron_test::cells

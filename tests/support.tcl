@@ -167,6 +167,9 @@ proc ::suite::header {folder {seed 1} {mismatch 0}} {
             models_fet models_resistors models_capacitors} {
         lappend lines ".include \"[file join $kit $name.spice]\""
     }
+
+    # The fixed-width xhigh_po subcircuits, as the tt section loads them
+    lappend lines ".include \"[file join [file dirname $kit] rescap res_typical__cap_typical.spice]\""
     lappend lines ".option seed=$seed" ".temp 27" ".param vdd=1.8" ""
     set path [file join $folder header.spice]
     set channel [open $path w]

@@ -155,9 +155,16 @@ foreach {name column token pattern} {
 }
 
 test tian-read-truncated {a last line cut short fails} -body {
+    set lines [split [string trimright [loops::sweep $tian_test::twopole 1 1e9 10]] \n]
+    set last [lindex $lines end]
+    set cut [string range $last 0 [string last " " [string trimright $last]]]
+    tian::read [tian_test::write tian.dat [join [lreplace $lines end end $cut] \n]]
+} -returnCodes error -match glob -result {line 91 of * holds 2 fields, not frequency, real and imaginary*}
+
+test tian-read-cut-field {a last line cut inside a number fails} -body {
     set text [string trimright [loops::sweep $tian_test::twopole 1 1e9 10]]
     tian::read [tian_test::write tian.dat [string range $text 0 end-20]]
-} -returnCodes error -match glob -result {line 91 of * holds 2 fields, not frequency, real and imaginary*}
+} -returnCodes error -match glob -result {line 91 of * holds '-1.49999662e', which is not a number}
 
 test tian-read-four {a line of four fields fails} -body {
     set lines [split [loops::sweep $tian_test::twopole 1 1e9 10] \n]
@@ -166,7 +173,7 @@ test tian-read-four {a line of four fields fails} -body {
 
 test tian-read-header {a header of vector names (wr_vecnames) fails} -body {
     tian::read [tian_test::write tian.dat " frequency       loopgain        loopgain\n[loops::sweep $tian_test::twopole 1 1e9 10]"]
-} -returnCodes error -match glob -result {line 1 of * holds 'frequency', which is not a number}
+} -returnCodes error -match glob -result {*tian.dat starts with a header, 'frequency loopgain loopgain', and not with frequency, real and imaginary}
 
 test tian-read-falling {a frequency that does not rise fails} -body {
     set lines [split [loops::sweep $tian_test::twopole 1 1e9 10] \n]
@@ -393,12 +400,13 @@ foreach {name text pattern} {
 
 test tian-main-noenvironment {no file and no SIGNOFF_DIR fails} -body {
     lassign [tian_test::run {} {-u SIGNOFF_DIR}] status output errors
-    list $status $output [string match {tian: SIGNOFF_DIR is not set*} $errors]
-} -result {1 {} 1}
+    list $status $output [string trim $errors]
+} -result {1 {} {tian: SIGNOFF_DIR is not set and no path is given; run this post through signoff}}
 
-test tian-main-usage {two arguments fail} -body {
-    tian::main {a b}
-} -returnCodes error -match glob -result {usage:*}
+test tian-main-usage {two arguments: non-zero exit, the usage on stderr, no figure} -body {
+    lassign [tian_test::run {a b}] status output errors
+    list $status $output [string trim $errors]
+} -result {1 {} {tian: usage: tclsh benches/tian.tcl [FILE]}}
 
 # ==============================================================================
 # Tian probe in ngspice

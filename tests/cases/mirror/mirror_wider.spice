@@ -1,4 +1,4 @@
-* wider: nfet 1:2 mirror, branch B fingers W=4.08
+* mirror_wider: nfet 1:2 mirror, branch B fingers W=4.08
 .subckt mirror_wider DA DB G S B
 XD1 S S S B sky130_fd_pr__nfet_01v8 W=4 L=1
 XM1 S G DB B sky130_fd_pr__nfet_01v8 W=4.08 L=1
