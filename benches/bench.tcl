@@ -18,9 +18,13 @@ namespace eval bench {
 
     # Folder of the cells' SPICE and descriptions, from the project's root
     variable cells {build spice}
+
+    # First line of signoff's values.csv
+    variable header row,where,value,unit,netlist
 }
 
 package require fukumag
+package require csv
 
 # ==============================================================================
 # The cell
@@ -292,6 +296,41 @@ proc bench::columns {path kind scale names least} {
         error "the $kind $path holds [llength $rows] samples, fewer than $least"
     }
     return $values
+}
+
+# ==============================================================================
+# Signoff's figures
+# ==============================================================================
+
+# Every line of a values file that signoff writes (spec/values.csv) as
+# {row where value unit netlist}. Comment lines may stand only above the
+# header.
+proc bench::values {path} {
+    variable header
+    if {![file readable $path]} {
+        error "cannot read $path; run signoff first"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    set number 1
+    while {[llength $lines] && [string index [lindex $lines 0] 0] eq "#"} {
+        set lines [lrange $lines 1 end]
+        incr number
+    }
+    if {[lindex $lines 0] ne $header} {
+        error "$path does not start with sign-off's header $header"
+    }
+    set records {}
+    foreach line [lrange $lines 1 end] {
+        incr number
+        # csv::split reads an unclosed quote as text, so quotes are counted first
+        if {[regexp -all {"} $line] % 2 || [catch {csv::split $line} fields] || [llength $fields] != 5} {
+            error "cannot parse line $number of $path: '$line'"
+        }
+        lappend records $fields
+    }
+    return $records
 }
 
 # ==============================================================================

@@ -31,7 +31,6 @@ namespace eval rowid_hand {
 }
 
 package require fukumag
-package require csv
 source [file join $rowid_hand::root benches rowid.tcl]
 
 # ==============================================================================
@@ -197,25 +196,12 @@ proc rowid_hand::simulate {cell model folder} {
 # Extracted figures
 # ==============================================================================
 
-# Sign-off's values.csv as a dict of row and corner to value; every line
-# must parse and every row and corner appear once
+# Sign-off's values.csv as a dict of row and corner to value; every row and
+# corner must appear once
 proc rowid_hand::values {path} {
-    if {![file readable $path]} {
-        error "no $path; run signoff first"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path does not start with sign-off's header"
-    }
     set values [dict create]
-    foreach line [lrange $lines 1 end] {
-        # csv::split reads an unclosed quote as text, so quotes are counted first
-        if {[regexp -all {"} $line] % 2 || [catch {csv::split $line} fields] || [llength $fields] != 5} {
-            error "cannot parse '$line' in $path"
-        }
-        lassign $fields row where value
+    foreach record [bench::values $path] {
+        lassign $record row where value
         if {[dict exists $values $row $where]} {
             error "$path holds $row at $where twice"
         }
