@@ -119,12 +119,7 @@ proc bench::rename {cell text} {
 proc bench::schematic {cell folder} {
     variable cells
     set path [file join {*}$cells $cell.spice]
-    if {![file readable $path]} {
-        error "no schematic $path; run make first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [fukumag::geom::read_text $path "no schematic $path; run make first"]
     return [write [file join $folder schematic.spice] [rename $cell $text]]
 }
 
@@ -207,13 +202,7 @@ proc bench::readings {output names} {
 # (set wr_vecnames), returned apart; a field that is not a number fails.
 proc bench::lines {path kind} {
     variable number
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no $kind $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
+    set text [fukumag::geom::read_text $path "no $kind $path"]
     set header {}
     set rows {}
     set line 0
@@ -307,12 +296,8 @@ proc bench::columns {path kind scale names least} {
 # header.
 proc bench::values {path} {
     variable header
-    if {![file readable $path]} {
-        error "cannot read $path; run signoff first"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
+    set text [fukumag::geom::read_text $path "cannot read $path; run signoff first"]
+    set lines [split [string trimright $text] \n]
     set number 1
     while {[llength $lines] && [string index [lindex $lines 0] 0] eq "#"} {
         set lines [lrange $lines 1 end]

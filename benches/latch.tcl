@@ -41,16 +41,12 @@ source [file join [file dirname [file normalize [info script]]] offset.tcl]
 proc latch::describe {cell description} {
     variable ports
     variable wiring
-    set found [bench::ports $cell $description $ports]
-    set type [bench::type $cell $description]
-    offset::fingers $cell $description $wiring
-    lassign [offset::matched $cell $description] width length count
-    set names {}
+    set found [offset::describe $cell $description $ports $wiring]
     foreach device {A B} {
-        lappend names [lmap finger [bench::devices $description $device] {dict get $finger instance}]
+        dict set found [string tolower $device] \
+            [lmap finger [bench::devices $description $device] {dict get $finger instance}]
     }
-    return [dict create ports $found type $type w $width l $length fingers $count \
-        a [lindex $names 0] b [lindex $names 1]]
+    return $found
 }
 
 # Current into each output, in A

@@ -37,10 +37,13 @@ source [file join [file dirname [file normalize [info script]]] bench.tcl]
 # The cell
 # ==============================================================================
 
-# Type, ports, and W, L and finger count of devices A and B, which must agree
-proc offset::describe {cell description} {
-    variable ports
-    variable wiring
+# Type, ports, and W, L and finger count of devices A and B, which must agree.
+# A latch gives its own ports and wiring.
+proc offset::describe {cell description {ports ""} {wiring ""}} {
+    if {$ports eq ""} {
+        set ports $offset::ports
+        set wiring $offset::wiring
+    }
     set found [bench::ports $cell $description $ports]
     set type [bench::type $cell $description]
     fingers $cell $description $wiring

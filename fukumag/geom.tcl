@@ -206,6 +206,17 @@ proc fukumag::geom::write_views {cell shapes ports netlist description folder} {
     return [dict values $targets]
 }
 
+# The text of a file; absent is the message when it cannot be read
+proc fukumag::geom::read_text {path absent} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error $absent
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Writes text to a file through a scratch name and a rename
 proc fukumag::geom::write_text {path text} {
     if {[file isdirectory $path]} {

@@ -73,12 +73,7 @@ proc fukumag::netlist::description {primitive cell type ports devices} {
 proc fukumag::netlist::read_description {path cell} {
     variable keys
     variable devicekeys
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no description $path; run make first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [fukumag::geom::read_text $path "no description $path; run make first"]
     set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {![string is list $text] || [llength $text] % 2} {
         error "the description $path is not a Tcl dict"
