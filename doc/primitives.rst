@@ -156,13 +156,19 @@ A closed tap ring is drawn around a box, with a continuous local-interconnect an
 ring over it joined by mcons. An ntap ring is drawn in an nwell that covers the ring and
 everything inside it. The ring's net is one port, labelled on met1.
 
-Contacts run in four bars, one on each side. The bars of the two shorter sides run into
-the corners, ending 0.12 um inside the tap's outer edge (licon.7) or at the bar's own
-outer edge, whichever is nearer the box. The bars of the longer sides stop 0.17 um short
-of them (licon.2). A box whose longer side cannot then hold one 0.17 um contact is
-refused, so every side of every ring carries at least one contact. In a 0.29 um ring
-the longer side must be 0.39 um or more. Around a 0.27 x 0.6 um box the written GDS
-holds two contacts above the box, two below it and one on each side.
+Contacts run in four bars, one on each side, along the middle of the ring. The bars of
+the two shorter sides run into the corners, ending 0.12 um inside the tap's outer edge
+(licon.7) or at the bar's own outer edge, whichever is nearer the box. The bars of the
+longer sides stop 0.17 um short of them (licon.2). A box whose longer side cannot then
+hold one 0.17 um contact is refused, so every side of every ring carries at least one
+contact. In a 0.29 um ring the longer side must be 0.39 um or more. Around a 0.27 x
+0.6 um box the written GDS holds two contacts above the box, two below it and one on
+each side.
+
+In a ring whose width is an odd multiple of 5 nm the middle is off the grid, so the
+contacts, li and met1 are placed 2.5 nm nearer the box. Across a 0.295 um ring the tap
+then encloses the contacts by 0.06 um on the inner side and 0.065 um on the outer side,
+no less than across a 0.29 um ring, and licon.7 is met along the ring.
 
 With ``-device``, a finger row of nfets (ptap ring) or pfets (ntap ring) is drawn in the
 box, centred on it to the 5 nm grid, with the ring as its body. The device options are
@@ -180,7 +186,7 @@ Parameter    Meaning                              Bound
 ===========  ===================================  ==================================
 ``-type``    ptap or ntap                         ptap, ntap
 ``-box``     inner edge of the tap, x1 y1 x2 y2   0.27 um wide (ptap), 0.84 (ntap)
-``-width``   ring width, um                       0.29 or more, in 10 nm steps
+``-width``   ring width, um                       0.29 or more
 ``-net``     name of the ring's port              a net name, default B
 ``-device``  options of a finger row in the box   the row and 0.4 um fit in the box
 ===========  ===================================  ==================================
@@ -671,7 +677,9 @@ met3 bottom plate that reaches 1.5 um beyond the outermost units. Each unit's to
 rises through a field of MiM contacts to a met4 pad, and the pads of the active units
 are one met4 sheet. With ``-dummies 1`` a ring of dummy units surrounds the active
 ones. A dummy's top plate drops through a via3 in the gap on its outer side to the
-bottom plate, so each dummy stands with both plates on BOT. A ptap ring around the
+bottom plate, so each dummy stands with both plates on BOT. The via stands at the middle
+of the unit's side, or 2.5 nm below or left of it where the unit's width or length is an
+odd multiple of 5 nm and the middle is off the grid. A ptap ring around the
 bottom plate is the port SUB, which takes the bottom plate's capacitance to the
 substrate.
 

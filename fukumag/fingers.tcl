@@ -137,10 +137,6 @@ proc fukumag::fingers::plan {who type wnm lnm nf rows contacts current straps ri
     set one [row $type $wnm $lnm $nf $contacts]
     set kind [dict get $fukumag::mos::kinds $type]
     set clearance $fukumag::ring::clearance
-    set spacing [fukumag::rules::get m2.3b]
-    set m1space [fukumag::rules::get m1.2]
-    set padhalf [expr {([fukumag::rules::get via.1a] + 2 * [fukumag::rules::get m2.5]) / 2}]
-    set density [fukumag::rules::get em.metal]
     set lowest [expr {min([dict get $one low], [dict get $one barbottom])}]
     set height [expr {$wnm - 2 * $lowest}]
     set rowpitch [expr {$height + 2 * $clearance + $ringwidth}]
@@ -148,47 +144,20 @@ proc fukumag::fingers::plan {who type wnm lnm nf rows contacts current straps ri
     # Rows, each with its straps
     set shapes {}
     set bars {}
-    set columns [dict get $one columns]
     set xs {}
-    foreach column $columns {
+    foreach column [dict get $one columns] {
         dict lappend xs [lindex $column 1] [lindex $column 0]
     }
-    set first [dict create S [tcl::mathfunc::min {*}[dict get $xs S]] D [tcl::mathfunc::min {*}[dict get $xs D]]]
-    set last [dict create S [tcl::mathfunc::max {*}[dict get $xs S]] D [tcl::mathfunc::max {*}[dict get $xs D]]]
-    set strapwidth [dict get $straps width]
-    set spinewidth [expr {max($strapwidth, 10 * int(ceil(1000.0 * $current / $density * 100.0)))}]
-    set sright [expr {[dict get $first D] - $padhalf - $spacing}]
-    set dleft [expr {[dict get $last S] + $padhalf + $spacing}]
-    set spines [dict create S [list [expr {$sright - $spinewidth}] $sright] D [list $dleft [expr {$dleft + $spinewidth}]]]
+    set spines [spines $xs [dict get $straps width] $current]
     set crossbars {}
     set strapys {}
     for {set index 0} {$index < $rows} {incr index} {
         set base [expr {$index * $rowpitch - $lowest}]
         lappend shapes {*}[fukumag::geom::shift [dict get $one shapes] 0 $base]
         lappend bars [expr {$base + [dict get $one barbottom]}] [expr {$base + $wnm - [dict get $one barbottom]}]
-        for {set strap 0} {$strap < 2 * [dict get $straps pairs]} {incr strap} {
-            set net [expr {$strap % 2 ? "D" : "S"}]
-            set cy [fukumag::geom::floorgrid [expr {$base + ($strap + 0.5) * [dict get $straps pitch]}]]
-            set y1 [expr {$cy - $strapwidth / 2}]
-            set y2 [expr {$cy + $strapwidth / 2}]
-            lappend strapys $y1 $y2
-            # Each strap covers every via of its net and runs into its spine
-            if {$net eq "S"} {
-                set x1 [expr {min([lindex [dict get $spines S] 0], [dict get $first S] - $padhalf)}]
-                set x2 [expr {[dict get $last S] + $padhalf}]
-            } else {
-                set x1 [expr {[dict get $first D] - $padhalf}]
-                set x2 [expr {max([lindex [dict get $spines D] 1], [dict get $last D] + $padhalf)}]
-            }
-            lappend shapes [fukumag::geom::rect metal2 $x1 $y1 $x2 $y2]
-            set vias [dict get $straps vias]
-            foreach x [dict get $xs $net] {
-                for {set via 0} {$via < $vias} {incr via} {
-                    set vy [expr {$cy + ($via - ($vias - 1) / 2.0) * ([fukumag::rules::get via.1a] + [fukumag::rules::get via.2])}]
-                    lappend shapes {*}[fukumag::geom::via1 $x [fukumag::geom::floorgrid $vy]]
-                }
-            }
-        }
+        set rowstraps [rowstraps $base $straps $xs $spines]
+        lappend shapes {*}[dict get $rowstraps shapes]
+        lappend strapys {*}[dict get $rowstraps ys]
         if {$index > 0} {
             lappend crossbars [expr {$base + $lowest - $clearance - $ringwidth}]
         }
@@ -205,27 +174,9 @@ proc fukumag::fingers::plan {who type wnm lnm nf rows contacts current straps ri
         dict set tracks $net $spine
     }
 
-    # Gate bars below and above each row, joined by a link beyond each end
-    set gates [dict get $one gates]
-    set m1half [dict get $one m1half]
-    set link 290
-    set leftlink [expr {[lindex $columns 0 0] - [dict get $one m1column] - $m1space - $link / 2}]
-    set rightlink [expr {[lindex $columns end 0] + [dict get $one m1column] + $m1space + $link / 2}]
-    set barheight [expr {[dict get $one bartop] - [dict get $one barbottom]}]
-    foreach {low high} $bars {
-        foreach y1 [list $low [expr {$high - $barheight}]] {
-            set bar [fukumag::geom::rect metal1 [expr {$leftlink - $link / 2}] $y1 \
-                [expr {$rightlink + $link / 2}] [expr {$y1 + $barheight}]]
-            lappend shapes $bar
-            if {![dict exists $tracks G]} {
-                dict set tracks G $bar
-            }
-        }
-    }
-    foreach x [list $leftlink $rightlink] {
-        lappend shapes [fukumag::geom::rect metal1 [expr {$x - $link / 2}] [lindex $bars 0] \
-            [expr {$x + $link / 2}] [lindex $bars end]]
-    }
+    set gatebars [gatebars $one $bars]
+    lappend shapes {*}$gatebars
+    dict set tracks G [lindex $gatebars 0]
 
     # Devices, one a finger
     set devices {}
@@ -241,22 +192,109 @@ proc fukumag::fingers::plan {who type wnm lnm nf rows contacts current straps ri
     lassign [fukumag::geom::bbox $shapes] x1 y1 x2 y2
     set box [list [expr {$x1 - $clearance}] [expr {$y1 - $clearance}] [expr {$x2 + $clearance}] [expr {$y2 + $clearance}]]
     set ringtype [expr {$type eq "nfet" ? "ptap" : "ntap"}]
-    set ringkind [dict get $fukumag::ring::kinds $ringtype]
-    set cut [fukumag::rules::get licon.1]
-    set extra {}
-    foreach y $crossbars {
-        set bx1 [expr {[lindex $box 0] - $ringwidth / 2}]
-        set bx2 [expr {[lindex $box 2] + $ringwidth / 2}]
-        set cy [expr {$y + $ringwidth / 2}]
-        lappend extra [fukumag::geom::rect [dict get $ringkind tap] $bx1 $y $bx2 [expr {$y + $ringwidth}]]
-        lappend extra [fukumag::geom::rect [dict get $ringkind contact] [expr {[lindex $box 0] + $cut}] [expr {$cy - $cut / 2}] \
-            [expr {[lindex $box 2] - $cut}] [expr {$cy + $cut / 2}]]
-        lappend extra [fukumag::geom::rect locali $bx1 [expr {$cy - $cut / 2 - [fukumag::rules::get li.5]}] \
-            $bx2 [expr {$cy + $cut / 2 + [fukumag::rules::get li.5]}]]
-    }
+    set extra [tapbars $ringtype $box $crossbars $ringwidth]
     set row [dict create plan [dict create shapes $shapes tracks $tracks] ports {D G S} devices $devices]
     set drawn [fukumag::ring::around $who $ringtype $box $ringwidth B $row $extra]
     set reach [fukumag::ring::reach $who $ringtype [dict get $drawn shapes]]
     dict set drawn reach $reach
     return $drawn
+}
+
+# Spines of S beyond the left end and of D beyond the right end, each as wide
+# as the whole current at the metal figure. Xs holds the strips' x by net.
+# Returns a dict of net and x span.
+proc fukumag::fingers::spines {xs strapwidth current} {
+    set spacing [fukumag::rules::get m2.3b]
+    set padhalf [expr {([fukumag::rules::get via.1a] + 2 * [fukumag::rules::get m2.5]) / 2}]
+    set spinewidth [expr {max($strapwidth, 10 * int(ceil(1000.0 * $current / [fukumag::rules::get em.metal] * 100.0)))}]
+    set sright [expr {[tcl::mathfunc::min {*}[dict get $xs D]] - $padhalf - $spacing}]
+    set dleft [expr {[tcl::mathfunc::max {*}[dict get $xs S]] + $padhalf + $spacing}]
+    return [dict create S [list [expr {$sright - $spinewidth}] $sright] D [list $dleft [expr {$dleft + $spinewidth}]]]
+}
+
+# Straps of one row whose diffusion starts at base, source and drain in turn,
+# each with a column of via1 at every strip of its net. Returns the shapes and
+# the bottom and top of each strap.
+proc fukumag::fingers::rowstraps {base straps xs spines} {
+    set padhalf [expr {([fukumag::rules::get via.1a] + 2 * [fukumag::rules::get m2.5]) / 2}]
+    set viapitch [expr {[fukumag::rules::get via.1a] + [fukumag::rules::get via.2]}]
+    set strapwidth [dict get $straps width]
+    set vias [dict get $straps vias]
+    set first [dict create S [tcl::mathfunc::min {*}[dict get $xs S]] D [tcl::mathfunc::min {*}[dict get $xs D]]]
+    set last [dict create S [tcl::mathfunc::max {*}[dict get $xs S]] D [tcl::mathfunc::max {*}[dict get $xs D]]]
+
+    set shapes {}
+    set ys {}
+    for {set strap 0} {$strap < 2 * [dict get $straps pairs]} {incr strap} {
+        set net [expr {$strap % 2 ? "D" : "S"}]
+        set cy [fukumag::geom::floorgrid [expr {$base + ($strap + 0.5) * [dict get $straps pitch]}]]
+        set y1 [expr {$cy - $strapwidth / 2}]
+        set y2 [expr {$cy + $strapwidth / 2}]
+        lappend ys $y1 $y2
+
+        # Each strap covers every via of its net and runs into its spine
+        if {$net eq "S"} {
+            set x1 [expr {min([lindex [dict get $spines S] 0], [dict get $first S] - $padhalf)}]
+            set x2 [expr {[dict get $last S] + $padhalf}]
+        } else {
+            set x1 [expr {[dict get $first D] - $padhalf}]
+            set x2 [expr {max([lindex [dict get $spines D] 1], [dict get $last D] + $padhalf)}]
+        }
+        lappend shapes [fukumag::geom::rect metal2 $x1 $y1 $x2 $y2]
+        foreach x [dict get $xs $net] {
+            for {set via 0} {$via < $vias} {incr via} {
+                set vy [expr {$cy + ($via - ($vias - 1) / 2.0) * $viapitch}]
+                lappend shapes {*}[fukumag::geom::via1 $x [fukumag::geom::floorgrid $vy]]
+            }
+        }
+    }
+    return [dict create shapes $shapes ys $ys]
+}
+
+# Gate bars on met1 below and above each row, joined by a link beyond each
+# end. Bars holds the bottom of the lower bar and the top of the upper bar of
+# each row. Returns the shapes, the first bar first.
+proc fukumag::fingers::gatebars {one bars} {
+    set m1space [fukumag::rules::get m1.2]
+    set columns [dict get $one columns]
+    set link 290
+    set leftlink [expr {[lindex $columns 0 0] - [dict get $one m1column] - $m1space - $link / 2}]
+    set rightlink [expr {[lindex $columns end 0] + [dict get $one m1column] + $m1space + $link / 2}]
+    set barheight [expr {[dict get $one bartop] - [dict get $one barbottom]}]
+
+    set shapes {}
+    foreach {low high} $bars {
+        foreach y1 [list $low [expr {$high - $barheight}]] {
+            lappend shapes [fukumag::geom::rect metal1 [expr {$leftlink - $link / 2}] $y1 \
+                [expr {$rightlink + $link / 2}] [expr {$y1 + $barheight}]]
+        }
+    }
+    foreach x [list $leftlink $rightlink] {
+        lappend shapes [fukumag::geom::rect metal1 [expr {$x - $link / 2}] [lindex $bars 0] \
+            [expr {$x + $link / 2}] [lindex $bars end]]
+    }
+    return $shapes
+}
+
+# Tap bars across the box between rows, each with its contacts and li, and
+# running into the ring's sides to the ring's contact line
+proc fukumag::fingers::tapbars {ringtype box crossbars ringwidth} {
+    set ringkind [dict get $fukumag::ring::kinds $ringtype]
+    set cut [fukumag::rules::get licon.1]
+    set liext [fukumag::rules::get li.5]
+    set centre [fukumag::ring::centre $ringwidth]
+    lassign $box left bottom right top
+
+    set shapes {}
+    foreach y $crossbars {
+        set bx1 [expr {$left - $centre}]
+        set bx2 [expr {$right + $centre}]
+        set cy [expr {$y + $centre}]
+        lappend shapes [fukumag::geom::rect [dict get $ringkind tap] $bx1 $y $bx2 [expr {$y + $ringwidth}]]
+        lappend shapes [fukumag::geom::rect [dict get $ringkind contact] [expr {$left + $cut}] [expr {$cy - $cut / 2}] \
+            [expr {$right - $cut}] [expr {$cy + $cut / 2}]]
+        lappend shapes [fukumag::geom::rect locali $bx1 [expr {$cy - $cut / 2 - $liext}] \
+            $bx2 [expr {$cy + $cut / 2 + $liext}]]
+    }
+    return $shapes
 }

@@ -24,20 +24,22 @@ proc fukumag::ring::kind {who option type} {
 
 proc fukumag::ring::width {who option value} {
     variable minwidth
-    set nanometres [fukumag::mos::length $who $option $value $minwidth "" \
+    return [fukumag::mos::length $who $option $value $minwidth "" \
         ", a contact with its tap enclosure"]
-    if {$nanometres % 10} {
-        error "$who: $option $value um is not a multiple of 10 nm, so the contact cannot be centred"
-    }
-    return $nanometres
 }
 
-# Four bars of one layer around the inner box, each of the given width,
-# centred at the given offset outside the box
-proc fukumag::ring::frame {layer box offset width} {
+# Offset of the contact line from the box. The middle of a ring of an odd
+# multiple of 5 nm is off the grid, so its contacts, li and met1 stand 2.5 nm
+# nearer the box. The tap's enclosure across the ring is then no less than in
+# a 0.29 um ring, and licon.7 holds along it.
+proc fukumag::ring::centre {width} {
+    return [fukumag::geom::floorgrid [expr {$width / 2.0}]]
+}
+
+# Four bars of one layer around the inner box, from the inner to the outer
+# offset outside the box
+proc fukumag::ring::frame {layer box inner outer} {
     lassign $box x1 y1 x2 y2
-    set inner [expr {$offset - $width / 2}]
-    set outer [expr {$offset + $width / 2}]
     set left   [expr {$x1 - $outer}]
     set right  [expr {$x2 + $outer}]
     set bottom [expr {$y1 - $outer}]
@@ -56,7 +58,7 @@ proc fukumag::ring::frame {layer box offset width} {
 proc fukumag::ring::bars {layer box width} {
     lassign $box x1 y1 x2 y2
     set cut [fukumag::rules::get licon.1]
-    set inner [expr {($width - $cut) / 2}]
+    set inner [expr {[centre $width] - $cut / 2}]
     set outer [expr {$inner + $cut}]
     set corner [expr {min($width - [fukumag::rules::get licon.7], $outer)}]
     set short [expr {[fukumag::rules::get licon.2] - $inner}]
@@ -89,7 +91,8 @@ proc fukumag::ring::fits {who type box width} {
     }
 
     set m1span [expr {[fukumag::rules::get ct.1] + 2 * [fukumag::rules::get m1.5]}]
-    set hole [expr {($x2 - $x1 + $width - $m1span) * ($y2 - $y1 + $width - $m1span)}]
+    set centre [centre $width]
+    set hole [expr {($x2 - $x1 + 2 * $centre - $m1span) * ($y2 - $y1 + 2 * $centre - $m1span)}]
     if {$hole < [fukumag::rules::get m1.7]} {
         error [format "%s: -box %s with -width %s um leaves a met1 hole of %.4f um2, below %.2f um2 (m1.7)" \
             $who $boxtext $widthtext [expr {$hole / 1e6}] [expr {[fukumag::rules::get m1.7] / 1e6}]]
@@ -100,7 +103,7 @@ proc fukumag::ring::fits {who type box width} {
         lassign $bar layer bx1 by1 bx2 by2
         set length [expr {min($bx2 - $bx1, $by2 - $by1)}]
         if {$length < $cut} {
-            set short [expr {[fukumag::rules::get licon.2] - ($width - $cut) / 2}]
+            set short [expr {[fukumag::rules::get licon.2] - ($centre - $cut / 2)}]
             error [format "%s: -box %s with -width %s um leaves contact bars of %.3f um on its longer sides, below one %.3f um contact (licon.1); the longer side must be %.3f um or more" \
                 $who $boxtext $widthtext [expr {$length / 1000.0}] [expr {$cut / 1000.0}] \
                 [expr {($cut + 2 * $short) / 1000.0}]]
@@ -112,10 +115,11 @@ proc fukumag::ring::fits {who type box width} {
 # first, so that the caller paints them before the devices), port, outer box.
 proc fukumag::ring::plan {type box width net} {
     set kind [dict get $fukumag::ring::kinds $type]
-    set half [expr {$width / 2}]
+    set centre [centre $width]
     set cut [fukumag::rules::get licon.1]
     set lispan [expr {$cut + 2 * [fukumag::rules::get li.5]}]
-    set m1span [expr {[fukumag::rules::get ct.1] + 2 * [fukumag::rules::get m1.5]}]
+    set mcon [fukumag::rules::get ct.1]
+    set m1span [expr {$mcon + 2 * [fukumag::rules::get m1.5]}]
 
     set shapes {}
     lassign $box x1 y1 x2 y2
@@ -127,11 +131,11 @@ proc fukumag::ring::plan {type box width net} {
             [expr {$ox1 - $grow}] [expr {$oy1 - $grow}] [expr {$ox2 + $grow}] [expr {$oy2 + $grow}]]
         set outer [list [expr {$ox1 - $grow}] [expr {$oy1 - $grow}] [expr {$ox2 + $grow}] [expr {$oy2 + $grow}]]
     }
-    lappend shapes {*}[frame [dict get $kind tap] $box $half $width]
+    lappend shapes {*}[frame [dict get $kind tap] $box 0 $width]
     lappend shapes {*}[bars [dict get $kind contact] $box $width]
-    lappend shapes {*}[frame locali $box $half $lispan]
-    lappend shapes {*}[frame viali $box $half [fukumag::rules::get ct.1]]
-    set metal [frame metal1 $box $half $m1span]
+    lappend shapes {*}[frame locali $box [expr {$centre - $lispan / 2}] [expr {$centre + $lispan / 2}]]
+    lappend shapes {*}[frame viali $box [expr {$centre - $mcon / 2}] [expr {$centre + $mcon / 2}]]
+    set metal [frame metal1 $box [expr {$centre - $m1span / 2}] [expr {$centre + $m1span / 2}]]
     lappend shapes {*}$metal
 
     set port [list $net metal1 {*}[lrange [lindex $metal 0] 1 end]]

@@ -56,9 +56,11 @@ proc fukumag::mimcap::plan {wnm lnm rows cols dummies} {
             }
 
             # Dummy: its top plate drops to the bottom plate through a via3 in
-            # the gap on its outer side
-            set cx [expr {($x1 + $x2) / 2}]
-            set cy [expr {($y1 + $y2) / 2}]
+            # the gap on its outer side. The middle of a unit of an odd
+            # multiple of 5 nm is off the grid, so the via is set 2.5 nm below
+            # or left of it.
+            set cx [fukumag::geom::floorgrid [expr {($x1 + $x2) / 2.0}]]
+            set cy [fukumag::geom::floorgrid [expr {($y1 + $y2) / 2.0}]]
             if {$col == 0} {
                 set vx [expr {$x1 - $gap / 2}]
                 set vy $cy

@@ -256,51 +256,105 @@ proc fukumag::mos::row {who type options arguments {routing {}}} {
 # in name order. Returns a dict: shapes, tracks (net -> first m2 rectangle),
 # fingers, pitch and the positions that a caller joining rows needs.
 proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1} {routing {}}} {
-    set kind [dict get $fukumag::mos::kinds $type]
-    set diff [dict get $kind diff]
-    set contact [dict get $kind contact]
+    set diff [dict get $fukumag::mos::kinds $type diff]
+    set count [llength $row]
+    set spacing [pitch $lnm $count $columns_of_cuts]
+    set wiring [wiring [dict get $spacing span]]
+    set shapes [list [fukumag::geom::rect $diff 0 0 [dict get $spacing length] $wnm]]
 
-    set cut      [fukumag::rules::get licon.1]
-    set gatecut  [fukumag::geom::ceilgrid [fukumag::rules::get licon.11]]
-    set enclose  [fukumag::rules::get licon.5c]
-    set liext    [fukumag::rules::get li.5]
-    set lispace  [fukumag::rules::get li.3]
-    set m1space  [fukumag::rules::get m1.2]
-    set m2space  [fukumag::rules::get m2.2]
-    set polyspace [fukumag::rules::get poly.2]
-    set endcap   [fukumag::rules::get poly.8]
+    # Devices
+    set stripes [stripes $wnm $lnm $count $spacing]
+    set gates [dict get $stripes gates]
+    set padcy [dict get $stripes padcy]
+    lappend shapes {*}[dict get $stripes shapes]
+    set strips [columns $type $wnm $lnm $count $spacing]
+    set columns [dict get $strips columns]
+    lappend shapes {*}[dict get $strips shapes]
+    lappend shapes {*}[polycontacts $gates $padcy]
 
-    # Pads and pitch
+    # Wiring to the tracks
+    set order [order $row $routing]
+    set trackrows [trackrows [dict get $order upper] [dict get $order lower] $wnm $padcy $wiring]
+    set reach [stubreach $trackrows [dict get $order groups]]
+    lappend shapes {*}[stubs $columns [dict get $order columnnets] $gates [dict get $order gatenets] \
+        $trackrows $reach $padcy $wiring]
+    set links [links [dict get $order upper] [dict get $order lower] $trackrows $reach $columns $wiring]
+    lappend shapes {*}[dict get $links shapes]
+    set bars [trackbars $trackrows $columns $gates [dict get $links trackright] $wiring]
+    lappend shapes {*}[dict get $bars shapes]
+
+    return [dict create shapes $shapes tracks [dict get $bars tracks] fingers $row \
+        pitch [dict get $spacing pitch] length [dict get $spacing length] sd [dict get $spacing sd] \
+        ext [dict get $spacing ext] trackrows $trackrows reach $reach columns $columns gates $gates \
+        links [dict get $links links] linkx [dict get $links linkx] trackright [dict get $links trackright] \
+        trackheight [dict get $wiring trackheight] viahalfy [dict get $wiring viahalfy] \
+        vianarrow [dict get $wiring vianarrow]]
+}
+
+# ==============================================================================
+# Devices
+# ==============================================================================
+
+# Finger pitch and row length. The strip between two gates holds its contact
+# columns or the poly pads beside it, whichever needs more, and is a multiple
+# of 10 nm so that its middle is on the grid.
+proc fukumag::mos::pitch {lnm count columns_of_cuts} {
+    set cut     [fukumag::rules::get licon.1]
+    set gatecut [fukumag::geom::ceilgrid [fukumag::rules::get licon.11]]
+
     set padgrow [expr {max(0, [fukumag::geom::ceilgrid [expr {($cut + 2 * [fukumag::rules::get licon.8] - $lnm) / 2.0}]])}]
     set padwidth [expr {$lnm + 2 * $padgrow}]
     set span [expr {$columns_of_cuts * $cut + ($columns_of_cuts - 1) * [fukumag::rules::get licon.2]}]
-    set sd [expr {max(2 * $gatecut + $span, $padwidth + $polyspace - $lnm)}]
+    set sd [expr {max(2 * $gatecut + $span, $padwidth + [fukumag::rules::get poly.2] - $lnm)}]
     if {$sd % 10} {incr sd 5}
     set pitch [expr {$lnm + $sd}]
-    set ext [expr {max([fukumag::rules::get poly.7], $gatecut + $span + $enclose)}]
-    set count [llength $row]
+    set ext [expr {max([fukumag::rules::get poly.7], $gatecut + $span + [fukumag::rules::get licon.5c])}]
     set length [expr {2 * $ext + $count * $lnm + ($count - 1) * $sd}]
+    return [dict create gatecut $gatecut padgrow $padgrow span $span sd $sd pitch $pitch ext $ext length $length]
+}
 
-    set shapes {}
-    lappend shapes [fukumag::geom::rect $diff 0 0 $length $wnm]
+# Gate stripes, each with its poly pad below the diffusion. Returns the
+# shapes, the x of each gate's contact and the y of the pads' middle. The
+# contact of a gate of an odd multiple of 5 nm stands 2.5 nm left of its
+# middle, inside the pad's licon.8 enclosure.
+proc fukumag::mos::stripes {wnm lnm count spacing} {
+    set cut     [fukumag::rules::get licon.1]
+    set liext   [fukumag::rules::get li.5]
+    set padrise [fukumag::rules::get licon.8a]
+    set ext     [dict get $spacing ext]
+    set pitch   [dict get $spacing pitch]
+    set padgrow [dict get $spacing padgrow]
 
-    # Gate stripes and pads
-    set padtop [expr {$enclose - $liext - $lispace}]
+    set padtop [expr {[fukumag::rules::get licon.5c] - $liext - [fukumag::rules::get li.3]}]
     set licut [expr {$cut + 2 * $liext}]
     set padcy [expr {$padtop - $licut / 2}]
-    set polybottom [expr {$padcy - $cut / 2 - [fukumag::rules::get licon.8a]}]
+    set polybottom [expr {$padcy - $cut / 2 - $padrise}]
+    set shapes {}
     set gates {}
     for {set index 0} {$index < $count} {incr index} {
         set gx1 [expr {$ext + $index * $pitch}]
         set gx2 [expr {$gx1 + $lnm}]
-        set gcx [expr {$gx1 + $lnm / 10 * 5}]
-        lappend gates $gcx
-        lappend shapes [fukumag::geom::rect poly $gx1 $polybottom $gx2 [expr {$wnm + $endcap}]]
+        lappend gates [expr {$gx1 + $lnm / 10 * 5}]
+        lappend shapes [fukumag::geom::rect poly $gx1 $polybottom $gx2 [expr {$wnm + [fukumag::rules::get poly.8]}]]
         lappend shapes [fukumag::geom::rect poly [expr {$gx1 - $padgrow}] $polybottom \
-            [expr {$gx2 + $padgrow}] [expr {$padcy + $cut / 2 + [fukumag::rules::get licon.8a]}]]
+            [expr {$gx2 + $padgrow}] [expr {$padcy + $cut / 2 + $padrise}]]
     }
+    return [dict create shapes $shapes gates $gates padcy $padcy]
+}
 
-    # Diffusion contacts, one column per source or drain
+# Diffusion contacts, one column per source or drain, with li and mcon over
+# them. Returns the shapes and the x of each column's middle.
+proc fukumag::mos::columns {type wnm lnm count spacing} {
+    set contact [dict get $fukumag::mos::kinds $type contact]
+    set enclose [fukumag::rules::get licon.5c]
+    set liext   [fukumag::rules::get li.5]
+    set gatecut [dict get $spacing gatecut]
+    set span    [dict get $spacing span]
+    set sd      [dict get $spacing sd]
+    set pitch   [dict get $spacing pitch]
+    set ext     [dict get $spacing ext]
+
+    set shapes {}
     set columns {}
     for {set index 0} {$index <= $count} {incr index} {
         if {$index == 0} {
@@ -317,15 +371,47 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1} {routing {}}} {
         lappend shapes [fukumag::geom::rect locali $x1 [expr {$enclose - $liext}] $x2 [expr {$wnm - $enclose + $liext}]]
         lappend shapes [fukumag::geom::rect viali $x1 $enclose $x2 [expr {$wnm - $enclose}]]
     }
+    return [dict create shapes $shapes columns $columns]
+}
 
-    # Poly contacts with li pads and mcon
+# Poly contacts with li pads and mcon
+proc fukumag::mos::polycontacts {gates padcy} {
+    set cut [fukumag::rules::get licon.1]
+    set licut [expr {$cut + 2 * [fukumag::rules::get li.5]}]
+    set shapes {}
     foreach gcx $gates {
         lappend shapes [fukumag::geom::centred pc $gcx $padcy $cut $cut]
         lappend shapes [fukumag::geom::centred locali $gcx $padcy $cut $licut]
         lappend shapes {*}[fukumag::geom::mcon $gcx $padcy]
     }
+    return $shapes
+}
 
-    # Nets of each column and gate
+# ==============================================================================
+# Wiring
+# ==============================================================================
+
+# Widths of the met1 stubs and met2 tracks, in nm, for contact columns of the
+# given span
+proc fukumag::mos::wiring {span} {
+    set via [fukumag::rules::get via.1a]
+    set m14 [fukumag::rules::get m1.4]
+    set m1half [expr {([fukumag::rules::get ct.1] + 2 * $m14) / 2}]
+    set trackheight [expr {$via + 2 * [fukumag::rules::get m2.4]}]
+    return [dict create \
+        trackheight $trackheight \
+        trackpitch  [expr {$trackheight + [fukumag::rules::get m2.2]}] \
+        m1half      $m1half \
+        m1column    [expr {max($m1half, $span / 2 + $m14)}] \
+        m1pad       [expr {[fukumag::rules::get licon.1] / 2 + [fukumag::rules::get m1.5]}] \
+        viahalfy    [expr {$via / 2 + [fukumag::rules::get via.5a]}] \
+        vialong     [expr {$via + 2 * [fukumag::rules::get m2.5]}] \
+        vianarrow   [expr {$via + 2 * [fukumag::rules::get via.4a]}]]
+}
+
+# Nets of each column and gate, and the track order on met2: diffusion nets
+# above the row and gate nets below it, each list from the row outwards
+proc fukumag::mos::order {row routing} {
     set columnnets [list [lindex $row 0 4]]
     foreach finger $row {
         lappend columnnets [lindex $finger 5]
@@ -335,11 +421,6 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1} {routing {}}} {
         lappend gatenets [lindex $finger 2]
     }
 
-    # Tracks on met2: diffusion nets above, gate nets below, each list from
-    # the row outwards
-    set via [fukumag::rules::get via.1a]
-    set trackheight [expr {$via + 2 * [fukumag::rules::get m2.4]}]
-    set trackpitch [expr {$trackheight + $m2space}]
     set upper [lsort -unique $columnnets]
     set lower [lsort -unique $gatenets]
     set groups {}
@@ -364,11 +445,16 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1} {routing {}}} {
             }
         }
     }
-    set m1half [expr {([fukumag::rules::get ct.1] + 2 * [fukumag::rules::get m1.4]) / 2}]
-    set m1column [expr {max($m1half, $span / 2 + [fukumag::rules::get m1.4])}]
-    set m1pad [expr {$cut / 2 + [fukumag::rules::get m1.5]}]
+    return [dict create columnnets $columnnets gatenets $gatenets upper $upper lower $lower groups $groups]
+}
+
+# The y of each net's tracks, as a dict of net, side and list
+proc fukumag::mos::trackrows {upper lower wnm padcy wiring} {
+    set m1space [fukumag::rules::get m1.2]
+    set trackheight [dict get $wiring trackheight]
+    set trackpitch [dict get $wiring trackpitch]
     set upperbase [expr {$wnm + 2 * $m1space + $trackheight / 2}]
-    set lowerbase [expr {$padcy - $m1pad - 2 * $m1space - $trackheight / 2}]
+    set lowerbase [expr {$padcy - [dict get $wiring m1pad] - 2 * $m1space - $trackheight / 2}]
 
     set trackrows [dict create]
     foreach side {upper lower} nets [list $upper $lower] base [list $upperbase $lowerbase] \
@@ -383,9 +469,12 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1} {routing {}}} {
             incr index
         }
     }
+    return $trackrows
+}
 
-    # Reach of each net's stubs: its outermost track, or its group's, so that
-    # matched nets get stubs of one length crossing the same tracks
+# Reach of each net's stubs: its outermost track, or its group's, so that
+# matched nets get stubs of one length crossing the same tracks
+proc fukumag::mos::stubreach {trackrows groups} {
     set reach [dict create]
     dict for {net sides} $trackrows {
         foreach side {upper lower} pick {max min} {
@@ -402,12 +491,21 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1} {routing {}}} {
             dict set reach $net $side [tcl::mathfunc::$pick {*}$ys]
         }
     }
+    return $reach
+}
 
-    # Stubs from each column and gate to its tracks
-    set viahalfy [expr {$via / 2 + [fukumag::rules::get via.5a]}]
+# Stubs on met1 from each column up to its tracks and from each gate down to
+# its tracks, with a via1 on every track of the net
+proc fukumag::mos::stubs {columns columnnets gates gatenets trackrows reach padcy wiring} {
+    set columnbottom [expr {[fukumag::rules::get licon.5c] - [fukumag::rules::get m1.5]}]
+    set m1column [dict get $wiring m1column]
+    set m1half [dict get $wiring m1half]
+    set viahalfy [dict get $wiring viahalfy]
+
+    set shapes {}
     foreach cx $columns net $columnnets {
         set top [dict get $reach $net upper]
-        lappend shapes [fukumag::geom::rect metal1 [expr {$cx - $m1column}] [expr {$enclose - [fukumag::rules::get m1.5]}] \
+        lappend shapes [fukumag::geom::rect metal1 [expr {$cx - $m1column}] $columnbottom \
             [expr {$cx + $m1column}] [expr {$top + $viahalfy}]]
         foreach ty [dict get $trackrows $net upper] {
             lappend shapes {*}[fukumag::geom::via1 $cx $ty]
@@ -416,19 +514,27 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1} {routing {}}} {
     foreach gcx $gates net $gatenets {
         set bottom [dict get $reach $net lower]
         lappend shapes [fukumag::geom::rect metal1 [expr {$gcx - $m1half}] [expr {$bottom - $viahalfy}] \
-            [expr {$gcx + $m1half}] [expr {$padcy + $m1pad}]]
+            [expr {$gcx + $m1half}] [expr {$padcy + [dict get $wiring m1pad]}]]
         foreach ty [dict get $trackrows $net lower] {
             lappend shapes {*}[fukumag::geom::via1 $gcx $ty]
         }
     }
+    return $shapes
+}
 
-    # Links on met1 beyond the row end for nets on both sides, between the
-    # tracks that the net's stubs reach
-    set vialong [expr {$via + 2 * [fukumag::rules::get m2.5]}]
-    set vianarrow [expr {$via + 2 * [fukumag::rules::get via.4a]}]
-    set linkx [expr {[lindex $columns end] + max($m1column, $vianarrow / 2) + $m1space + $vianarrow / 2}]
+# Links on met1 beyond the row end for nets on both sides, between the
+# tracks that the net's stubs reach. Returns the shapes, each linked net with
+# its x, the x of the next link and the right end of the tracks.
+proc fukumag::mos::links {upper lower trackrows reach columns wiring} {
+    set m1space [fukumag::rules::get m1.2]
+    set viahalfy [dict get $wiring viahalfy]
+    set vialong [dict get $wiring vialong]
+    set vianarrow [dict get $wiring vianarrow]
+
+    set linkx [expr {[lindex $columns end] + max([dict get $wiring m1column], $vianarrow / 2) + $m1space + $vianarrow / 2}]
     set linkx [fukumag::geom::ceilgrid $linkx]
     set trackright [expr {[lindex $columns end] + $vialong / 2}]
+    set shapes {}
     set links {}
     foreach net [lsort -unique [concat $upper $lower]] {
         if {[dict exists $trackrows $net upper] && [dict exists $trackrows $net lower]} {
@@ -445,15 +551,20 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1} {routing {}}} {
             set linkx [fukumag::geom::ceilgrid $linkx]
         }
     }
+    return [dict create shapes $shapes links $links linkx $linkx trackright $trackright]
+}
 
-    # Track bars
-    set trackleft [expr {min([lindex $columns 0], [lindex $gates 0]) - $vialong / 2}]
+# Track bars on met2 from the first column or gate to the right end. Returns
+# the shapes and the first bar of each net.
+proc fukumag::mos::trackbars {trackrows columns gates trackright wiring} {
+    set half [expr {[dict get $wiring trackheight] / 2}]
+    set trackleft [expr {min([lindex $columns 0], [lindex $gates 0]) - [dict get $wiring vialong] / 2}]
+    set shapes {}
     set tracks [dict create]
     dict for {net sides} $trackrows {
         dict for {side ys} $sides {
             foreach ty $ys {
-                set bar [fukumag::geom::rect metal2 $trackleft [expr {$ty - $trackheight / 2}] \
-                    $trackright [expr {$ty + $trackheight / 2}]]
+                set bar [fukumag::geom::rect metal2 $trackleft [expr {$ty - $half}] $trackright [expr {$ty + $half}]]
                 lappend shapes $bar
                 if {![dict exists $tracks $net]} {
                     dict set tracks $net $bar
@@ -461,9 +572,5 @@ proc fukumag::mos::plan {type wnm lnm row {columns_of_cuts 1} {routing {}}} {
             }
         }
     }
-
-    return [dict create shapes $shapes tracks $tracks fingers $row pitch $pitch \
-        length $length sd $sd ext $ext trackrows $trackrows reach $reach columns $columns gates $gates \
-        links $links linkx $linkx trackright $trackright trackheight $trackheight viahalfy $viahalfy \
-        vianarrow $vianarrow]
+    return [dict create shapes $shapes tracks $tracks]
 }

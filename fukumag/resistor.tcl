@@ -162,8 +162,9 @@ proc fukumag::resistor::plan {who wnm lnm segments dummies taps ringwidth} {
     lappend labels [dict get $ring port]
 
     # Dummies tied to the ring on li at both ends
-    set bottom [expr {-$space - $ringwidth / 2}]
-    set top [expr {$height + $space + $ringwidth / 2}]
+    set centre [fukumag::ring::centre $ringwidth]
+    set bottom [expr {-$space - $centre}]
+    set top [expr {$height + $space + $centre}]
     set devices {}
     set dummycount 0
     for {set index 0} {$index < $count} {incr index} {
