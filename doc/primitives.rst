@@ -724,10 +724,19 @@ Set                     Units      Nominal     tt         Schematic  Ratio, wors
 mimcap_4x4_w5           16 + 20    0.849 pF    0.907 pF   0.849 pF   1.225 (ss)          36.0 fF    0.25 fF
 mimcap_8x8_w10          64 + 36    13.19 pF    13.90 pF   13.19 pF   1.190 (ss)          214 fF     0.58 fF
 mimcap_ldo_15x16_w10    240        49.45 pF    52.07 pF   49.45 pF   1.189 (ss)          446 fF     22.2 fF
+mimcap_4x4_w9995l7495   16 + 20    2.482 pF    2.624 pF   2.482 pF   1.197 (ss)          73.6 fF    0.25 fF
 ======================  =========  ==========  =========  =========  ==================  =========  ==========
 
 The LDO's output capacitor has no dummy ring, since its value and not its matching
 matters. Why the extracted array exceeds its schematic by 5 to 7 % was not studied.
+
+The units of mimcap_4x4_w9995l7495 are 9.995 x 7.495 um, odd multiples of 5 nm on both
+sides, so its dummies' vias stand 2.5 nm off the middle of their units. Its figures are
+those of the sign-off run of 2026-12-24 on the commit that adds the set. A single unit of
+2.895 x 2.39 um in a dummy ring is drawn clean in DRC and LVS, but in a sign-off run of
+the same day it missed the row. Its ratio, computed from the bench's ngspice output, was
+1.299 at ss and ss_cold, and the bench gave no figure because the unit's TOP, covered by
+the bottom plate, has no capacitance to SUB.
 
 The hand checks of the bench are tcltest cases (``tests/mimcap.test``): the nominal
 value of 16 units of 5 um is 0.84872 pF by hand, as the kit's subcircuit gives at tt,

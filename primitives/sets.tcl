@@ -42,6 +42,7 @@ fingers   fingers_p_pass_2x13_w20 -type pfet -w 20   -l 0.15 -nf 13 -rows 2 -cur
 mimcap    mimcap_4x4_w5           -w 5  -l 5  -rows 4  -cols 4  -dummies 1
 mimcap    mimcap_8x8_w10          -w 10 -l 10 -rows 8  -cols 8  -dummies 1
 mimcap    mimcap_ldo_15x16_w10    -w 10 -l 10 -rows 15 -cols 16 -dummies 0
+mimcap    mimcap_4x4_w9995l7495   -w 9.995 -l 7.495 -rows 4 -cols 4 -dummies 1
 
 # Poly resistors: xhigh_po segments in series, taps named with their join
 resistor  resistor_8x_w069l8      -width 0.69 -length 8    -segments 8 -taps {M half} -dummies 1
