@@ -156,13 +156,19 @@ A closed tap ring is drawn around a box, with a continuous local-interconnect an
 ring over it joined by mcons. An ntap ring is drawn in an nwell that covers the ring and
 everything inside it. The ring's net is one port, labelled on met1.
 
-Contacts run in four bars, one on each side. The bars of the two shorter sides run into
-the corners, ending 0.12 um inside the tap's outer edge (licon.7) or at the bar's own
-outer edge, whichever is nearer the box. The bars of the longer sides stop 0.17 um short
-of them (licon.2). A box whose longer side cannot then hold one 0.17 um contact is
-refused, so every side of every ring carries at least one contact. In a 0.29 um ring
-the longer side must be 0.39 um or more. Around a 0.27 x 0.6 um box the written GDS
-holds two contacts above the box, two below it and one on each side.
+Contacts run in four bars, one on each side, along the middle of the ring. The bars of
+the two shorter sides run into the corners, ending 0.12 um inside the tap's outer edge
+(licon.7) or at the bar's own outer edge, whichever is nearer the box. The bars of the
+longer sides stop 0.17 um short of them (licon.2). A box whose longer side cannot then
+hold one 0.17 um contact is refused, so every side of every ring carries at least one
+contact. In a 0.29 um ring the longer side must be 0.39 um or more. Around a 0.27 x
+0.6 um box the written GDS holds two contacts above the box, two below it and one on
+each side.
+
+In a ring whose width is an odd multiple of 5 nm the middle is off the grid, so the
+contacts, li and met1 are placed 2.5 nm nearer the box. Across a 0.295 um ring the tap
+then encloses the contacts by 0.06 um on the inner side and 0.065 um on the outer side,
+no less than across a 0.29 um ring, and licon.7 is met along the ring.
 
 With ``-device``, a finger row of nfets (ptap ring) or pfets (ntap ring) is drawn in the
 box, centred on it to the 5 nm grid, with the ring as its body. The device options are
@@ -180,7 +186,7 @@ Parameter    Meaning                              Bound
 ===========  ===================================  ==================================
 ``-type``    ptap or ntap                         ptap, ntap
 ``-box``     inner edge of the tap, x1 y1 x2 y2   0.27 um wide (ptap), 0.84 (ntap)
-``-width``   ring width, um                       0.29 or more, in 10 nm steps
+``-width``   ring width, um                       0.29 or more
 ``-net``     name of the ring's port              a net name, default B
 ``-device``  options of a finger row in the box   the row and 0.4 um fit in the box
 ===========  ===================================  ==================================
@@ -671,7 +677,9 @@ met3 bottom plate that reaches 1.5 um beyond the outermost units. Each unit's to
 rises through a field of MiM contacts to a met4 pad, and the pads of the active units
 are one met4 sheet. With ``-dummies 1`` a ring of dummy units surrounds the active
 ones. A dummy's top plate drops through a via3 in the gap on its outer side to the
-bottom plate, so each dummy stands with both plates on BOT. A ptap ring around the
+bottom plate, so each dummy stands with both plates on BOT. The via stands at the middle
+of the unit's side, or 2.5 nm below or left of it where the unit's width or length is an
+odd multiple of 5 nm and the middle is off the grid. A ptap ring around the
 bottom plate is the port SUB, which takes the bottom plate's capacitance to the
 substrate.
 
@@ -716,10 +724,19 @@ Set                     Units      Nominal     tt         Schematic  Ratio, wors
 mimcap_4x4_w5           16 + 20    0.849 pF    0.907 pF   0.849 pF   1.225 (ss)          36.0 fF    0.25 fF
 mimcap_8x8_w10          64 + 36    13.19 pF    13.90 pF   13.19 pF   1.190 (ss)          214 fF     0.58 fF
 mimcap_ldo_15x16_w10    240        49.45 pF    52.07 pF   49.45 pF   1.189 (ss)          446 fF     22.2 fF
+mimcap_4x4_w9995l7495   16 + 20    2.482 pF    2.624 pF   2.482 pF   1.197 (ss)          73.6 fF    0.25 fF
 ======================  =========  ==========  =========  =========  ==================  =========  ==========
 
 The LDO's output capacitor has no dummy ring, since its value and not its matching
 matters. Why the extracted array exceeds its schematic by 5 to 7 % was not studied.
+
+The units of mimcap_4x4_w9995l7495 are 9.995 x 7.495 um, odd multiples of 5 nm on both
+sides, so its dummies' vias stand 2.5 nm off the middle of their units. Its figures are
+those of the sign-off run of 2026-12-24 on the commit that adds the set. A single unit of
+2.895 x 2.39 um in a dummy ring is drawn clean in DRC and LVS, but in a sign-off run of
+the same day it missed the row. Its ratio, computed from the bench's ngspice output, was
+1.299 at ss and ss_cold, and the bench gave no figure because the unit's TOP, covered by
+the bottom plate, has no capacitance to SUB.
 
 The hand checks of the bench are tcltest cases (``tests/mimcap.test``): the nominal
 value of 16 units of 5 um is 0.84872 pF by hand, as the kit's subcircuit gives at tt,
