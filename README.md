@@ -5,7 +5,9 @@ analog blocks built from them. Each primitive checks its parameters, draws its c
 mask layers (the kit's device generator and cells are not used), and writes the layout
 (`CELL.mag`, `CELL.gds`) together with the SPICE subcircuit that the layout must match
 (`CELL.spice`). The subcircuit is written from the parameters, one `nf=1` device per
-finger as Magic extracts them, and never carries `m=`.
+finger as Magic extracts them, and never carries `m=`. Beside it the writer puts the
+cell's description (`CELL.dict`, a Tcl dict of the ports and of each device's role,
+model, nets, W and L), which the benches read instead of parsing the SPICE again.
 
 The first release proves the library on a capacitor-less LDO with a StrongARM droop
 comparator beside it. The second adds a digital LDO and a replica NMOS-pass LDO. What is
@@ -27,11 +29,12 @@ that the committed copies equal fresh ones.
 `bash .ci/run` is what CI runs. It installs any missing Debian package of the tools
 below, then runs `make test` with an empty `HOME`.
 
-`make test` prints the time of each stage. On 2026-12-24 a whole `bash .ci/run` on a
-fresh `git clone`, held to two cores of the development machine with `taskset -c 0,1`,
-took 780 s. Its stages took 4 s to build the layouts and the LDO's cells, 402 s for the
-tcltest suites, 91 s for `signoff run signoff/primitives.toml` and 243 s for
-`signoff run signoff/ldo.toml`.
+`make test` prints the time of each stage, and the tcltest stage prints the time of each
+test file and of its slowest tests. On 2026-12-24 a whole `bash .ci/run` on a fresh
+`git clone` of commit a3daac8, held to two cores of the development machine with
+`taskset -c 0,1`, took 463 s. Its stages took 4 s to build the layouts and the LDO's
+cells, 84 s for the tcltest suites, 98 s for `signoff run signoff/primitives.toml`,
+237 s for `signoff run signoff/ldo.toml` and 24 s for the hand checks.
 
 ## 2. Tools
 
@@ -44,6 +47,7 @@ this machine, so nothing is replaced by a nearer package.
 | netgen | LVS, run by `signoff` |
 | ngspice 45 | the benches, with the kit's `sky130.lib.spice` |
 | KLayout | the kit's DRC deck, run by `signoff`; the structure check (`make check-structure`) |
+| python3 with KLayout's module | the structure check in its tcltest suite, which starts it many times |
 | tclsh 8.6 with tcllib | the library, its checks and its tests (tcltest) |
 | `signoff` | the project's sign-off command, installed on the machine |
 
@@ -98,7 +102,7 @@ The folders are listed below.
 |---|---|
 | `fukumag/` | the package: rules, geometry, the MOS finger row, common-centroid placement, the primitives, netlist writer, parameter sets |
 | `primitives/` | the parameter sets that CI signs off, the build script, the generator of `signoff/primitives.toml` |
-| `benches/` | bench commands of the primitives and their hand checks, and the LDO's ngspice decks with their Tcl posts |
+| `benches/` | bench commands of the primitives and their hand checks, and the LDO's ngspice decks with their Tcl posts; `bench.tcl` holds what they share (the cell's description, decks, readings, wrdata and signoff's values) |
 | `.ci/` | the CI script |
 | `signoff/` | sign-off configurations, the locked limits (copies) and the pending list |
 | `sizing/` | the device characterisation deck, its generated tables and the LDO's hand sizing |
