@@ -201,7 +201,9 @@ in a probe run outside CI, so such a box is refused before drawing.
 Every guard-ring set in ``primitives/sets.tcl`` holds a device row, so signoff's LVS
 judges the ring's net and pin as the row's body. The sets keep a spread of tap type, box
 and ring width, and one set is the narrowest box that holds the least device (one
-finger, W = 0.42 um, L = 0.15 um, in a 1.55 x 3.26 um box inside a 0.29 um ptap ring).
+finger, W = 0.42 um, L = 0.15 um, in a 1.55 x 3.26 um box inside a 0.29 um ptap ring). One set
+has a ring, box and device of odd multiples of 5 nm, so that the ring's off-grid middle
+is signed off.
 
 The sets are listed in the following table.
 
@@ -212,6 +214,7 @@ guardring_p_4x4_w041    ptap  4 x 4          0.41      nfet W 0.42, L 0.15, 2 fi
 guardring_n_6x4_w029    ntap  6 x 4          0.29      pfet W 0.5, L 0.15, 2 fingers, 1 dummy
 guardring_p_10x8_w100   ptap  10 x 8         1.0       nfet W 2, L 0.5, 4 fingers, 1 dummy
 guardring_n_3x5_w060    ntap  3 x 5          0.6       pfet W 1, L 0.15, 2 fingers
+guardring_p_5x5_w0295   ptap  5.005 x 4.505  0.295     nfet W 1.005, L 0.155, 2 fingers, 1 dummy
 guardring_p_min_w029    ptap  1.55 x 3.26    0.29      nfet W 0.42, L 0.15, 1 finger
 ======================  ====  =============  ========  =====================================
 

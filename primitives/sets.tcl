@@ -14,6 +14,7 @@ guardring guardring_p_4x4_w041    -type ptap -box {0 0 4 4}       -width 0.41 -d
 guardring guardring_n_6x4_w029    -type ntap -box {0 0 6 4}       -width 0.29 -device {-w 0.5 -l 0.15 -nf 2 -dummies 1}
 guardring guardring_p_10x8_w100   -type ptap -box {0 0 10 8}      -width 1.0  -device {-w 2 -l 0.5 -nf 4 -dummies 1 -contacts 2}
 guardring guardring_n_3x5_w060    -type ntap -box {0 0 3 5}       -width 0.6  -device {-w 1 -l 0.15 -nf 2 -dummies 0}
+guardring guardring_p_5x5_w0295   -type ptap -box {0 0 5.005 4.505} -width 0.295 -device {-w 1.005 -l 0.155 -nf 2 -dummies 1}
 
 # Narrowest box around the least device: one finger, W = 0.42, L = 0.15
 guardring guardring_p_min_w029    -type ptap -box {0 0 1.55 3.26} -width 0.29 -device {-w 0.42 -l 0.15 -nf 1 -dummies 0}
