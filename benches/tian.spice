@@ -20,15 +20,18 @@ ITIAN 0 vout dc 0 ac 0
 .control
 set num_threads=1
 
+* 500 points a decade keep the phase step between two points under the post's
+* limit across the cascode's sharp features near 100 to 300 MHz
+
 * Voltage injection
-ac dec 200 1 1g
+ac dec 500 1 1g
 let vdrive = v(vout)
 let iprobe = i(vtian)
 
 * Current injection
 alter vtian acmag=0
 alter itian acmag=1
-ac dec 200 1 1g
+ac dec 500 1 1g
 let vdrive = v(vout)
 let iprobe = i(vtian)
 

@@ -16,6 +16,12 @@ namespace eval tian {
     # steps (5.6 deg at 48 deg a step in the suite's peaked loop, under 0.2
     # deg at 15), so a coarser sweep is refused rather than measured.
     variable step 15.0
+
+    # Largest rise of the phase across a peak of |T|, in deg. Poles in the
+    # left half-plane make the phase fall through a peak, while a pair in the
+    # right half-plane makes it rise by up to 180 deg, and the margins of such
+    # a loop do not tell whether it is stable.
+    variable rise 90.0
 }
 
 # ==============================================================================
@@ -129,12 +135,52 @@ proc tian::crossings {sweep} {
 }
 
 # ==============================================================================
+# Peaks
+# ==============================================================================
+
+# Every local maximum of |T| as {frequency gain rise}. A peak reaches from
+# the nearest local minimum of |T| below its frequency, or the start of the
+# sweep, to the nearest one above, or the end of the sweep. Its rise is the
+# highest unwrapped phase from the maximum to the end of the peak less the
+# lowest from the start of the peak to the maximum, so a phase that only
+# falls through the peak gives a rise of zero.
+proc tian::peaks {frequencies gains phases} {
+    # Turning points of |T|, each {index max|min}
+    set turns {}
+    set direction 0
+    for {set i 0} {$i < [llength $gains] - 1} {incr i} {
+        set change [expr {[lindex $gains $i+1] - [lindex $gains $i]}]
+        if {$change == 0} continue
+        set now [expr {$change > 0 ? 1 : -1}]
+        if {$direction && $now != $direction} {
+            lappend turns [list $i [expr {$direction > 0 ? "max" : "min"}]]
+        }
+        set direction $now
+    }
+
+    # Rise across each maximum
+    set found {}
+    set count [llength $turns]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $turns $k] top kind
+        if {$kind ne "max"} continue
+        set start [expr {$k > 0 ? [lindex $turns $k-1 0] : 0}]
+        set end [expr {$k < $count - 1 ? [lindex $turns $k+1 0] : [llength $gains] - 1}]
+        set low  [tcl::mathfunc::min {*}[lrange $phases $start $top]]
+        set high [tcl::mathfunc::max {*}[lrange $phases $top $end]]
+        lappend found [list [lindex $frequencies $top] [lindex $gains $top] [expr {$high - $low}]]
+    }
+    return $found
+}
+
+# ==============================================================================
 # Margins
 # ==============================================================================
 
 # Least phase margin over every 0 dB crossing, least gain margin over every
 # -180 deg crossing
 proc tian::margins {sweep} {
+    variable rise
     set found [crossings $sweep]
     set frequencies [dict get $sweep frequency]
     set top [lindex [dict get $found gains] end]
@@ -147,6 +193,16 @@ proc tian::margins {sweep} {
         error [format "|T| never crosses 0 dB between %.6g and %.6g Hz (at most %.3g dB)" \
             [lindex $frequencies 0] [lindex $frequencies end] \
             [tcl::mathfunc::max {*}[dict get $found gains]]]
+    }
+
+    # Phase rising through a peak
+    foreach peak [peaks $frequencies [dict get $found gains] [dict get $found phases]] {
+        lassign $peak frequency gain climb
+        if {$climb > $rise} {
+            error [format "the phase rises by %.1f deg across the peak of |T| at %.6g Hz (%.3g dB), more than\
+                %.0f deg, so the loop has poles in the right half-plane and its margins do not tell whether it\
+                is stable" $climb $frequency $gain $rise]
+        }
     }
 
     set margin ""

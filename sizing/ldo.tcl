@@ -70,7 +70,7 @@ proc sizing::sizes {path} {
     namespace eval ::sizes {}
     uplevel #0 [list source $path]
     set sizes [dict create]
-    foreach name {vref divider cout pass pair load tail driver cm1 cm2 cd psrr bias startup comparator cells} {
+    foreach name {vref divider cout pass pair load tail driver cm1 cm2 cd ca psrr bias startup comparator cells} {
         if {![info exists ::sizes::$name]} {
             error "sizing: $path gives no $name"
         }
@@ -724,16 +724,18 @@ proc sizing::report_design {figures sizes} {
         "and [format %.1f [expr {[dict get $sizes cout] * 1e12}]] pF of MiM at the output. A pfet pair compares VFB with VREF" \
         "([dict get $sizes vref] V) into an nfet mirror. The amplifier output drives two paths into the pass gate: Mn6" \
         "into a mirror of 1:[dict get $sizes driver mirror] (path 2), and Mn5, which steals the bias of the mirror" \
-        "that pulls PGATE down (path 1), as the capacitor-less LDO paper has them (section 1.1). Mn5" \
-        "and Mn6 are a quarter of the load's diode, so the load sets their standing currents." \
+        "that pulls PGATE down (path 1), as the capacitor-less LDO paper has them (section 1.1). The" \
+        "bias mirror of path 1 sets the driver's standing currents, and path 1 sinks through an nfet" \
+        "cascode whose gate is a long diode fed from PB, decoupled by Cvc." \
         "Every other standing current is a mirror of a beta multiplier (a 1:4 nfet pair under a 1:1" \
         "pfet mirror, with [format %.1f [expr {[dict get $sizes bias resistor] / 1e3}]] kohm of xhigh_po) at [format %.1f [expr {[dict get $sizes bias current] * 1e6}]] uA a side. Its start-up nfet is" \
         "turned on by a weak pfet pull-up and turned off by a sense nfet once NB rises." ""]
     dict with sizes divider {}
     lappend lines \
         "The loop is compensated by nested Miller capacitors. Cm1 ([format %.2f [expr {[dict get $sizes cm1] * 1e12}]] pF) runs from VOUT to" \
-        "the amplifier output, Cm2 ([format %.2f [expr {[dict get $sizes cm2] * 1e12}]] pF) from VOUT straight to PGATE, and Cd ([format %.2f [expr {[dict get $sizes cd] * 1e12}]] pF)" \
-        "from PGATE to VIN. The PSRR-enhancing device is a pfet from VIN into PGATE with its gate on" \
+        "the amplifier output, Cm2 ([format %.2f [expr {[dict get $sizes cm2] * 1e12}]] pF) from VOUT into the source of the nfet cascode through which" \
+        "Mn7 sinks from PGATE, Cd ([format %.2f [expr {[dict get $sizes cd] * 1e12}]] pF) from PGATE to VIN, and Ca ([format %.2f [expr {[dict get $sizes ca] * 1e12}]] pF) from the amplifier" \
+        "output to VSS. The PSRR-enhancing device is a pfet from VIN into PGATE with its gate on" \
         "the bias generator's nfet line NB, at [format %.1f [expr {[dict get $sizes psrr gm] * 1e6}]] uS. The divider is [expr {round(($top + $droop + $bottom) / $droop)}] equal xhigh_po segments" \
         "of [format %.1f [expr {$droop / 1e3}]] kohm, [expr {round($top / $droop)}] above VDROOP, one between VDROOP and VFB and [expr {round($bottom / $droop)}] below VFB, for a" \
         "feedback factor of [format %.3f [dict get $figures beta]]." ""
@@ -784,8 +786,9 @@ proc sizing::report_binding {figures corners bounds} {
         "The nested-Miller topology of the paper is kept. The amplifier output as the pass gate" \
         "was set aside because a Miller capacitor at the gate lets the gate follow VOUT instead" \
         "of VIN, which costs both the margin and the rejection at 0.1 mA (design review, R15)." \
-        "Cm2 joins PGATE with no buffer between, so the gate carries Cm2 toward VOUT, and" \
-        "sections 4 and 5 count it at the gate. The margins are read on the three-pole estimate" \
+        "Cm2 reaches PGATE through a cascode, so that the gate is not tied to VOUT (R17). Sections 3" \
+        "to 5 still count Cm2 at the gate, a first-order stand-in that the review's H2 and H5 leave" \
+        "open until the relations are written for the cascode. The margins are read on the three-pole estimate" \
         "of section 3 at every 0 dB and every -180 degree crossing, because the margin at the" \
         "first crossing can hide a resonance (R16)." ""
     set misses [lmap row $rows {expr {[string is double -strict [lindex $row 3]] && [lindex $row 3] < 0 ? [lindex $row 0] : [continue]}}]
@@ -848,8 +851,8 @@ proc sizing::report_stability {figures sizes corners bounds} {
     }
     set zero [lindex [extremes $zeros] 0]
     lappend lines \
-        "With no buffer in front of Cm2, its feed-forward current places a right-half-plane zero" \
-        "at gmL / Cm2, [format %.0f [expr {[lindex $zero 1] / (2 * $pi) / 1e6}]] MHz at the lowest ([lindex $zero 0], 0.1 mA), which the three-pole form leaves out."
+        "Cm2 at the gate would place a right-half-plane zero at gmL / Cm2, [format %.0f [expr {[lindex $zero 1] / (2 * $pi) / 1e6}]] MHz at the lowest" \
+        "([lindex $zero 0], 0.1 mA). The cascode in front of Cm2 blocks its feed-forward current, and the three-pole form leaves the zero out."
     set lengths [dict get $figures cell_lengths]
     set longest [dict get $figures longest]
     if {[dict get $lengths load] > $longest || [dict get $lengths driver] > $longest} {
@@ -887,7 +890,7 @@ proc sizing::report_transient {figures corners bounds} {
         "The capacitor-less LDO paper (section 1.1) bounds the undershoot of an abrupt step by" \
         "dI / Cout (1 / BW + Cpar dVg / Isr). For an undershoot PGATE must fall, so Isr is the" \
         "most that Mn7 can sink, and Cpar holds every capacitance at PGATE: the pass gate, Cd and" \
-        "Cm2, which joins PGATE with no buffer." \
+        "Cm2, counted at the gate as in section 3." \
         "For an edge of t_edge, the output capacitor carries only the part of the ramp that the" \
         "loop has not answered, dI dt^2 / (2 Cout t_edge), with dt = 1 / BW + Cpar dVg / Isr." \
         "The figures are given in the following table, against $undershootlimit mV for the 1 us edge (the 100 ns" \
@@ -915,8 +918,8 @@ proc sizing::report_rejection {figures corners bounds} {
     set psrrlimit [dict get $bounds psrr]
     set lines [list "5. Supply rejection" "===================" "" \
         "The pass gate sees VIN through the conductance and capacitance above it (Mp9, the pass" \
-        "device's Cgs, Cd) against those below it (Mn7, the pass device's Cgd, Cm2). Cm2 counts" \
-        "below because the loop holds VOUT, its far plate. The PSRR-enhancing pfet, with its gate" \
+        "device's Cgs, Cd) against those below it (Mn7, the pass device's Cgd, Cm2). Cm2, counted" \
+        "at the gate as in section 3, is below because the loop holds VOUT, its far plate. The PSRR-enhancing pfet, with its gate" \
         "on NB, injects its gm times the ripple into PGATE. The part of the ripple" \
         "that the gate does not follow is turned into current by the pass device and rejected by" \
         "the loop (the capacitor-less LDO paper, section 1.2), and the enhancer's current raises" \

@@ -209,7 +209,7 @@ test sizing-sizes-nopass {a sizes file without the pass width fails} -body {
 test sizing-sizes {the project's sizes file gives every size} -body {
     catch {namespace delete ::sizes}
     dict keys [sizing::sizes [file join $root blocks ldo sizes.tcl]]
-} -result {vref divider cout pass pair load tail driver cm1 cm2 cd psrr bias startup comparator cells}
+} -result {vref divider cout pass pair load tail driver cm1 cm2 cd ca psrr bias startup comparator cells}
 
 # ==============================================================================
 # The whole sizing
@@ -306,10 +306,11 @@ test sizing-least-width {a device 5 nm below the kit's least width is refused, o
     list [catch {sizing::least Mn6 0.415} message] $message [sizing::least Mn6 0.42]
 } -result {1 {sizing: Mn6 comes out 0.415 um wide, below the kit's least 0.42 um} 0.42}
 
-test sizing-narrow-driver {the sizes with the driver at L = 0.5 um put Mn5 below the least width} -body {
+test sizing-narrow-driver {the sizes with the driver at L = 0.5 um and 1 uA put Mn5 below the least width} -body {
     source [file join $root sizing devices_lookup.tcl]
     catch {namespace delete ::sizes}
     set sizes [sizing::sizes [file join $root blocks ldo sizes.tcl]]
     dict set sizes driver l 0.5
+    dict set sizes driver i5 1e-6
     sizing::compute $sizes [sizing::limits [file join $root signoff ldo.limits.toml]]
 } -returnCodes error -match glob -result {*below the kit's least 0.42 um*}

@@ -24,6 +24,11 @@ namespace eval tian_test {
     # phase passes -180 deg
     variable peak {gain 1e4 poles {100 1e7} resonances {{20e6 1.0 0.01}}}
 
+    # Poles at 60 Hz and from 8 to 60 MHz, and a pole pair at 5.5 MHz of
+    # damping 0.05, in the right half-plane or the left
+    variable rhp {gain 1e4 poles {60 8e6 15e6 40e6 60e6} pairs {{5.5e6 -0.05}}}
+    variable lhp {gain 1e4 poles {60 8e6 15e6 40e6 60e6} pairs {{5.5e6 0.05}}}
+
     # Hand check
     variable degrees 0.5
     variable ratio   0.01
@@ -71,6 +76,17 @@ proc tian_test::parse {text} {
         lappend figures $name $value
     }
     return $figures
+}
+
+# Corners of a loop that crosses 0 dB once, at 603 kHz with 70.6 deg, peaks
+# at -0.7 dB near 5.5 MHz with its phase rising by rise deg, and reaches -180
+# deg at 143 MHz, 99 dB down. The phase is flat about the minimum of |T|
+# below the peak and at its highest above, so the sampled rise is exact.
+proc tian_test::review {rise} {
+    set top [expr {-150.0 + $rise}]
+    list {1e3 55.6 -89} {603e3 0 -109.4} {2e6 -10 -150} {2.5e6 -12 -150} {3e6 -10 -150} \
+        [list 5.477e6 -0.7 [expr {-150.0 + $rise / 2.0}]] [list 1e7 -14 $top] [list 1.2e7 -20 $top] \
+        {1.43e8 -99 -180} {1e9 -140 -200}
 }
 
 # First 0 dB crossing of a two-pole loop, exact
@@ -236,6 +252,71 @@ test tian-crossings-positive {a loop of negative real part at the lowest frequen
     }
     tian_test::margins [join $lines \n]
 } -returnCodes error -match glob -result {the loop gain at 1 Hz is -9999+99.99*j, not of positive real part, so the loop is not negative feedback there}
+
+# ==============================================================================
+# Peaks
+# ==============================================================================
+
+test tian-peaks-spans {a flat top counts once, at its last point, and a peak reaches from the turn or end before it to the one after} -body {
+    tian::peaks {1 2 3 4 5 6 7 8} {0 2 1 3 3 2 4 1} {-10 -20 -30 -40 -5 -50 -60 -30}
+} -result {{2 2 0} {5 3 35} {7 4 30}}
+
+test tian-peaks-none {|T| that only falls has no peak} -body {
+    tian::peaks {1 2 3 4} {3 2 2 1} {-10 -20 -30 -40}
+} -result {}
+
+# The same peak with the phase rising by more and less than 90 deg
+foreach {rise result} {
+    130 {1 {the phase rises by 130.0 deg across the peak of |T| at 5.49541e+06 Hz (-0.774 dB), more than 90 deg, so the loop has poles in the right half-plane and its margins do not tell whether it is stable}}
+    91  {1 {the phase rises by 91.0 deg across the peak of |T| at 5.49541e+06 Hz (-0.774 dB), more than 90 deg, so the loop has poles in the right half-plane and its margins do not tell whether it is stable}}
+    89  {0 {70.6 603017 1 99.0}}
+    80  {0 {70.6 603017 1 99.0}}
+} {
+    test tian-peaks-rise-$rise "one crossing of 70.6 deg, then a peak at -0.7 dB with a phase rise of $rise deg" -body {
+        set failed [catch {tian_test::margins [loops::corners [tian_test::review $rise] 200]} figures]
+        if {!$failed} {
+            set figures [list [format %.1f [dict get $figures pm_deg]] [format %.6g [dict get $figures ugf_hz]] \
+                [dict get $figures crossings] [format %.1f [dict get $figures gm_db]]]
+        }
+        list $failed $figures
+    } -result $result
+}
+
+# The post's peak and rise against the analytic loop's, and the margins that
+# it reported before
+test tian-peaks-rhp {a pole pair in the right half-plane, 129 deg of rise at a peak of -1.5 dB, fails} -body {
+    lassign [lindex [loops::rises $tian_test::rhp 1 1e9] 0] frequency gain rise
+    set exact [dict get [loops::margins $tian_test::rhp 1 1e9] unity]
+    catch {tian_test::margins [loops::sweep $tian_test::rhp 1 1e9 200]} message
+    if {![regexp {^the phase rises by (\S+) deg across the peak of \|T\| at (\S+) Hz \((\S+) dB\), more than 90 deg} \
+            $message -> found at level]} {
+        error "unexpected message: $message"
+    }
+    list [format %.1f $rise] [llength $exact] [expr {[lindex $exact 0 1] > 80}] \
+        [tian_test::near $found $rise 0.1] [tian_test::near [expr {log10($at / $frequency)}] 0 [expr {1.0 / 200}]] \
+        [tian_test::near $level $gain 0.1]
+} -result {129.1 1 1 1 1 1}
+
+# The phase falls by about 150 deg from 4.5 to 6 MHz
+test tian-peaks-lhp {the same pair in the left half-plane gives its margins as before} -body {
+    set exact [loops::margins $tian_test::lhp 1 1e9]
+    set figures [tian_test::margins [loops::sweep $tian_test::lhp 1 1e9 200]]
+    list [lindex [loops::rises $tian_test::lhp 1 1e9] 0 2] [dict get $figures crossings] \
+        [tian_test::near [dict get $figures pm_deg] [lindex [dict get $exact unity] 0 1] 0.1] \
+        [tian_test::near [dict get $figures gm_db] [lindex [dict get $exact axis] 0 1] 0.1]
+} -result {0.0 1 1 1}
+
+# An ordinary resonance below or above the pair in the right half-plane
+foreach {name pairs rising pattern} {
+    below  {{1.5e6 0.1} {5.5e6 -0.05}}  {0 1}  {the phase rises by 127.* deg across the peak of |T| at 5.4325e+06 Hz (-23.3 dB)*}
+    above  {{5.5e6 -0.05} {30e6 0.05}}  {1 0}  {the phase rises by 128.* deg across the peak of |T| at 5.49541e+06 Hz (-1.28 dB)*}
+} {
+    test tian-peaks-$name "a left half-plane resonance $name the right half-plane pair: the pair's peak is named" -body {
+        set loop [dict replace $tian_test::rhp pairs $pairs]
+        list [lmap peak [loops::rises $loop 1 1e9] {expr {[lindex $peak 2] > 90}}] \
+            [catch {tian_test::margins [loops::sweep $loop 1 1e9 200]} message] [string match $pattern $message]
+    } -result [list $rising 1 1]
+}
 
 # ==============================================================================
 # Margins

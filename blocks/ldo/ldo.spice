@@ -39,13 +39,22 @@ Xload X1 A X1 VSS VSS ldo_load
 * ==============================================================================
 
 * Path 2: Mn6 into the diode of a 1:4 pfet mirror that sources into PGATE.
-* Path 1: Mn5 steals from the bias of a 1:4 nfet mirror that sinks from PGATE.
-.subckt ldo_driver VIN VSS PB A PGATE
+* Path 1: Mn5 steals from the bias of a 1:4 nfet mirror that sinks from PGATE
+* through the cascode. Cm2 enters at the cascode's source X, so that its
+* current reaches PGATE while PGATE is not tied to VOUT. The cascode's gate
+* VC is a long diode fed from PB, which holds X above the sink mirror's
+* saturation voltage, and Cvc holds VC still, so that the cascode's gate does
+* not follow X at the inner loop's frequency.
+.subckt ldo_driver VIN VSS PB A PGATE X
 Xmn6    P8 A VSS VSS ldo_drive_n
 Xsource P8 PGATE P8 VIN VIN ldo_drive_p
 Xbias   N7 PB VIN VIN ldo_drive_bias
 Xmn5    N7 A VSS VSS ldo_drive_n
-Xsink   N7 PGATE N7 VSS VSS ldo_pull
+Xsink   N7 X N7 VSS VSS ldo_pull
+Xcasc   PGATE VC X VSS ldo_casc
+Xfeed   VC PB VIN VIN ldo_casc_feed
+Xdiode  VC VC VSS VSS ldo_casc_diode
+Xcvc    VC VSS VSS ldo_cvc
 .ends ldo_driver
 
 * ==============================================================================
@@ -65,12 +74,13 @@ Xenhance PGATE NB VIN VIN ldo_enhancer
 .subckt ldo VIN VSS VREF VOUT VSENSE PGATE VDROOP
 Xbias    VIN VSS PB NB ldo_bias
 Xamp     VIN VSS PB VREF VFB A ldo_amp
-Xdriver  VIN VSS PB A PGATE ldo_driver
+Xdriver  VIN VSS PB A PGATE X ldo_driver
 Xpsrr    VIN NB PGATE ldo_psrr
 Xpass    VOUT PGATE VIN VIN ldo_pass
 Xdivider VSENSE VDROOP VFB VSS VSS ldo_divider
 Xcm1     A VOUT VSS ldo_cm1
-Xcm2     PGATE VOUT VSS ldo_cm2
+Xcm2     X VOUT VSS ldo_cm2
 Xcd      PGATE VIN VSS ldo_cd
+Xca      A VSS VSS ldo_ca
 Xcout    VOUT VSS VSS ldo_cout
 .ends ldo

@@ -27,15 +27,20 @@ namespace eval sizes {
     # Driver. Path 2: Mn6 on the amplifier output into the diode Mp8,
     # mirrored 1:mirror by Mp9 into PGATE. Path 1: Mn5 on the amplifier
     # output steals from the bias current (2 i5) of the diode Mn7d, which Mn7
-    # mirrors 1:pull into PGATE. Mn5 and Mn6 are a quarter of the load's
-    # diode, so the load sets their standing currents.
-    variable driver [dict create l 2 gm_id 12 i6 1e-6 mirror 4 i5 1e-6 pull 4 boost 4]
+    # mirrors 1:pull through the cascode into PGATE. The bias mirror sets the
+    # standing currents. They are eight times those of the first schematic,
+    # because the cascode's gm must hold its source X low at the inner loop's
+    # 10 to 20 MHz at 0.1 mA (design review R18).
+    variable driver [dict create l 2 gm_id 12 i6 8e-6 mirror 4 i5 8e-6 pull 4 boost 4]
 
     # Nested Miller compensation: outer Cm1 from VOUT to the amplifier
-    # output, inner Cm2 from VOUT to PGATE, and Cd from PGATE to VIN
+    # output, inner Cm2 from VOUT into the cascode's source X, Cd from PGATE
+    # to VIN, and Ca from the amplifier output to VSS, which damps the loop
+    # through Cm1 and the driver at 0.1 mA
     variable cm1 2.68e-12
-    variable cm2 6.18e-12
+    variable cm2 2.06e-12
     variable cd  0.41e-12
+    variable ca  3.30e-12
 
     # PSRR-enhancing transistor: pfet from VIN into PGATE, its gate on the
     # bias generator's nfet line
@@ -64,16 +69,21 @@ namespace eval sizes {
         mosrow   ldo_tail        {-type pfet -w 2    -l 2    -nf 8 -dummies 1}
         diffpair ldo_pair        {-type pfet -w 3.2  -l 2    -nf 8 -dummies 1}
         mirror   ldo_load        {-type nfet -w 1    -l 4    -nf 8 -ratio {1 1} -dummies 1}
-        mosrow   ldo_drive_n     {-type nfet -w 1    -l 4    -nf 2 -dummies 1}
-        mirror   ldo_drive_p     {-type pfet -w 0.5  -l 2    -nf 2 -ratio {1 4} -dummies 1}
-        mosrow   ldo_drive_bias  {-type pfet -w 2    -l 2    -nf 2 -dummies 1}
+        mosrow   ldo_drive_n     {-type nfet -w 1    -l 4    -nf 4 -dummies 1}
+        mirror   ldo_drive_p     {-type pfet -w 4    -l 2    -nf 2 -ratio {1 4} -dummies 1}
+        mosrow   ldo_drive_bias  {-type pfet -w 2    -l 2    -nf 16 -dummies 1}
         mirror   ldo_pull        {-type nfet -w 0.5  -l 2    -nf 2 -ratio {1 4} -dummies 1}
+        mosrow   ldo_casc        {-type nfet -w 2    -l 0.5  -nf 16 -dummies 1}
+        mosrow   ldo_casc_feed   {-type pfet -w 2    -l 2    -nf 1 -dummies 1}
+        mosrow   ldo_casc_diode  {-type nfet -w 0.42 -l 4    -nf 1 -dummies 1}
         mosrow   ldo_enhancer    {-type pfet -w 0.42 -l 2    -nf 1 -dummies 1}
         fingers  ldo_pass        {-type pfet -w 20   -l 0.15 -nf 9 -rows 2 -current 10 -contacts 3}
         resistor ldo_divider     {-width 2.85 -length 6.7 -segments 50 -taps {VDROOP 39 VFB 40} -dummies 1}
         mimcap   ldo_cm1         {-w 10 -l 10 -rows 1  -cols 13 -dummies 0}
-        mimcap   ldo_cm2         {-w 10 -l 10 -rows 5  -cols 6  -dummies 0}
+        mimcap   ldo_cm2         {-w 10 -l 10 -rows 2  -cols 5  -dummies 0}
         mimcap   ldo_cd          {-w 10 -l 10 -rows 1  -cols 2  -dummies 0}
+        mimcap   ldo_cvc         {-w 10 -l 10 -rows 1  -cols 5  -dummies 0}
+        mimcap   ldo_ca          {-w 10 -l 10 -rows 2  -cols 8  -dummies 0}
         mimcap   ldo_cout        {-w 10 -l 10 -rows 15 -cols 16 -dummies 0}
     }
 }

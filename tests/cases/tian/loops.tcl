@@ -12,9 +12,11 @@ namespace eval loops {
 # Analytic loop gains
 # ==============================================================================
 
-# A loop is a dict of gain (T at DC), poles (Hz) and resonances, each
+# A loop is a dict of gain (T at DC), poles (Hz), resonances, each
 # {frequency zero_damping pole_damping}: a zero pair over a pole pair at the
-# same frequency, whose peak is zero_damping / pole_damping.
+# same frequency, whose peak is zero_damping / pole_damping, and pairs, each
+# {frequency damping}: a pole pair alone, in the right half-plane when the
+# damping is negative.
 # Returns |T| in dB and the continuous phase in deg at frequency.
 proc loops::bode {loop frequency} {
     variable pi
@@ -32,6 +34,15 @@ proc loops::bode {loop frequency} {
             set real [expr {1.0 - $u * $u}]
             set magnitude [expr {$magnitude * hypot($real, 2.0 * $zero * $u) / hypot($real, 2.0 * $pole * $u)}]
             set phase [expr {$phase + atan2(2.0 * $zero * $u, $real) - atan2(2.0 * $pole * $u, $real)}]
+        }
+    }
+    if {[dict exists $loop pairs]} {
+        foreach pair [dict get $loop pairs] {
+            lassign $pair centre damping
+            set u [expr {$frequency / $centre}]
+            set real [expr {1.0 - $u * $u}]
+            set magnitude [expr {$magnitude / hypot($real, 2.0 * $damping * $u)}]
+            set phase [expr {$phase - atan2(2.0 * $damping * $u, $real)}]
         }
     }
     return [list [expr {20.0 * log10($magnitude)}] [expr {$phase * 180.0 / $pi}]]
@@ -126,4 +137,36 @@ proc loops::margins {loop start stop} {
         set previous [list $frequency $gain $phase]
     }
     return [dict create unity $unity axis $axis]
+}
+
+# Every local maximum of |T| as {frequency gain rise}, from a scan at 2000
+# points a decade, with the rise taken as the tian post defines it: the
+# highest phase from the maximum to the next local minimum of |T| less the
+# lowest from the last local minimum to the maximum
+proc loops::rises {loop start stop} {
+    set points [lmap frequency [frequencies $start $stop 2000] {list $frequency {*}[bode $loop $frequency]}]
+    set bounds [list 0]
+    set kinds {}
+    for {set i 1} {$i < [llength $points] - 1} {incr i} {
+        lassign [lindex $points $i-1] -> before
+        lassign [lindex $points $i] -> gain
+        lassign [lindex $points $i+1] -> after
+        if {$gain > $before && $gain >= $after} {
+            lappend bounds $i
+            lappend kinds max
+        } elseif {$gain < $before && $gain <= $after} {
+            lappend bounds $i
+            lappend kinds min
+        }
+    }
+    lappend bounds [expr {[llength $points] - 1}]
+    set found {}
+    for {set k 1} {$k < [llength $bounds] - 1} {incr k} {
+        if {[lindex $kinds $k-1] ne "max"} continue
+        set top [lindex $bounds $k]
+        set low  [tcl::mathfunc::min {*}[lmap point [lrange $points [lindex $bounds $k-1] $top] {lindex $point 2}]]
+        set high [tcl::mathfunc::max {*}[lmap point [lrange $points $top [lindex $bounds $k+1]] {lindex $point 2}]]
+        lappend found [list {*}[lrange [lindex $points $top] 0 1] [expr {$high - $low}]]
+    }
+    return $found
 }
