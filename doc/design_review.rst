@@ -615,10 +615,10 @@ decks.
        2.0 dB above VIN's.
        The enhancer here is a 0.42 by 2 µm pfet, kept small after H5.
      - high
-     - Open: the PSRR-enhancing network is still to be designed against the nodal
-       equations of the whole loop (H5).
-     - The psrr row and the psrr bench, not built yet (fukumag:sizing:psrr,
-       ldo:spec:psrr).
+     - Cm2 moved behind a cascode (R17, section 9). The PSRR-enhancing network is still
+       to be designed against the nodal equations of the whole loop (H5, R20).
+     - The psrr row by the psrr bench: -26.5 dB at worst on the schematic at commit
+       9626e7f. The hand relation stays open (fukumag:sizing:psrr).
    * - D6
      - The start-up sense device (1 by 1 µm) leaves SU at 0.39 V at ff, -40 °C and
        1.95 V, against 0.03 to 0.11 V at the other corners, so the start-up nfet stands
@@ -635,3 +635,67 @@ decks.
        sizing. The pass_half fault draws one row of 9 fingers with straps for 5 mA,
        because one row cannot hold straps for 10 mA.
      - The dropout row and the pass_half fault. Met on the schematic.
+
+9. Review of the compensation through a cascode
+===============================================
+
+The findings of the review of the supply rejection (R17) and of its change (R18 to R22)
+are listed in the following table with what covers them. The runs named are signoff's,
+on the schematic at commit 9626e7f, unless a case names scratch decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - R17
+     - With Cm2 from VOUT straight to PGATE the supply rejection at 1 MHz and 10 mA is
+       -2.7 to -9.5 dB against -25 dB, because the gate follows VOUT.
+     - high
+     - Cm2 runs into the source X of an nfet cascode in the driver's sink path, and
+       reaches PGATE through it.
+     - The psrr row at every corner and both VIN ends: -26.5 dB at worst (ss_cold,
+       1.6 V). Met on the schematic.
+   * - R18
+     - Cm2, the cascode, PGATE and the pass device form an inner loop that rings or
+       oscillates at 0.1 mA. With the driver's first currents (about 1 µA a path) every
+       Cm2 from 0.1 to 12 pF rang at 7 to 20 MHz in scratch runs, and the ring grew; a
+       second loop through Cm1, the amplifier output and the driver rang with it.
+     - high
+     - The driver's currents are eight times higher, for the cascode's gm, with Mn5, Mn6
+       and path 2's mirror sized for them. Cm2 is 2.06 pF. Ca (3.30 pF) from the
+       amplifier output to VSS damps the loop through Cm1, at a cost in supply rejection
+       at 1.6 V. Cvc holds the cascode's gate.
+     - The kick row at every corner and both VIN ends (0.40 at worst), the pm and
+       gain_margin rows at 0.1 mA (81.5 deg and 17.2 dB at worst), the startup row, and
+       the kick case of a copy with 6.18 pF and no Ca (decay 1.38). Met on the schematic.
+   * - R19
+     - The Tian post would report 70.6 deg and a 99 dB gain margin on a loop whose gain
+       peaks at -0.7 dB while its phase rises by 130 deg.
+     - high
+     - The post fails a sweep whose phase rises by more than 90 deg across a peak of the
+       gain, and the kick bench holds the ringing in the time domain.
+     - tcltest cases of tests/tian.test (the reviewer's shape, rises of 91, 89 and 80 deg,
+       right- and left-half-plane pairs) and the kick row. Fixed.
+   * - R20
+     - The enhancer as built (pfet from VIN into PGATE, gate on NB) worsens the
+       rejection at 1.95 V and does nothing at 1.6 V.
+     - high
+     - Not fixed here. The enhancing network is the next change.
+     - The psrr row and the psrr_zero fault, listed in signoff/pending. Open.
+   * - R21
+     - 0.1 pF from PGATE to VSS costs 3 to 5 dB of rejection at 1 MHz.
+     - medium
+     - Not fixed here: it bears on the layout, which routes PGATE short and over VIN.
+     - The psrr row after extraction, listed in signoff/pending. Open.
+   * - R22
+     - A cascode gate on 0.75 V leaves the sink mirror 35 mV at ss_cold and 1.6 V.
+     - medium
+     - The cascode's gate is a diode of 0.42 by 4 µm fed from PB, which keeps X at
+       0.116 to 0.229 V over the corners (scratch .op runs).
+     - The dropout row at ss_cold (216 mV) and the psrr row at 1.6 V. Met on the
+       schematic.

@@ -7,7 +7,7 @@ with 49.5 pF of MiM capacitance on chip and no external capacitor. It follows th
 *Design of a high-performance low-dropout linear regulator without an off-chip
 capacitor* (sections 1.1 and 1.2). Only its schematic is built so far. Every figure on
 this page comes from the run of ``signoff run signoff/ldo.toml`` on the schematic at
-commit 9e30243 (2026-12-24), except where a section names another run.
+commit 9626e7f (2026-12-24), except where a section names another run.
 
 1. Design
 =========
@@ -19,15 +19,28 @@ left with 0.19 V (scratch .op runs of this schematic).
 
 A drives the pass gate PGATE through the paper's two paths. In path 2, Mn6 feeds the
 diode of a 1:4 pfet mirror that sources into PGATE. In path 1, Mn5 steals from the bias
-of a 1:4 nfet mirror that sinks from PGATE. Mn5 and Mn6 are a quarter of the load's
-diode, with the same length, so the load's current sets theirs (1 µA each at tt). Every
-other standing current is a mirror of the bias generator. The pass device is a pfet_01v8
-finger array of 18 fingers of 20 by 0.15 µm in two rows, 360 µm in all.
+of a 1:4 nfet mirror that sinks from PGATE through an nfet cascode. The bias of path 1
+(16 pfet fingers on PB) sets the driver's standing currents, and the sink mirror carries
+about 22 µA at tt (scratch .op runs of this schematic). The pass device is a pfet_01v8 finger array of
+18 fingers of 20 by 0.15 µm in two rows, 360 µm in all.
 
 The loop is compensated by nested Miller capacitors. Cm1 (2.68 pF) runs from VOUT to A,
-Cm2 (6.18 pF) from VOUT to PGATE, and Cd (0.41 pF) from PGATE to VIN. The cascode that
-the first sizing put in front of Cm2 (design review, H4) was left out, because the
-margins hold without it (section 3) and the cascode would add a pole and a bias.
+and Cm2 (2.06 pF) from VOUT into the cascode's source X, so that its current reaches
+PGATE through the cascode while PGATE is not tied to VOUT. With Cm2 straight at PGATE the
+gate followed VOUT at 1 MHz and the supply rejection rested on the loop gain alone
+(-2.7 to -9.5 dB at 1 MHz, design review R17). Cd (0.41 pF) runs from PGATE to VIN, and
+Ca (3.30 pF) from A to VSS.
+
+The cascode's gate VC is a diode of 0.42 by 4 µm fed by one pfet finger from PB and
+held by Cvc (1.03 pF of MiM), which keeps X at 0.116 to 0.229 V over the corners, so
+that the sink mirror stays in saturation (R22). Without Cvc the cascode's gate follows X
+at the inner loop's frequency. Cm2, the cascode, PGATE and the pass device form an inner
+loop that the probe at VSENSE does not break (R18), and a second one runs through Cm1,
+A and the driver. At 0.1 mA they rang at 7 to 20 MHz and grew into an oscillation with
+the driver's first currents (about 1 µA a path). The eightfold driver current gives the
+cascode the gm that holds X at those frequencies, and Ca damps the loop through Cm1.
+Ca costs supply rejection at 1.6 V (6 pF gave -23.7 dB at ss_cold in scratch runs), so
+it is 16 units, where the kick bench decays at every corner and the psrr row holds.
 
 The bias generator is a beta multiplier, a 1:4 nfet pair under a 1:1 pfet mirror with
 22 kΩ of xhigh_po, sized for about 4 µA. It has a zero-current state. A weak pfet (0.42 by
@@ -38,7 +51,7 @@ off while the bias runs.
 
 The PSRR-enhancing network is a pfet of 0.42 by 2 µm from VIN into PGATE, with its gate
 on NB, so that its VSG is the ripple of VIN. It is kept small because a larger injected
-current worsens the rejection (design review, H5), and the psrr row is still open
+current worsens the rejection (design review, H5 and R20). Its redesign is still open
 (section 5).
 
 The feedback divider is 50 equal xhigh_po segments of 2.85 by 6.7 µm (4.8 kΩ each):
@@ -83,16 +96,21 @@ ldo_start        mosrow    nfet 1 × 1 / 2              start-up device
 ldo_tail         mosrow    pfet 8 × 2 / 2              amplifier tail, 8 µA at tt
 ldo_pair         diffpair  pfet 8 × 3.2 / 2 a side     amplifier pair
 ldo_load         mirror    nfet 8 × 1 / 4 a side, 1:1  amplifier load
-ldo_drive_n      mosrow    nfet 2 × 1 / 4              Mn5 and Mn6, one instance each
-ldo_drive_p      mirror    pfet 2 × 0.5 / 2, 1:4       path 2 into PGATE
-ldo_drive_bias   mosrow    pfet 2 × 2 / 2              bias of path 1
-ldo_pull         mirror    nfet 2 × 0.5 / 2, 1:4       path 1 from PGATE
+ldo_drive_n      mosrow    nfet 4 × 1 / 4              Mn5 and Mn6, one instance each
+ldo_drive_p      mirror    pfet 2 × 4 / 2, 1:4         path 2 into PGATE
+ldo_drive_bias   mosrow    pfet 16 × 2 / 2             bias of path 1
+ldo_pull         mirror    nfet 2 × 0.5 / 2, 1:4       path 1, into X
+ldo_casc         mosrow    nfet 16 × 2 / 0.5           cascode from X to PGATE
+ldo_casc_feed    mosrow    pfet 1 × 2 / 2              feed of the cascode's diode
+ldo_casc_diode   mosrow    nfet 1 × 0.42 / 4           diode of the cascode's gate VC
 ldo_enhancer     mosrow    pfet 1 × 0.42 / 2           PSRR-enhancing device
 ldo_pass         fingers   pfet 18 × 20 / 0.15         pass device
 ldo_divider      resistor  50 × 2.85 / 6.7 xhigh_po    divider with VDROOP and VFB taps
 ldo_cm1          mimcap    1 × 13 units of 10 × 10     Cm1
-ldo_cm2          mimcap    5 × 6 units of 10 × 10      Cm2
+ldo_cm2          mimcap    2 × 5 units of 10 × 10      Cm2
 ldo_cd           mimcap    1 × 2 units of 10 × 10      Cd
+ldo_cvc          mimcap    1 × 5 units of 10 × 10      Cvc on VC
+ldo_ca           mimcap    2 × 8 units of 10 × 10      Ca
 ldo_cout         mimcap    15 × 16 units of 10 × 10    output capacitor
 ===============  ========  ==========================  ================================
 
@@ -108,15 +126,17 @@ project's own (``signoff/ldo.toml``). Each row's item on the layout stays open i
 ============  =====================  =============================  ==========================
 Row           Limit                  Worst on the schematic         Where
 ============  =====================  =============================  ==========================
-pm            45 deg or more         65.4 deg                       ff, 10 mA, 1.6 V
-gain_margin   10 dB or more          12.0 dB                        ss, 0.1 mA, 1.95 V
-vout          within ±3 %            -0.046 %                       ss, 10 mA, 1.95 V
-vout_mc       within ±3 %            +1.91 % (sigma 0.76 %)         tt, 60 samples
-dropout       300 mV or less         215 mV                         ss_cold
-iq            100 µA or less         31.2 µA                        ss, 1.95 V
-droop_gap     13 mV or more          23.9 mV                        ss, 10 mA, 1.95 V
-startup       within ±3 %            -0.03 %                        ff, 10 mA, 1 µs ramp
-pm_loopbreak  within ±2 deg          +0.04 deg                      tt, 0.1 mA, 1.8 V
+pm            45 deg or more         81.4 deg                       ff, 10 mA, 1.95 V
+gain_margin   10 dB or more          17.2 dB                        ff, 0.1 mA, 1.95 V
+psrr          -25 dB or less         -26.5 dB                       ss_cold, 1.6 V
+vout          within ±3 %            +0.32 %                        ss, 0.1 mA, 1.6 V
+vout_mc       within ±3 %            +2.00 % (sigma 0.77 %)         tt, 60 samples
+dropout       300 mV or less         216 mV                         ss_cold
+iq            100 µA or less         74.3 µA                        ss, 1.95 V
+droop_gap     13 mV or more          24.4 mV                        ss_cold, 10 mA, 1.95 V
+startup       within ±3 %            +0.32 %                        ss, 0.1 mA
+kick          0.5 or less            0.40                           ff, 1.95 V
+pm_loopbreak  within ±2 deg          +0.004 deg                     tt, 0.1 mA, 1.8 V
 ============  =====================  =============================  ==========================
 
 The loop's figures at every point are given in the following table. The unity-gain
@@ -125,36 +145,57 @@ frequency is the lowest 0 dB crossing, and every point has one crossing.
 =======  ======  =====  ========  =======  =========  ==========  =======
 Corner   Load    VIN    PM (deg)  GM (dB)  UGF (kHz)  VOUT error  Iq (µA)
 =======  ======  =====  ========  =======  =========  ==========  =======
-tt       0.1 mA  1.6    69.0      12.7     654        -0.019 %    27.6
-tt       0.1 mA  1.95   68.4      12.4     684        -0.030 %    30.2
-tt       10 mA   1.6    66.6      21.2     616        -0.024 %
-tt       10 mA   1.95   67.4      21.0     648        -0.035 %
-ss       0.1 mA  1.6    69.9      12.2     503        -0.017 %    29.0
-ss       0.1 mA  1.95   69.2      12.0     520        -0.035 %    31.2
-ss       10 mA   1.6    66.1      22.1     467        -0.027 %
-ss       10 mA   1.95   68.1      21.9     490        -0.046 %
-ss_cold  0.1 mA  1.6    69.8      15.0     489        -0.021 %    19.2
-ss_cold  0.1 mA  1.95   69.5      14.6     520        -0.026 %    21.5
-ss_cold  10 mA   1.6    66.6      21.8     466        -0.027 %
-ss_cold  10 mA   1.95   67.7      21.5     498        -0.030 %
-ff       0.1 mA  1.6    66.9      12.9     883        -0.019 %    27.8
-ff       0.1 mA  1.95   66.3      12.5     936        -0.026 %    30.8
-ff       10 mA   1.6    65.4      20.1     837        -0.023 %
-ff       10 mA   1.95   65.7      19.9     890        -0.029 %
+tt       0.1 mA  1.6    82.4      18.4     658        +0.19 %     65.7
+tt       0.1 mA  1.95   82.3      18.0     688        +0.19 %     70.0
+tt       10 mA   1.6    82.1      23.8     653        +0.18 %
+tt       10 mA   1.95   82.1      23.5     684        +0.18 %
+ss       0.1 mA  1.6    82.7      18.7     503        +0.32 %     70.5
+ss       0.1 mA  1.95   82.6      18.4     521        +0.32 %     74.3
+ss       10 mA   1.6    82.2      24.5     498        +0.32 %
+ss       10 mA   1.95   82.5      24.5     518        +0.31 %
+ss_cold  0.1 mA  1.6    83.0      21.1     498        +0.12 %     44.4
+ss_cold  0.1 mA  1.95   82.8      20.5     528        +0.12 %     48.1
+ss_cold  10 mA   1.6    82.7      25.1     494        +0.12 %
+ss_cold  10 mA   1.95   82.6      24.5     526        +0.12 %
+ff       0.1 mA  1.6    81.8      17.7     895        +0.13 %     64.3
+ff       0.1 mA  1.95   81.5      17.2     949        +0.13 %     69.3
+ff       10 mA   1.6    81.5      22.8     888        +0.13 %
+ff       10 mA   1.95   81.4      22.3     943        +0.13 %
 =======  ======  =====  ========  =======  =========  ==========  =======
 
-The dropout at 10 mA is 168 mV at tt, 168 mV at ss, 215 mV at ss_cold and 166 mV at ff.
-The margin at tt and 0.1 mA (69.0°) lies within the 55 to 70° that the sizing aims at,
-and the gain margin is least at light load, where the output pole gm/Cout stands only
-about five times above the unity-gain frequency.
+The supply rejection at 10 mA and the kick's decay at 0.1 mA are given in the following
+table. The 100 kHz and 10 MHz points are printed by the psrr bench for this page. The
+stretch row of -40 dB at 1 MHz is met at no point.
+
+=======  =====  ==============  ===========  ============  =============
+Corner   VIN    100 kHz (dB)    1 MHz (dB)   10 MHz (dB)   Kick decay
+=======  =====  ==============  ===========  ============  =============
+tt       1.6    -46.2           -28.5        -17.5         0.24
+tt       1.95   -58.6           -36.9        -22.0         0.25
+ss       1.6    -44.0           -27.5        -16.2         0.17
+ss       1.95   -56.6           -35.9        -23.4         0.17
+ss_cold  1.6    -43.4           -26.5        -18.1         0.17
+ss_cold  1.95   -65.2           -36.4        -23.3         0.18
+ff       1.6    -50.3           -29.7        -16.9         0.38
+ff       1.95   -66.9           -38.4        -20.4         0.40
+=======  =====  ==============  ===========  ============  =============
+
+The dropout at 10 mA is 169 mV at tt, 172 mV at ss, 216 mV at ss_cold and 167 mV at ff.
+The eightfold driver current raised the quiescent current from 31 µA to 74 µA at worst,
+and the margins rose from 65 to 70° to 81 to 83°, above the 55 to 70° that the sizing
+aims at. Scratch Tian runs with Cm2 behind the cascode and no Ca gave 82 to 83° at
+10 mA already, so the rise comes with the cascode. The kick and
+gain-margin figures of a copy with Cm2 of 6.18 pF behind the cascode and no Ca (outside
+the product) show what Ca prevents: its kick grows (decay 1.38 at ss_cold, 1.6 V, kept as
+a case of ``tests/kick.test``).
 
 The planted faults of this block and their outcome in the same run are listed below.
 
 ==============  =======================================  ===============================
 Fault           Patch                                    Caught by
 ==============  =======================================  ===============================
-pass_half       one row of 9 fingers, 180 µm             dropout: 293 to 364 mV
-miller_quarter  Cm1 drawn with 3 of its 13 units         pm: -1.6 to 30.2 deg
+pass_half       one row of 9 fingers, 180 µm             dropout: 293 to 365 mV
+miller_quarter  Cm1 drawn with 3 of its 13 units         pm: 25.5 to 41.9 deg
 ==============  =======================================  ===============================
 
 4. Benches
@@ -170,8 +211,12 @@ Bench       Analysis                                            Figures
 dc          .op with a resistive load of 1.2 V / iload          vout_err_pct, iq_ua,
                                                                 droop_gap_mv
 dropout     .tran of VIN from 1.95 V down at 1 mV/µs, 120 Ω     dropout_mv, vout_ref
-tian        two .ac runs, Tian probe between VOUT and VSENSE    pm_deg, gm_db, ugf_hz,
-                                                                crossings
+tian        two .ac runs, Tian probe between VOUT and VSENSE,   pm_deg, gm_db, ugf_hz,
+            500 points a decade                                 crossings
+psrr        .ac on VIN at 10 mA, VSENSE on VOUT                 psrr_1meg_db, psrr_100k_db,
+                                                                psrr_10meg_db
+kick        .tran at 0.1 mA from the operating point, a 20 µA   decay_ratio, peaks,
+            pulse of 15 ns from VOUT to ground                  ring_mhz, free_ratio
 startup     .tran with uic, VIN ramped from 0 V in {ramp}       startup_err_pct
 loopbreak   Tian probe beside a loop broken by 1 MH and 1 F     pm_diff_deg, ugf_ratio
 ==========  ==================================================  ============================
@@ -188,11 +233,21 @@ The tian bench's post, ``benches/tian.tcl``, takes the margin at every 0 dB cros
 the loop gain with the phase unwrapped from the lowest frequency, and reports the least,
 and the least gain margin over every crossing of the negative real axis. It refuses a
 sweep whose phase moves by more than 15° between two points, a loop whose real part is
-negative at the lowest frequency, and a loop gain above 1 at the top of the sweep. With
+negative at the lowest frequency, a loop gain above 1 at the top of the sweep, and a
+sweep whose phase rises by more than 90° across a peak of the gain, since such a loop has
+poles in the right half-plane and its margins mean nothing (R19). With
 no crossing of -180° it reports the gain at the top of the sweep as a bound and says so
 (``gm_bound = 1``). The loopbreak bench checks the probe against a second method, a copy
 of the LDO whose VSENSE is fed from VOUT through 1 MH and driven through 1 F. The two
 agree within 0.04° and 0.02 % in unity-gain frequency at tt and 0.1 mA.
+
+The kick bench's post, ``benches/kick.tcl``, takes VOUT's level over the 0.25 µs before
+the kick, counts the peaks of the deviation after it that stand above 20 µV and 5 % of
+the first, and prints the third over the first (decay_ratio). Where the ring dies before
+a third peak it prints the largest deviation over the last 0.5 µs over the first. It
+fails a level that is not settled, a kick that moves VOUT by less than 0.5 mV, and a
+ring still open at the end of the run. The project's own row holds decay_ratio to 0.5 or
+less at every corner and both VIN ends.
 
 The start-up bench ramps VIN from 0 V in 1 µs and in 100 µs with every node at 0 V, at
 both loads, and reads VOUT over the last 10 µs of a run that lasts the ramp and 60 µs
@@ -201,9 +256,8 @@ more.
 5. Open items
 =============
 
-The layout is not built, so no row is signed off. The loadstep, psrr, pmstep and
-psrrcheck benches are not built. A trial .ac deck of the supply path, run with
-``signoff sim`` on this schematic and not committed, gave -2.9 dB at 1 MHz and 10 mA at
-ss_cold, -3.0 dB at ss and -6.1 dB at tt against the psrr row's -25 dB, with the gate's
-ripple 1.1 to 2.0 dB above VIN's. The supply rejection needs the PSRR network to be designed as the review of
-the sizing (H5) asks.
+The layout is not built, so no row is signed off. The loadstep, pmstep and psrrcheck
+benches are not built. The PSRR-enhancing pfet still stands where the first sizing put
+it, and the paper's enhancing network is still to be placed where an injected current
+helps (R20, R23), so the psrr_zero fault is not built. The hand relations of the
+undershoot and of the PSRR still count Cm2 at the gate (H2, H5).
