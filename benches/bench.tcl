@@ -169,6 +169,11 @@ proc bench::simulate {folder name text} {
 # Readings
 # ==============================================================================
 
+# A number that is neither NaN nor infinite
+proc bench::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) != Inf}]
+}
+
 # Values printed by ngspice as "name = value", each printed once and finite,
 # in the order of names. Any failure line of the run fails first.
 proc bench::readings {output names} {
@@ -185,7 +190,7 @@ proc bench::readings {output names} {
             error "ngspice printed $name [expr {[llength $found] / 2}] times, not once"
         }
         set value [lindex $found 1]
-        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        if {![finite $value]} {
             error "$name '$value' is not a number"
         }
         lappend values $value

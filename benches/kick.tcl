@@ -54,15 +54,11 @@ proc kick::read {path} {
     set times [dict get $columns time]
     set values [dict get $columns v(vout)]
     foreach time $times value $values {
-        if {![finite $time] || ![finite $value]} {
+        if {![bench::finite $time] || ![bench::finite $value]} {
             error [format "%s holds VOUT %s V at %.6g s, which is not finite" $path $value $time]
         }
     }
     return [dict create time $times vout $values]
-}
-
-proc kick::finite {value} {
-    expr {$value == $value && abs($value) != Inf}
 }
 
 # ==============================================================================
@@ -228,7 +224,7 @@ proc kick::measure {record} {
     }
 
     dict for {name value} $figures {
-        if {![finite $value]} {
+        if {![bench::finite $value]} {
             error "$name is $value, which is not finite"
         }
     }

@@ -37,10 +37,6 @@ namespace eval compare {
 # Schematic figures
 # ==============================================================================
 
-proc compare::finite {value} {
-    return [expr {[string is double -strict $value] && $value == $value && abs($value) != Inf}]
-}
-
 # The schematic figure of each point, which must appear exactly once, in
 # its unit and as a number
 proc compare::schematic {path} {
@@ -62,7 +58,7 @@ proc compare::schematic {path} {
         if {$written ne $unit} {
             error "compare: $row at '$where' in $path is in '$written', not $unit"
         }
-        if {![finite $value]} {
+        if {![bench::finite $value]} {
             error "compare: $row at '$where' in $path is '$value', not a number"
         }
         dict set figures $figure $value
@@ -102,7 +98,7 @@ proc compare::judge {hand schematic} {
     set results {}
     dict for {figure bound} $bounds {
         foreach {side figures} [list hand $hand schematic $schematic] {
-            if {![dict exists $figures $figure] || ![finite [dict get $figures $figure]]} {
+            if {![dict exists $figures $figure] || ![bench::finite [dict get $figures $figure]]} {
                 error "compare: no $side figure for $figure"
             }
         }
