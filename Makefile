@@ -11,7 +11,7 @@ SUMMARY := '^[0-9]+ passed, [0-9]+ failed'
 stage = @start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all layouts ldo-cells generated characterise sizing test unit check-structure check-devices check-sizing signoff signoff-ldo compare-sizing hand-checks pending clean
+.PHONY: all layouts ldo-cells generated characterise sizing test unit check-structure check-devices check-sizing signoff signoff-ldo compare-sizing check-psrr-goal hand-checks pending clean
 
 # ==============================================================================
 # Build
@@ -71,6 +71,11 @@ signoff-ldo:
 # The hand sizing against the schematic's figures at tt of that run
 compare-sizing:
 	$(call stage,compare-sizing,tclsh sizing/compare.tcl build/signoff/ldo/spec/values.csv)
+
+# The project's PSRR goal on the schematic, which the psrr_zero fault must
+# miss; sign-off's goals check cannot catch a fault
+check-psrr-goal:
+	$(call stage,check-psrr-goal,mkdir -p build && signoff sim signoff/ldo.toml psrr --schematic --out build/psrr-goal > build/psrr-goal.log 2>&1 && tclsh benches/psrr_goal.tcl build/psrr-goal/spec/values.csv signoff/ldo.toml 2>&1)
 
 hand-checks:
 	$(call stage,hand-checks,tclsh benches/rowid_hand.tcl)

@@ -13,7 +13,7 @@ RLOAD vout 0 120
 * The kit's xhigh_po model has a false solution with hundreds of volts across
 * a divider segment, which Newton can reach from a cold start; the nodesets
 * start it beside regulation and are released before the solution.
-.nodeset v(vout)=1.2 v(xdut.vfb)=0.24 v(xdut.vdroop)=0.264
+.nodeset v(vout)=1.2 v(xdut.vfb)=0.24 v(vdroop)=0.264 v(pgate)=0.75 v(xdut.a)=0.8
 
 .tran 1u 750u 0 1u
 

@@ -17,7 +17,7 @@ IKICK vout 0 pulse(0 20u 0.5u 2.5n 2.5n 15n)
 * The kit's xhigh_po model has a false solution with hundreds of volts across
 * a divider segment, which Newton can reach from a cold start; the nodesets
 * start it beside regulation and are released before the solution.
-.nodeset v(vout)=1.2 v(xdut.vfb)=0.24 v(xdut.vdroop)=0.264
+.nodeset v(vout)=1.2 v(xdut.vfb)=0.24 v(vdroop)=0.264 v(pgate)={vdd-0.8} v(xdut.a)=0.8
 
 * 0.5 us of level before the kick, then 5 us: five cycles at 1 MHz and about
 * 20 time constants of a loop closing at 650 kHz. The step of 5 ns gives ten

@@ -23,8 +23,8 @@ VDRIVE  drive 0 dc 0 ac 0
 * The kit's xhigh_po model has a false solution with hundreds of volts across
 * a divider segment, which Newton can reach from a cold start; the nodesets
 * start it beside regulation and are released before the solution.
-.nodeset v(vout1)=1.2 v(vsense1)=1.2 v(xtian.vfb)=0.24 v(xtian.vdroop)=0.264
-.nodeset v(vout2)=1.2 v(vsense2)=1.2 v(xbroken.vfb)=0.24 v(xbroken.vdroop)=0.264
+.nodeset v(vout1)=1.2 v(vsense1)=1.2 v(xtian.vfb)=0.24 v(vdroop1)=0.264 v(pgate1)={vdd-0.8-40*iload} v(xtian.a)=0.8
+.nodeset v(vout2)=1.2 v(vsense2)=1.2 v(xbroken.vfb)=0.24 v(vdroop2)=0.264 v(pgate2)={vdd-0.8-40*iload} v(xbroken.a)=0.8
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ Xdut  vin 0 vref vout vout pgate vdroop ldo
 RLOAD vout 0 120
 
 * The same start as the tian deck, beside regulation (see benches/tian.spice)
-.nodeset v(vout)=1.2 v(xdut.vfb)=0.24 v(xdut.vdroop)=0.264
+.nodeset v(vout)=1.2 v(xdut.vfb)=0.24 v(vdroop)=0.264 v(pgate)={vdd-1.2} v(xdut.a)=0.8
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ ITIAN 0 vout dc 0 ac 0
 * The kit's xhigh_po model has a false solution with hundreds of volts across
 * a divider segment, which Newton can reach from a cold start; the nodesets
 * start it beside regulation and are released before the solution.
-.nodeset v(vout)=1.2 v(vsense)=1.2 v(xdut.vfb)=0.24 v(xdut.vdroop)=0.264
+.nodeset v(vout)=1.2 v(vsense)=1.2 v(xdut.vfb)=0.24 v(vdroop)=0.264 v(pgate)={vdd-0.8-40*iload} v(xdut.a)=0.8
 
 .control
 set num_threads=1

@@ -21,6 +21,10 @@ namespace eval sizing {
     # The kit's least width of nfet_01v8 and pfet_01v8, um
     variable least_width 0.42
 
+    # Gate overlap capacitance to source and to drain, each, in F per um of
+    # width, which the tables' intrinsic cgg leaves out (sizing/characterise.spice)
+    variable overlap [dict create nfet 0.25e-15 pfet 0.07e-15]
+
     # Aims that leave room for extraction and mismatch
     variable aims [dict create psrr_db -31 vout_pct 1.5 dropout_mv 250 gm_db 10 pm_low 55 pm_high 70]
 
@@ -70,7 +74,7 @@ proc sizing::sizes {path} {
     namespace eval ::sizes {}
     uplevel #0 [list source $path]
     set sizes [dict create]
-    foreach name {vref divider cout pass pair load tail driver cm1 cm2 cd ca psrr bias startup comparator cells} {
+    foreach name {vref divider cout pass pair load tail driver cm1 cm2 cd ca cvc psrr bias startup comparator cells} {
         if {![info exists ::sizes::$name]} {
             error "sizing: $path gives no $name"
         }
@@ -241,33 +245,6 @@ proc sizing::margins {beta gm1 gm2 gml cl cm1 cm2} {
     return [dict create pm $pm gm $gm crossing $crossing]
 }
 
-# Supply-to-output gain at omega, closed loop, as a magnitude. The gate sees
-# the supply through the conductance and capacitance above it (Mp9, the
-# pass gate's Cgs, Cd) against those below it (Mn7, the pass gate's Cgd,
-# Cm2), and the PSRR-enhancing transistor injects inject times the ripple
-# into it: the fraction gamma follows the supply, so the pass converts
-# (1 - gamma) of the ripple into current (the capacitor-less LDO paper,
-# section 1.2)
-proc sizing::psrr {omega gup cup gdown cdown inject gmp gdsp gout cl loop} {
-    set re [expr {$gdown - $inject}]
-    set im [expr {$omega * $cdown}]
-    set totalre [expr {$gup + $gdown}]
-    set totalim [expr {$omega * ($cup + $cdown)}]
-    set norm [expr {$totalre * $totalre + $totalim * $totalim}]
-    set fracre [expr {($re * $totalre + $im * $totalim) / $norm}]
-    set fracim [expr {($im * $totalre - $re * $totalim) / $norm}]
-    set numre [expr {$gmp * $fracre + $gdsp}]
-    set numim [expr {$gmp * $fracim}]
-    set open [expr {hypot($numre, $numim) / hypot($gout, $omega * $cl)}]
-    lassign $loop loopre loopim
-    return [expr {$open / hypot(1.0 + $loopre, $loopim)}]
-}
-
-# Pole of the supply path at the gate, and the zero below it
-proc sizing::psrr_pole_zero {gup cup gdown cdown inject} {
-    return [list [expr {($gup + $gdown) / ($cup + $cdown)}] [expr {abs($gdown - $inject) / $cdown}]]
-}
-
 # Power-gain-bandwidth of the amplifier and driver: gm1 gm6 ro7 / (C1 + Cc)
 # (the notes on optimising the PSRR, section 2)
 proc sizing::pgb {gm1 gm6 ro7 c1 cc} {
@@ -314,6 +291,164 @@ proc sizing::extremes {figures} {
         error "sizing: no figures to compare"
     }
     return [list $low $high]
+}
+
+# ==============================================================================
+# Supply rejection
+# ==============================================================================
+
+# Complex numbers as {re im}
+proc sizing::csub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc sizing::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc sizing::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "sizing: division by a complex zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc sizing::cabs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+# Solves the complex system matrix x = rhs by elimination with partial
+# pivoting; a singular matrix fails
+proc sizing::csolve {matrix rhs} {
+    set n [llength $rhs]
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            if {[cabs [lindex $matrix $row $column]] > [cabs [lindex $matrix $pivot $column]]} {
+                set pivot $row
+            }
+        }
+        if {[cabs [lindex $matrix $pivot $column]] == 0} {
+            error "sizing: the small-signal network is singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $rhs $pivot]
+            lset rhs $pivot [lindex $rhs $column]
+            lset rhs $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            set factor [cdiv [lindex $matrix $row $column] [lindex $matrix $column $column]]
+            for {set k $column} {$k < $n} {incr k} {
+                lset matrix $row $k [csub [lindex $matrix $row $k] [cmul $factor [lindex $matrix $column $k]]]
+            }
+            lset rhs $row [csub [lindex $rhs $row] [cmul $factor [lindex $rhs $column]]]
+        }
+    }
+    set x [lrepeat $n {0.0 0.0}]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $rhs $row]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [csub $sum [cmul [lindex $matrix $row $k] [lindex $x $k]]]
+        }
+        lset x $row [cdiv $sum [lindex $matrix $row $row]]
+    }
+    return $x
+}
+
+# Current that the enhancer injects into X per volt of ripple: gm_E above the
+# corner gm_D / Cve of its gate, where Cve holds VE while VIN moves
+proc sizing::injection {omega gme gmd cve} {
+    return [cdiv [list 0.0 [expr {$gme * $omega}]] [list [expr {$gmd / $cve}] $omega]]
+}
+
+# Closed-loop supply-to-output gain at omega as a complex {re im}. The nodes
+# are the amplifier output A, the diodes P8 and N7 of the driver's mirrors,
+# PGATE, the cascode's source X, VOUT and the cascode's gate VC, with VIN's
+# ripple as the source. PB lags VIN by the fraction track, which moves the
+# currents of the pfets on it: the bias of N7 and the feed of VC. The
+# amplifier's own supply coupling and the junctions are left out.
+proc sizing::supply_gain {omega network} {
+    dict with network {}
+    set w $omega
+    set zero {0.0 0.0}
+    set rows [lrepeat 7 [lrepeat 7 $zero]]
+    set rhs [lrepeat 7 $zero]
+    lassign {0 1 2 3 4 5 6} a p8 n7 g x o vc
+
+    # A: the pair's current beta gm1 VOUT into go1, CA and Cm1
+    lset rows $a $a [list $go1 [expr {$w * ($ca + $cm1)}]]
+    lset rows $a $o [list [expr {-$gm1 * $beta}] [expr {-$w * $cm1}]]
+
+    # P8: the diode Mp8 from VIN against Mn6, Cp8 to VIN
+    lset rows $p8 $p8 [list $gm8 [expr {$w * $cp8}]]
+    lset rows $p8 $a [list $gm6 0.0]
+    lset rhs $p8 [list $gm8 [expr {$w * $cp8}]]
+
+    # N7: the diode Mn7d against Mn5 and its bias pfet, Cn7 to VSS
+    lset rows $n7 $n7 [list $gm7d [expr {$w * $cn7}]]
+    lset rows $n7 $a [list $gm5 0.0]
+    lset rhs $n7 [list [expr {$gmbias * $track}] 0.0]
+
+    # PGATE: Mp9 and the pass gate's Cup from VIN, Cgd to VOUT, Cg0 to VSS,
+    # and the cascode
+    lset rows $g $g [list [expr {$g9 + $gdsc}] [expr {$w * ($cup + $cgd + $cg0)}]]
+    lset rows $g $x [list [expr {-$gdsc - $gmc}] 0.0]
+    lset rows $g $vc [list $gmc 0.0]
+    lset rows $g $o [list 0.0 [expr {-$w * $cgd}]]
+    lset rows $g $p8 [list [expr {$mirror * $gm8}] 0.0]
+    lset rhs $g [list [expr {$g9 + $mirror * $gm8}] [expr {$w * $cup}]]
+
+    # X: the cascode, the sink Mn7, Cx and Cm2, and the enhancer's current
+    lset rows $x $g [list [expr {-$gdsc}] 0.0]
+    lset rows $x $x [list [expr {$gdsc + $gmc + $g7}] [expr {$w * ($cx + $cm2)}]]
+    lset rows $x $vc [list [expr {-$gmc}] 0.0]
+    lset rows $x $o [list 0.0 [expr {-$w * $cm2}]]
+    lset rows $x $n7 [list [expr {$pull * $gm7d}] 0.0]
+    lset rhs $x $inject
+
+    # VOUT: the pass device, the load and divider, Cout, Cm1, Cgd and Cm2
+    lset rows $o $g [list $gmp [expr {-$w * $cgd}]]
+    lset rows $o $x [list 0.0 [expr {-$w * $cm2}]]
+    lset rows $o $a [list 0.0 [expr {-$w * $cm1}]]
+    lset rows $o $o [list [expr {$gload + $gdsp}] [expr {$w * ($cout + $cm1 + $cgd + $cm2)}]]
+    lset rhs $o [list [expr {$gmp + $gdsp}] 0.0]
+
+    # VC: its diode and Cvc against the feed
+    lset rows $vc $vc [list $gmvc [expr {$w * $cvc}]]
+    lset rhs $vc [list [expr {$gmfeed * $track}] 0.0]
+    return [lindex [csolve $rows $rhs] $o]
+}
+
+# Fraction of VIN's ripple by which the bias line PB falls short, from the
+# beta multiplier's small-signal circuit: the pfet mirror (diode on PB, copy
+# into the nfet diode NB) and the wide nfet on NB over the resistor. The
+# nodes are PB, NB and the wide nfet's source RS.
+proc sizing::bias_tracking {diode copy wide resistor} {
+    lassign $diode gmp gdsp
+    lassign $copy gmn gdsn
+    lassign $wide gmw gdsw
+    set rows [list \
+        [list [list [expr {$gmp + $gdsp + $gdsw}] 0.0] [list $gmw 0.0] [list [expr {-$gmw - $gdsw}] 0.0]] \
+        [list [list $gmp 0.0] [list [expr {$gdsp + $gmn + $gdsn}] 0.0] {0.0 0.0}] \
+        [list [list [expr {-$gdsw}] 0.0] [list [expr {-$gmw}] 0.0] [list [expr {$gmw + $gdsw + 1.0 / $resistor}] 0.0]]]
+    set rhs [list [list [expr {$gmp + $gdsp}] 0.0] [list [expr {$gmp + $gdsp}] 0.0] {0.0 0.0}]
+    set pb [lindex [csolve $rows $rhs] 0 0]
+    return [expr {1.0 - $pb}]
+}
+
+# PSRR in dB at omega, with the enhancer's transconductance scaled by share
+proc sizing::psrr_db {omega network share} {
+    dict with network {}
+    dict set network inject [injection $omega [expr {$gme * $share}] $gmd $cve]
+    return [expr {20.0 * log10([cabs [supply_gain $omega $network]])}]
 }
 
 # ==============================================================================
@@ -428,7 +563,7 @@ proc sizing::pass_figures {pass} {
 # The sizes at a corner. Every standing current is a mirror of the bias, so
 # it moves with the bias by the same scale.
 proc sizing::scaled {sizes scale} {
-    foreach {device current} {bias current pair current tail current driver i6 driver i5} {
+    foreach {device current} {bias current pair current tail current driver i6 driver i5 psrr current} {
         dict set sizes $device $current [expr {[dict get $sizes $device $current] * $scale}]
     }
     return $sizes
@@ -482,7 +617,16 @@ proc sizing::amplifier_figures {sizes corner vin} {
     set c1 [expr {[dict get $driverpoint cgg_per_w] * ($w6 + $w5)}]
     dict set figures c1 $c1
     dict set figures pgb [pgb $gm1 $gm6 $ro7 $c1 $cm1]
-    return [dict create figures $figures widths $widths \
+
+    # The mirrors' diodes: Mp8 carries i6 and Mn7d what Mn5 leaves of 2 i5,
+    # each at the driver's gm/ID, with the gates of the diode and its copy
+    set w8 [expr {[dict get $driver i6] / [dict get $pgpoint id_per_w]}]
+    set mirrors [dict create gm6 $gm6 gm5 $gm5 \
+        gm8  [expr {[dict get $driver gm_id] * [dict get $driver i6]}] \
+        cp8  [expr {[dict get $pgpoint cgg_per_w] * $w8 * (1 + [dict get $driver mirror])}] \
+        gm7d $gm5 \
+        cn7  [expr {[dict get $driverpoint cgg_per_w] * $w5 * (1 + [dict get $driver pull])}]]
+    return [dict create figures $figures widths $widths mirrors $mirrors \
         gm1 $gm1 gm2 $gm2 ro1 $ro1 ro7 $ro7 gds9 $gds9 gds7 $gds7 standing $standing]
 }
 
@@ -527,23 +671,87 @@ proc sizing::loop_figures {sizes beta amplifier point} {
     return $figures
 }
 
-# Supply rejection at 1 MHz and a load. Cd joins PGATE to VIN and Cm2 joins
-# it to VOUT, which the loop holds.
-proc sizing::psrr_figures {sizes beta amplifier point} {
-    variable pi
+# The supply's small-signal network at a corner and load. In saturation the
+# pass gate's intrinsic capacitance goes to VIN, with one overlap to each
+# side. The cascode carries the standing current, and its Cgs of two thirds
+# of its gate is X's capacitance.
+proc sizing::network {sizes beta amplifier point corner} {
+    variable overlap
     dict with sizes {}
+    set passw [expr {[dict get $pass finger] * [dict get $pass fingers]}]
+    set cov [expr {[dict get $overlap [dict get $pass type]] * $passw}]
+    set cascw [expr {[cell $cells ldo_casc -w] * [cell $cells ldo_casc -nf]}]
+    set cascl [cell $cells ldo_casc -l]
+    set standing [dict get $amplifier standing]
+    set cascode [at_density nfet $cascl $corner [expr {$standing / $cascw}]]
+
+    # Enhancer E and its diode D, with the widths that the cell draws
+    set fingers [cell $cells ldo_enhancer -fingers]
+    set unit [cell $cells ldo_enhancer -w]
+    set ew [expr {$unit * [llength [lsearch -all -exact $fingers E]]}]
+    set dw [expr {$unit * [llength [lsearch -all -exact $fingers D]]}]
+    set ie [dict get $psrr current]
+    set id [expr {$ie / [dict get $psrr ratio]}]
+    set epoint [at_density [dict get $psrr type] [dict get $psrr l] $corner [expr {$ie / $ew}]]
+    set dpoint [at_density [dict get $psrr type] [dict get $psrr l] $corner [expr {$id / $dw}]]
+
+    # Beta multiplier at the corner's bias current, and the pfets on PB
+    # that carry its ripple into the driver: the bias of N7 and the feed of
+    # VC. The VC diode, longer than the tables, is read at L = 2 um with its
+    # width scaled by 2 / L.
+    set ibias [dict get $bias current]
+    set pw [expr {[cell $cells ldo_bias_p -w] * [cell $cells ldo_bias_p -nf]}]
+    set pl [cell $cells ldo_bias_p -l]
+    set n1w [expr {[cell $cells ldo_bias_n1 -w] * [cell $cells ldo_bias_n1 -nf]}]
+    set n2w [expr {[cell $cells ldo_bias_n2 -w] * [cell $cells ldo_bias_n2 -nf]}]
+    set nl [cell $cells ldo_bias_n1 -l]
+    set small {}
+    foreach {type length width} [list pfet $pl $pw nfet $nl $n1w nfet $nl $n2w] {
+        set at [at_density $type $length $corner [expr {$ibias / $width}]]
+        lappend small [list [expr {[dict get $at gm_id] * $ibias}] [expr {[dict get $at gds_id] * $ibias}]]
+    }
+    set track [bias_tracking {*}$small [dict get $bias resistor]]
+    set ifeed [expr {$ibias * [cell $cells ldo_casc_feed -w] * [cell $cells ldo_casc_feed -nf] / $pw}]
+    set feed [at_density pfet [cell $cells ldo_casc_feed -l] $corner [expr {$ifeed / ([cell $cells ldo_casc_feed -w] * [cell $cells ldo_casc_feed -nf])}]]
+    set vcw [expr {[cell $cells ldo_casc_diode -w] * [cell $cells ldo_casc_diode -nf] * 2.0 / [cell $cells ldo_casc_diode -l]}]
+    set vcpoint [at_density nfet 2 $corner [expr {$ifeed / $vcw}]]
+    set ibiasp [expr {2.0 * [dict get $driver i5]}]
+    set biasw [expr {[cell $cells ldo_drive_bias -w] * [cell $cells ldo_drive_bias -nf]}]
+    set biaspoint [at_density pfet [cell $cells ldo_drive_bias -l] $corner [expr {$ibiasp / $biasw}]]
+
+    set cgate [dict get $point cgate]
+    return [dict merge [dict get $amplifier mirrors] [dict create \
+        track $track gmbias [expr {[dict get $biaspoint gm_id] * $ibiasp}] \
+        gmfeed [expr {[dict get $feed gm_id] * $ifeed}] gmvc [expr {[dict get $vcpoint gm_id] * $ifeed}] cvc $cvc \
+        beta $beta gm1 [dict get $amplifier gm1] go1 [expr {1.0 / [dict get $amplifier ro1]}] \
+        ca [expr {$ca + [dict get $amplifier figures c1]}] cm1 $cm1 cm2 $cm2 cout $cout \
+        mirror [dict get $driver mirror] pull [dict get $driver pull] \
+        g9 [dict get $amplifier gds9] g7 [dict get $amplifier gds7] \
+        gmc [expr {[dict get $cascode gm_id] * $standing}] \
+        gdsc [expr {[dict get $cascode gds_id] * $standing}] \
+        cx [expr {2.0 / 3.0 * [dict get $cascode cgg_per_w] * $cascw}] \
+        cup [expr {$cgate + $cov + $cd}] cgd $cov cg0 0.0 \
+        gmp [dict get $point gml] gdsp [dict get $point gdsp] \
+        gload [expr {[dict get $point gout] - [dict get $point gdsp]}] \
+        gme [expr {[dict get $epoint gm_id] * $ie}] gmd [expr {[dict get $dpoint gm_id] * $id}] \
+        cve [dict get $psrr cve] inject {0.0 0.0}]]
+}
+
+# Supply rejection at 1 MHz and a load: with the enhancer, without it, with
+# a quarter of it (the psrr_zero fault), and with 0.1 pF from PGATE to VSS
+proc sizing::psrr_figures {sizes beta amplifier point corner} {
+    variable pi
     set omega [expr {2.0 * $pi * 1e6}]
-    set gml [dict get $point gml]
-    set gds9 [dict get $amplifier gds9]
-    set gds7 [dict get $amplifier gds7]
-    set cup [expr {0.7 * [dict get $point cgate] + $cd}]
-    set cdown [expr {0.3 * [dict get $point cgate] + $cm2}]
-    set inject [dict get $psrr gm]
-    set loop [nested $omega $beta [dict get $amplifier gm1] [dict get $amplifier gm2] $gml $cout $cm1 $cm2]
-    set rejection [psrr $omega $gds9 $cup $gds7 $cdown $inject $gml [dict get $point gdsp] [dict get $point gout] $cout $loop]
+    set network [network $sizes $beta $amplifier $point $corner]
+    set loaded [dict replace $network cg0 0.1e-12]
     return [dict create \
-        psrr_db        [expr {20.0 * log10($rejection)}] \
-        psrr_pole_zero [psrr_pole_zero $gds9 $cup $gds7 $cdown $inject]]
+        psrr_db         [psrr_db $omega $network 1.0] \
+        psrr_plain_db   [psrr_db $omega $network 0.0] \
+        psrr_quarter_db [psrr_db $omega $network 0.25] \
+        psrr_cg0_db     [psrr_db $omega $loaded 1.0] \
+        psrr_track      [dict get $network track] \
+        psrr_gme        [dict get $network gme] \
+        psrr_corner     [expr {[dict get $network gmd] / [dict get $network cve] / (2.0 * $pi)}]]
 }
 
 # Undershoot for each edge at a corner, with the gate's swing between the
@@ -571,11 +779,10 @@ proc sizing::transient_figures {sizes figures} {
 }
 
 # Quiescent current at 0.1 mA, and the start-up device's current with the
-# bias dead. The enhancer's current is its gm at the driver's gm/ID, because
-# its gate level on NB is not tabled.
+# bias dead. The enhancer's branch carries E's current and its diode's.
 proc sizing::current_figures {sizes corner longest standing} {
     dict with sizes {}
-    set enhancer [expr {[dict get $psrr gm] / [dict get $driver gm_id]}]
+    set enhancer [expr {[dict get $psrr current] * (1.0 + 1.0 / [dict get $psrr ratio])}]
     set pullup [pullup [cell $cells ldo_start_pull -w] [cell $cells ldo_start_pull -l] $longest $corner]
     set divided [expr {1.2 / ([dict get $divider top] + [dict get $divider droop] + [dict get $divider bottom])}]
     set iq [quiescent [expr {[dict get $bias branches] * [dict get $bias current]}] [dict get $tail current] \
@@ -636,9 +843,10 @@ proc sizing::compute {sizes limits} {
         set results [dict merge [dict create bias_scale $scale] [dict get $amplifier figures]]
         foreach current [list $light $heavy] name {light heavy} {
             set point [pass_point $scaled $corner $current]
-            dict set results $name [dict merge [loop_figures $scaled $b $amplifier $point] \
-                [psrr_figures $scaled $b $amplifier $point]]
+            dict set results $name [loop_figures $scaled $b $amplifier $point]
         }
+        dict set results heavy [dict merge [dict get $results heavy] \
+            [psrr_figures $scaled $b $amplifier $point $corner]]
         set results [dict merge $results [transient_figures $scaled $results]]
         set results [dict merge $results [current_figures $scaled $corner $longest [dict get $amplifier standing]]]
         dict set figures corner $corner $results
@@ -653,6 +861,7 @@ proc sizing::compute {sizes limits} {
 
 # The figures at tt that are compared with the schematic, in sign-off's
 # units: PM (deg) and UGF (Hz) at 0.1 mA, dropout (mV), iq at 0.1 mA (uA)
+# and the PSRR at 1 MHz and 10 mA (dB)
 proc sizing::at_tt {figures} {
     variable pi
     if {![dict exists $figures corner tt]} {
@@ -667,7 +876,8 @@ proc sizing::at_tt {figures} {
         pm      [dict get $light pm] \
         ugf     [expr {[dict get $light ugb] / (2.0 * $pi)}] \
         dropout [expr {$dropout * 1000.0}] \
-        iq      [expr {[dict get $figures corner tt iq] * 1e6}]]
+        iq      [expr {[dict get $figures corner tt iq] * 1e6}] \
+        psrr    [dict get $figures corner tt heavy psrr_db]]
 }
 
 # ==============================================================================
@@ -735,8 +945,9 @@ proc sizing::report_design {figures sizes} {
         "The loop is compensated by nested Miller capacitors. Cm1 ([format %.2f [expr {[dict get $sizes cm1] * 1e12}]] pF) runs from VOUT to" \
         "the amplifier output, Cm2 ([format %.2f [expr {[dict get $sizes cm2] * 1e12}]] pF) from VOUT into the source of the nfet cascode through which" \
         "Mn7 sinks from PGATE, Cd ([format %.2f [expr {[dict get $sizes cd] * 1e12}]] pF) from PGATE to VIN, and Ca ([format %.2f [expr {[dict get $sizes ca] * 1e12}]] pF) from the amplifier" \
-        "output to VSS. The PSRR-enhancing device is a pfet from VIN into PGATE with its gate on" \
-        "the bias generator's nfet line NB, at [format %.1f [expr {[dict get $sizes psrr gm] * 1e6}]] uS. The divider is [expr {round(($top + $droop + $bottom) / $droop)}] equal xhigh_po segments" \
+        "output to VSS. The PSRR-enhancing pfet E carries [format %.2f [expr {[dict get $sizes psrr current] * 1e6}]] uA from VIN into the cascode's" \
+        "source, mirrored 1:[dict get $sizes psrr ratio] from a diode on an nfet sink, with their gate held by Cve" \
+        "([format %.2f [expr {[dict get $sizes psrr cve] * 1e12}]] pF). The divider is [expr {round(($top + $droop + $bottom) / $droop)}] equal xhigh_po segments" \
         "of [format %.1f [expr {$droop / 1e3}]] kohm, [expr {round($top / $droop)}] above VDROOP, one between VDROOP and VFB and [expr {round($bottom / $droop)}] below VFB, for a" \
         "feedback factor of [format %.3f [dict get $figures beta]]." ""
     return $lines
@@ -787,8 +998,9 @@ proc sizing::report_binding {figures corners bounds} {
         "was set aside because a Miller capacitor at the gate lets the gate follow VOUT instead" \
         "of VIN, which costs both the margin and the rejection at 0.1 mA (design review, R15)." \
         "Cm2 reaches PGATE through a cascode, so that the gate is not tied to VOUT (R17). Sections 3" \
-        "to 5 still count Cm2 at the gate, a first-order stand-in that the review's H2 and H5 leave" \
-        "open until the relations are written for the cascode. The margins are read on the three-pole estimate" \
+        "and 4 still count Cm2 at the gate, a first-order stand-in that the review's H2 leaves open" \
+        "until the load-step relation is written for the cascode. Section 5 solves the cascoded gate." \
+        "The margins are read on the three-pole estimate" \
         "of section 3 at every 0 dB and every -180 degree crossing, because the margin at the" \
         "first crossing can hide a resonance (R16)." ""
     set misses [lmap row $rows {expr {[string is double -strict [lindex $row 3]] && [lindex $row 3] < 0 ? [lindex $row 0] : [continue]}}]
@@ -913,31 +1125,44 @@ proc sizing::report_transient {figures corners bounds} {
 
 # Section 5, supply rejection
 proc sizing::report_rejection {figures corners bounds} {
-    variable pi
     variable aims
     set psrrlimit [dict get $bounds psrr]
     set lines [list "5. Supply rejection" "===================" "" \
-        "The pass gate sees VIN through the conductance and capacitance above it (Mp9, the pass" \
-        "device's Cgs, Cd) against those below it (Mn7, the pass device's Cgd, Cm2). Cm2, counted" \
-        "at the gate as in section 3, is below because the loop holds VOUT, its far plate. The PSRR-enhancing pfet, with its gate" \
-        "on NB, injects its gm times the ripple into PGATE. The part of the ripple" \
-        "that the gate does not follow is turned into current by the pass device and rejected by" \
-        "the loop (the capacitor-less LDO paper, section 1.2), and the enhancer's current raises" \
-        "the fraction that the gate follows, which places a zero against the pole of the supply" \
-        "path. Cgs and Cgd are taken as 70 and 30 % of the pass device's gate capacitance. The" \
-        "figures at 1 MHz and 10 mA are given in the following table, against $psrrlimit dB (aim" \
-        "[dict get $aims psrr_db] dB)." ""]
+        "The supply's path to VOUT at 1 MHz and 10 mA is solved as a small-signal network of seven" \
+        "nodes: the amplifier output, the diodes of the driver's two mirrors, PGATE, the cascode's" \
+        "source X, VOUT and the cascode's gate VC. The pass device converts the part of VIN's" \
+        "ripple that PGATE does not follow into current, less its gds times VIN - VOUT, and PGATE" \
+        "must therefore move by (1 + gds / gm) of the ripple for none to reach VOUT. PGATE sees VIN" \
+        "through Mp9, the pass gate's intrinsic capacitance and one overlap (Cup), and Cd, and VOUT" \
+        "through the other overlap (Cgd). The cascode joins it to X, where Cm2 ties X to VOUT and the" \
+        "sink Mn7 pulls. The bias line PB falls short of VIN by the fraction of the table below," \
+        "which the beta multiplier's output conductances set, so that the pfets on PB, the bias of" \
+        "N7 and the feed of VC, move the sink and the cascode's gate with the ripple." "" \
+        "The PSRR-enhancing pfet E places a zero against this path, as the capacitor-less LDO paper" \
+        "does with its transistor's gm (section 1.2). E mirrors the diode D, and Cve holds their gate" \
+        "VE to VSS above gm_D / (2 pi Cve). Above that corner E injects gm_E times the ripple into X," \
+        "and near it the injection leads the ripple, which supplies the capacitive part of the" \
+        "current that cancels the path. The cascode carries the current to PGATE. Below the corner" \
+        "VE follows VIN and nothing is injected, so the low-frequency rejection and E's standing" \
+        "current do not depend on VIN." "" \
+        "The amplifier's own supply coupling and the junction capacitances are left out. The" \
+        "relation is compared with the schematic at tt in section 10. The figures are given in the" \
+        "following table, against $psrrlimit dB (aim [dict get $aims psrr_db] dB), without E, with a quarter of it (the" \
+        "psrr_zero fault), with it, and with it and 0.1 pF from PGATE to VSS." ""]
     set rows {}
     foreach corner $corners {
         set f [dict get $figures corner $corner heavy]
-        lassign [dict get $f psrr_pole_zero] pole zero
         lappend rows [list $corner \
-            [format %.2f [expr {$pole / (2 * $pi) / 1e6}]] \
-            [format %.2f [expr {$zero / (2 * $pi) / 1e6}]] \
+            [format %.1f [expr {[dict get $f psrr_gme] * 1e6}]] \
+            [format %.2f [expr {[dict get $f psrr_corner] / 1e6}]] \
+            [format %.2f [expr {[dict get $f psrr_track] * 100}]] \
+            [format %.1f [dict get $f psrr_plain_db]] \
+            [format %.1f [dict get $f psrr_quarter_db]] \
             [format %.1f [dict get $f psrr_db]] \
+            [format %.1f [dict get $f psrr_cg0_db]] \
             [format %.1f [expr {$psrrlimit - [dict get $f psrr_db]}]]]
     }
-    lappend lines {*}[table {Corner "Pole (MHz)" "Zero (MHz)" "PSRR (dB)" "Margin (dB)"} $rows]
+    lappend lines {*}[table {Corner "gm_E (uS)" "Corner (MHz)" "PB short (%)" "No E (dB)" "E / 4 (dB)" "PSRR (dB)" "0.1 pF (dB)" "Margin (dB)"} $rows]
     return $lines
 }
 
@@ -975,8 +1200,8 @@ proc sizing::report_currents {figures sizes corners bounds} {
         "Iq is the current drawn from VIN at 0.1 mA: both branches of the bias, the tail, Mp8 and" \
         "Mp9, the bias of Mn7d, the PSRR-enhancing pfet, the start-up pull-up and the divider." \
         "Mp9's current leaves PGATE through Mn7, so it is counted once, and the bias of Mn7d" \
-        "(2 i5) carries Mn5 as well. The enhancer's current is taken as its gm over the driver's" \
-        "gm/ID of [dict get $sizes driver gm_id], [format %.2f [expr {[dict get $figures corner tt enhancer] * 1e6}]] uA. The pull-up ([format %.2f $pullw] by $pulll um) has its gate on VSS"]
+        "(2 i5) carries Mn5 as well. The enhancer's branch, E and its diode, draws" \
+        "[format %.2f [expr {[dict get $figures corner tt enhancer] * 1e6}]] uA at tt. The pull-up ([format %.2f $pullw] by $pulll um) has its gate on VSS"]
     if {$pulll > [dict get $figures longest]} {
         lappend lines "at VIN = $vin_low V, and its current is that of the [dict get $figures longest] um table at that drive scaled" \
             "by [dict get $figures longest] / $pulll, because the tables stop at [dict get $figures longest] um."
@@ -1033,8 +1258,10 @@ proc sizing::report_schematic {figures schematic} {
         "The hand figures at tt are compared in the following table with the schematic run of" \
         "$compare::run recorded in sizing/schematic.csv. The ratio is hand" \
         "over schematic and the difference is hand less schematic. The bounds are those of" \
-        "sizing/compare.tcl, which catch a factor of 2 either way and a phase margin of the wrong" \
-        "sign." ""]
+        "sizing/compare.tcl, which catch a factor of 2 either way, a phase margin of the wrong" \
+        "sign and a supply gain of twice or half the schematic's. The PSRR is compared at VIN 1.95 V," \
+        "because the hand's pass device comes from the tables at |VDS| = 0.6 V, and at VIN 1.6 V its" \
+        "|VDS| of 0.4 V lies near the triode edge, where those tables do not hold." ""]
     set rows [lmap result $results {compare::cells $result}]
     lappend lines {*}[table {Figure Hand Schematic "Ratio or difference" Bound} $rows]
     set outside [compare::outside $results]

@@ -13,15 +13,21 @@ namespace eval compare {
         ugf     {row ugf     where {tt iload=0.0001 vdd=1.6} unit Hz}
         dropout {row dropout where tt                        unit mV}
         iq      {row iq      where {tt iload=0.0001 vdd=1.6} unit uA}
+        psrr    {row psrr    where {tt vdd=1.95}              unit dB}
     }
 
     # A ratio of hand over schematic from 0.7 to 1.4 catches a factor of 2
-    # either way, and 15 degrees catches a phase margin of the wrong sign
+    # either way, 15 degrees catches a phase margin of the wrong sign, and
+    # 6 dB a supply gain of twice or half the schematic's. The PSRR is
+    # compared at VIN 1.95 V, because the hand's pass device comes from the
+    # tables at |VDS| = 0.6 V, and at VIN 1.6 V its |VDS| of 0.4 V lies near
+    # the triode edge, where those tables do not hold.
     variable bounds {
         pm      {kind difference low -15 high 15}
         ugf     {kind ratio      low 0.7 high 1.4}
         dropout {kind ratio      low 0.7 high 1.4}
         iq      {kind ratio      low 0.7 high 1.4}
+        psrr    {kind difference low -6  high 6}
     }
 
     # Names and formats in the printed table
@@ -30,6 +36,7 @@ namespace eval compare {
         ugf     {name "UGF at 0.1 mA (kHz)"  scale 1e-3 format %.0f}
         dropout {name "dropout at 10 mA (mV)" scale 1   format %.0f}
         iq      {name "iq at 0.1 mA (uA)"    scale 1    format %.1f}
+        psrr    {name "PSRR at 1 MHz (dB)"   scale 1    format %.1f}
     }
 }
 
@@ -123,6 +130,7 @@ proc compare::judge {hand schematic} {
 # Cells of a result for a table: figure, hand, schematic, measure, bound
 proc compare::cells {result} {
     variable labels
+    variable points
     dict with result {}
     set label [dict get $labels $figure]
     set scale [dict get $label scale]
@@ -131,8 +139,9 @@ proc compare::cells {result} {
         set shown [format %.2f $measure]
         set range [format "%.2f to %.2f" $low $high]
     } else {
-        set shown [format "%+.1f deg" $measure]
-        set range [format "%+g to %+g deg" $low $high]
+        set unit [dict get $points $figure unit]
+        set shown [format "%+.1f %s" $measure $unit]
+        set range [format "%+g to %+g %s" $low $high $unit]
     }
     return [list [dict get $label name] [format $format [expr {$hand * $scale}]] \
         [format $format [expr {$schematic * $scale}]] $shown $range]

@@ -91,7 +91,7 @@ test sets-entries-ldo {the cells of the LDO's sizes file pass the checks of a se
         lappend entries [list [list $primitive $cell {*}$options] $cell]
     }
     llength [fukumag::sets::entries $entries]
-} -result 26
+} -result 28
 
 # ==============================================================================
 # Builds from garbled files

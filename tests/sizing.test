@@ -97,46 +97,88 @@ test sizing-nested-none {a loop that never reaches 0 dB fails} -body {
     sizing::margins 1.0 1e-15 100e-6 2.5e-3 50e-12 4e-12 4e-12
 } -returnCodes error -match glob -result {*never crosses 0 dB*}
 
-# With no loop and a gate that follows nothing, the ripple reaches VOUT as
-# gmp / (omega CL): 10 mS at 1 MHz into 50 pF is 31.8 V/V
-test sizing-psrr-open {no loop and a gate held to ground: gmp / (omega CL)} -body {
-    set omega [expr {2 * acos(-1) * 1e6}]
-    format %.2f [sizing::psrr $omega 0.0 0.0 1.0 0.0 0.0 10e-3 0.0 0.0 50e-12 {0 0}]
-} -result 31.83
+# ==============================================================================
+# Supply rejection
+# ==============================================================================
 
-test sizing-psrr-follow {a gate that follows the supply fully leaves only gds} -body {
-    set omega [expr {2 * acos(-1) * 1e6}]
-    format %.4f [sizing::psrr $omega 1.0 0.0 0.0 0.0 0.0 10e-3 1e-4 0.0 50e-12 {0 0}]
-} -result 0.3183
+test sizing-csolve {a complex 2 by 2 system, with a row swap for the pivot} -body {
+    set x [sizing::csolve {{{0.0 0.0} {1.0 0.0}} {{2.0 0.0} {0.0 1.0}}} {{1.0 0.0} {2.0 1.0}}]
+    lmap value [concat {*}$x] {format %.6g $value}
+} -result {1 0 1 0}
 
-# An injected current equal to the pull-down's conductance times the ripple
-# cancels the part of the ripple that the gate does not follow
-test sizing-psrr-inject {an injection of gdown leaves only gds, whatever gup} -body {
-    set omega [expr {2 * acos(-1) * 1e6}]
-    format %.4f [sizing::psrr $omega 3e-6 0.0 1e-6 0.0 1e-6 10e-3 1e-4 0.0 50e-12 {0 0}]
-} -result 0.3183
+test sizing-csolve-singular {a singular system fails} -body {
+    sizing::csolve {{{1.0 0.0} {2.0 0.0}} {{2.0 0.0} {4.0 0.0}}} {{1.0 0.0} {1.0 0.0}}
+} -returnCodes error -match glob -result {*singular*}
 
-test sizing-psrr-inject-over {twice that injection gives back the whole ripple with the other sign} -body {
-    set omega [expr {2 * acos(-1) * 1e6}]
-    set none [sizing::psrr $omega 0.0 0.0 1e-6 0.0 0.0 10e-3 0.0 0.0 50e-12 {0 0}]
-    set over [sizing::psrr $omega 0.0 0.0 1e-6 0.0 2e-6 10e-3 0.0 0.0 50e-12 {0 0}]
-    expr {abs($over - $none) < 1e-9}
+test sizing-injection-corner {at gm_D / Cve the injection is gm_E / sqrt 2, leading by 45 degrees} -body {
+    lassign [sizing::injection 1e6 2e-6 1e-6 1e-12] re im
+    list [format %.4g [expr {hypot($re, $im)}]] [format %.1f [expr {atan2($im, $re) * 180 / acos(-1)}]]
+} -result {1.414e-06 45.0}
+
+test sizing-injection-far {far above the corner the injection is gm_E, far below it vanishes} -body {
+    list [format %.4g [lindex [sizing::injection 1e9 2e-6 1e-6 1e-12] 0]] \
+        [expr {[sizing::cabs [sizing::injection 1e3 2e-6 1e-6 1e-12]] < 1e-8}]
+} -result {2e-06 1}
+
+# Beta multiplier with ideal devices: PB follows VIN exactly
+test sizing-bias-tracking-ideal {without output conductance PB tracks VIN} -body {
+    format %.6f [sizing::bias_tracking {40e-6 0.0} {40e-6 0.0} {100e-6 0.0} 22e3]
+} -result 0.000000
+
+test sizing-bias-tracking-sense {the wide nfet's output conductance leaves PB short of VIN, more with more of it} -body {
+    set less [sizing::bias_tracking {40e-6 0.0} {40e-6 0.0} {100e-6 1e-6} 22e3]
+    set more [sizing::bias_tracking {40e-6 0.0} {40e-6 0.0} {100e-6 2e-6} 22e3]
+    list [expr {$less > 0}] [expr {$more > $less}]
+} -result {1 1}
+
+# A small network with every element named, no loop and the gate on VIN
+proc ::suite::network {args} {
+    return [dict merge [dict create \
+        beta 0.2 gm1 0.0 go1 1e-6 ca 1e-12 cm1 1e-12 cm2 1e-12 cout 1e-15 \
+        gm6 1e-5 gm5 1e-5 gm8 1e-5 cp8 1e-15 gm7d 1e-5 cn7 1e-15 mirror 4 pull 4 \
+        g9 1e3 g7 1e-6 gmc 1e-4 gdsc 1e-6 cx 1e-15 cup 0.0 cgd 0.0 cg0 0.0 \
+        gmp 1e-2 gdsp 1e-3 gload 1e-3 track 0.0 gmbias 0.0 gmfeed 0.0 gmvc 1e-5 cvc 1e-12 \
+        gme 0.0 gmd 1e-6 cve 1e-12 inject {0.0 0.0}] $args]
+}
+
+test sizing-supply-follow {a gate that follows VIN leaves gds over gds and the load} -body {
+    format %.4f [sizing::cabs [sizing::supply_gain 1e3 [::suite::network]]]
+} -result 0.5000
+
+test sizing-supply-loop {a loop lowers the supply gain} -body {
+    set open [sizing::cabs [sizing::supply_gain 1e5 [::suite::network g9 1e-6]]]
+    set closed [sizing::cabs [sizing::supply_gain 1e5 [::suite::network g9 1e-6 gm1 1e-4]]]
+    expr {$closed < $open / 2}
 } -result 1
 
-test sizing-psrr-loop {a loop gain of 9 divides the ripple by 10} -body {
+test sizing-supply-track {PB falling short of VIN moves VOUT, by a part whose sign follows the track} -body {
+    set base [sizing::supply_gain 1e3 [::suite::network gmbias 1e-4 track 0.0 g9 1e-6]]
+    set up [sizing::csub [sizing::supply_gain 1e3 [::suite::network gmbias 1e-4 track 0.01 g9 1e-6]] $base]
+    set down [sizing::csub [sizing::supply_gain 1e3 [::suite::network gmbias 1e-4 track -0.01 g9 1e-6]] $base]
+    list [expr {[sizing::cabs $up] > 1e-6}] [expr {[sizing::cabs [sizing::csub $up [sizing::cmul $down {-1.0 0.0}]]] < 1e-12}] \
+        [expr {[lindex $up 0] * [lindex $down 0] < 0}]
+} -result {1 1 1}
+
+# The project's network at tt and 10 mA
+proc ::suite::tt_network {} {
+    set inputs [sizing::inputs]
+    set sizes [dict get $inputs sizes]
+    set scale [expr {[sizing::bias_current [dict get $sizes bias] tt 1.0] / [dict get $sizes bias current]}]
+    set scaled [sizing::scaled $sizes $scale]
+    set amplifier [sizing::amplifier_figures $scaled tt 1.8]
+    set point [sizing::pass_point $scaled tt 1e-2]
+    return [sizing::network $scaled [sizing::beta [dict get $sizes divider]] $amplifier $point tt]
+}
+
+test sizing-psrr-enhancer {at tt the enhancer betters the 1 MHz figure, a quarter of it less, its sign swapped not at all} -body {
+    set network [::suite::tt_network]
     set omega [expr {2 * acos(-1) * 1e6}]
-    expr {abs([sizing::psrr $omega 0.0 0.0 1.0 0.0 0.0 10e-3 0.0 0.0 50e-12 {9 0}] * 10 - 31.831) < 0.001}
-} -result 1
-
-test sizing-psrr-pole-zero {pole at (gup + gdown) / C, zero at gdown / Cdown} -body {
-    sizing::psrr_pole_zero 3e-6 1e-12 1e-6 1e-12 0.0
-} -result {2000000.0 1000000.0}
-
-test sizing-psrr-zero-inject {the injection moves the zero to |gdown - inject| / Cdown, either side} -body {
-    lmap inject {0.5e-6 1.5e-6} {
-        lmap value [sizing::psrr_pole_zero 3e-6 1e-12 1e-6 1e-12 $inject] {format %.4g $value}
-    }
-} -result {{2e+06 5e+05} {2e+06 5e+05}}
+    set full [sizing::psrr_db $omega $network 1.0]
+    set quarter [sizing::psrr_db $omega $network 0.25]
+    set none [sizing::psrr_db $omega $network 0.0]
+    set swapped [sizing::psrr_db $omega $network -1.0]
+    list [expr {$full < $quarter}] [expr {$quarter < $none}] [expr {$swapped > $none}]
+} -result {1 1 1}
 
 # 8 uA of bias, 8 of tail, 5 of Mp8 and Mp9, 2 of Mn7d's bias, 0.2 of the
 # enhancer, 0.5 of the pull-up and 5 of the divider
@@ -209,7 +251,7 @@ test sizing-sizes-nopass {a sizes file without the pass width fails} -body {
 test sizing-sizes {the project's sizes file gives every size} -body {
     catch {namespace delete ::sizes}
     dict keys [sizing::sizes [file join $root blocks ldo sizes.tcl]]
-} -result {vref divider cout pass pair load tail driver cm1 cm2 cd ca psrr bias startup comparator cells}
+} -result {vref divider cout pass pair load tail driver cm1 cm2 cd ca cvc psrr bias startup comparator cells}
 
 # ==============================================================================
 # The whole sizing
@@ -237,8 +279,8 @@ test sizing-report-schematic {the last section compares hand and schematic and n
     close $channel
     set last [string range $text [string first "10. Hand and schematic at tt" $text] end]
     list [string match "*signoff run signoff/ldo.toml recorded in sizing/schematic.csv*" [string map {\n " "} $last]] \
-        [regexp -all -line {^(PM|UGF|dropout|iq) at } $last]
-} -result {1 4}
+        [regexp -all -line {^(PM|UGF|dropout|iq|PSRR) at } $last]
+} -result {1 5}
 
 test sizing-report-noschematic {a missing record of the schematic fails the report} -setup {
     set saved $sizing::schematic
@@ -262,8 +304,9 @@ test sizing-at-tt {the compared figures at tt in sign-off's units, from the figu
         [expr {[dict get $tt pm] == [dict get $light pm]}] \
         [expr {abs([dict get $tt ugf] * 2 * acos(-1) - [dict get $light ugb]) < 1e-6}] \
         [expr {abs([dict get $tt dropout] - 1000 * [sizing::dropout 360.0 0.0 1e-2 [sizing::linear_table tt] [sizing::drive tt 0.15]]) < 1e-9}] \
-        [expr {abs([dict get $tt iq] - 1e6 * [dict get $figures corner tt iq]) < 1e-9}]
-} -result {{pm ugf dropout iq} 1 1 1 1}
+        [expr {abs([dict get $tt iq] - 1e6 * [dict get $figures corner tt iq]) < 1e-9}] \
+        [expr {[dict get $tt psrr] == [dict get $figures corner tt heavy psrr_db]}]
+} -result {{pm ugf dropout iq psrr} 1 1 1 1 1}
 
 test sizing-at-tt-nocorner {figures without tt cannot be compared} -body {
     sizing::at_tt {corner {ss {}}}

@@ -61,10 +61,19 @@ Xcvc    VC VSS VSS ldo_cvc
 * PSRR-enhancing network
 * ==============================================================================
 
-* A pfet from VIN with its gate on the ground-referred NB, so that a ripple on
-* VIN is its VSG and its current lifts PGATE with VIN
-.subckt ldo_psrr VIN NB PGATE
-Xenhance PGATE NB VIN VIN ldo_enhancer
+* The paper's transistor E injects gm_E times the supply ripple into the
+* cascode's source X, which the cascode carries to PGATE, so that the pass
+* gate follows VIN by the part that the pass device's gds and the driver's
+* supply paths need (design review R23 and its sequel). E mirrors the diode
+* D, whose current the sink sets from NB, so E's current does not follow VIN.
+* Cve holds their gate VE to VSS above gm_D / (2 pi Cve), about 0.4 MHz at
+* tt: below, VE follows VIN and nothing is injected; above, the injection
+* leads VIN by the rest of the high-pass phase, which supplies the capacitive
+* part of the current that cancels the supply path.
+.subckt ldo_psrr VIN VSS NB X
+Xenhance VE VIN X VIN ldo_enhancer
+Xsink    VE NB VSS VSS ldo_enh_sink
+Xcve     VE VSS VSS ldo_cve
 .ends ldo_psrr
 
 * ==============================================================================
@@ -75,7 +84,7 @@ Xenhance PGATE NB VIN VIN ldo_enhancer
 Xbias    VIN VSS PB NB ldo_bias
 Xamp     VIN VSS PB VREF VFB A ldo_amp
 Xdriver  VIN VSS PB A PGATE X ldo_driver
-Xpsrr    VIN NB PGATE ldo_psrr
+Xpsrr    VIN VSS NB X ldo_psrr
 Xpass    VOUT PGATE VIN VIN ldo_pass
 Xdivider VSENSE VDROOP VFB VSS VSS ldo_divider
 Xcm1     A VOUT VSS ldo_cm1

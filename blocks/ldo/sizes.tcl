@@ -42,9 +42,14 @@ namespace eval sizes {
     variable cd  0.41e-12
     variable ca  3.30e-12
 
-    # PSRR-enhancing transistor: pfet from VIN into PGATE, its gate on the
-    # bias generator's nfet line
-    variable psrr [dict create type pfet l 2 gm 2e-6]
+    # The cascode's gate VC is held by Cvc against the ripple that its feed
+    # carries
+    variable cvc 1.03e-12
+
+    # PSRR-enhancing network: the pfet E carries current from VIN into the
+    # cascode's source X and mirrors the diode D (ratio E:D), whose current
+    # an nfet on NB sets, and Cve holds their gate VE
+    variable psrr [dict create type pfet l 2 current 0.5e-6 ratio 2 cve 0.62e-12]
 
     # Bias generator (beta multiplier, xhigh_po resistor) and its start-up
     variable bias    [dict create type nfet l 2 gm_id 16 resistor 22e3 current 4e-6 branches 2]
@@ -76,13 +81,15 @@ namespace eval sizes {
         mosrow   ldo_casc        {-type nfet -w 2    -l 0.5  -nf 16 -dummies 1}
         mosrow   ldo_casc_feed   {-type pfet -w 2    -l 2    -nf 1 -dummies 1}
         mosrow   ldo_casc_diode  {-type nfet -w 0.42 -l 4    -nf 1 -dummies 1}
-        mosrow   ldo_enhancer    {-type pfet -w 0.42 -l 2    -nf 1 -dummies 1}
+        mosrow   ldo_enhancer    {-type pfet -w 0.5  -l 2    -fingers {dummy E E D D E E dummy} -devices {D {d VE g VE s VIN} E {d X g VE s VIN}}}
+        mosrow   ldo_enh_sink    {-type nfet -w 0.42 -l 7    -nf 1 -dummies 1}
         fingers  ldo_pass        {-type pfet -w 20   -l 0.15 -nf 9 -rows 2 -current 10 -contacts 3}
         resistor ldo_divider     {-width 2.85 -length 6.7 -segments 50 -taps {VDROOP 39 VFB 40} -dummies 1}
         mimcap   ldo_cm1         {-w 10 -l 10 -rows 1  -cols 13 -dummies 0}
         mimcap   ldo_cm2         {-w 10 -l 10 -rows 2  -cols 5  -dummies 0}
         mimcap   ldo_cd          {-w 10 -l 10 -rows 1  -cols 2  -dummies 0}
         mimcap   ldo_cvc         {-w 10 -l 10 -rows 1  -cols 5  -dummies 0}
+        mimcap   ldo_cve         {-w 10 -l 10 -rows 1  -cols 3  -dummies 0}
         mimcap   ldo_ca          {-w 10 -l 10 -rows 2  -cols 8  -dummies 0}
         mimcap   ldo_cout        {-w 10 -l 10 -rows 15 -cols 16 -dummies 0}
     }

@@ -12,7 +12,8 @@ namespace eval sizes {
     variable cm2     2.0e-12
     variable cd      0.5e-12
     variable ca      3.3e-12
-    variable psrr    [dict create type pfet l 0.5 gm 60e-6]
+    variable cvc     1.03e-12
+    variable psrr    [dict create type pfet l 2 current 0.5e-6 ratio 2 cve 0.62e-12]
     variable bias    [dict create type nfet l 2 gm_id 16 resistor 48e3 current 4e-6 branches 3]
     variable startup [dict create type nfet l 2 w 1 vgs 1.0]
     variable comparator [dict create type nfet l 0.15 w 4 fingers 8]

@@ -1,0 +1,2 @@
+[[goal]]
+figure = "spec.psrr.schematic"
