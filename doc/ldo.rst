@@ -7,7 +7,7 @@ with 49.5 pF of MiM capacitance on chip and no external capacitor. It follows th
 *Design of a high-performance low-dropout linear regulator without an off-chip
 capacitor* (sections 1.1 and 1.2). Only its schematic is built so far. Every figure on
 this page comes from the run of ``signoff run signoff/ldo.toml`` on the schematic at
-commit 9626e7f (2026-12-24), except where a section names another run.
+commit RUNCOMMIT (2026-12-24), except where a section names another run.
 
 1. Design
 =========
@@ -49,10 +49,18 @@ line PB down. Once NB rises, a sense nfet pulls SU to 27 mV or less at every cor
 scratch .op runs of this schematic with the kit's models), so the start-up device is
 off while the bias runs.
 
-The PSRR-enhancing network is a pfet of 0.42 by 2 µm from VIN into PGATE, with its gate
-on NB, so that its VSG is the ripple of VIN. It is kept small because a larger injected
-current worsens the rejection (design review, H5 and R20). Its redesign is still open
-(section 5).
+The PSRR-enhancing network injects a current that follows VIN's ripple into the cascode's
+source X, which the cascode carries to PGATE. At 1 MHz PGATE must move by more than the
+ripple, by the pass device's gds over its gm, and the bias line PB falls short of VIN by
+1 to 2 %, which moves the sink under the cascode. The injection makes up both. It comes
+from the pfet E (4 fingers of 0.5 by 2 µm), which mirrors a diode D (2 fingers) fed by an
+nfet of 0.42 by 7 µm on NB, so E carries about 0.5 µA whatever VIN is. Cve (0.62 pF of
+MiM) holds their gate VE to VSS above about 0.8 MHz. Below that corner VE follows VIN
+and E injects nothing; above it E injects its gm (6 to 8 µS) times the ripple, and near
+it the injection also leads the ripple. This is the paper's zero set by a transistor's gm
+(section 1.2), placed at X because a current into PGATE of either sign, or a capacitor to
+PGATE, worsened the rejection (design review, R20 and R23). The hand relation is in the
+sizing report, section 5.
 
 The feedback divider is 50 equal xhigh_po segments of 2.85 by 6.7 µm (4.8 kΩ each):
 39 from VSENSE to VDROOP, one from VDROOP to VFB and 10 below VFB. The feedback factor is
@@ -103,13 +111,15 @@ ldo_pull         mirror    nfet 2 × 0.5 / 2, 1:4       path 1, into X
 ldo_casc         mosrow    nfet 16 × 2 / 0.5           cascode from X to PGATE
 ldo_casc_feed    mosrow    pfet 1 × 2 / 2              feed of the cascode's diode
 ldo_casc_diode   mosrow    nfet 1 × 0.42 / 4           diode of the cascode's gate VC
-ldo_enhancer     mosrow    pfet 1 × 0.42 / 2           PSRR-enhancing device
+ldo_enhancer     mosrow    pfet 6 × 0.5 / 2            E (4 fingers) and its diode D (2)
+ldo_enh_sink     mosrow    nfet 1 × 0.42 / 7           sink of D from NB
 ldo_pass         fingers   pfet 18 × 20 / 0.15         pass device
 ldo_divider      resistor  50 × 2.85 / 6.7 xhigh_po    divider with VDROOP and VFB taps
 ldo_cm1          mimcap    1 × 13 units of 10 × 10     Cm1
 ldo_cm2          mimcap    2 × 5 units of 10 × 10      Cm2
 ldo_cd           mimcap    1 × 2 units of 10 × 10      Cd
 ldo_cvc          mimcap    1 × 5 units of 10 × 10      Cvc on VC
+ldo_cve          mimcap    1 × 3 units of 10 × 10      Cve on VE
 ldo_ca           mimcap    2 × 8 units of 10 × 10      Ca
 ldo_cout         mimcap    15 × 16 units of 10 × 10    output capacitor
 ===============  ========  ==========================  ================================
@@ -128,14 +138,14 @@ Row           Limit                  Worst on the schematic         Where
 ============  =====================  =============================  ==========================
 pm            45 deg or more         81.4 deg                       ff, 10 mA, 1.95 V
 gain_margin   10 dB or more          17.2 dB                        ff, 0.1 mA, 1.95 V
-psrr          -25 dB or less         -26.5 dB                       ss_cold, 1.6 V
-vout          within ±3 %            +0.32 %                        ss, 0.1 mA, 1.6 V
-vout_mc       within ±3 %            +2.00 % (sigma 0.77 %)         tt, 60 samples
-dropout       300 mV or less         216 mV                         ss_cold
-iq            100 µA or less         74.3 µA                        ss, 1.95 V
+psrr          -25 dB or less         -38.2 dB                       ff, 1.95 V
+vout          within ±3 %            +0.33 %                        ss, 0.1 mA, 1.95 V
+vout_mc       within ±3 %            +1.78 %                        tt, 60 samples
+dropout       300 mV or less         217 mV                         ss_cold
+iq            100 µA or less         74.5 µA                        ss, 1.95 V
 droop_gap     13 mV or more          24.4 mV                        ss_cold, 10 mA, 1.95 V
 startup       within ±3 %            +0.32 %                        ss, 0.1 mA
-kick          0.5 or less            0.40                           ff, 1.95 V
+kick          0.5 or less            0.41                           ff, 1.95 V
 pm_loopbreak  within ±2 deg          +0.004 deg                     tt, 0.1 mA, 1.8 V
 ============  =====================  =============================  ==========================
 
@@ -145,42 +155,70 @@ frequency is the lowest 0 dB crossing, and every point has one crossing.
 =======  ======  =====  ========  =======  =========  ==========  =======
 Corner   Load    VIN    PM (deg)  GM (dB)  UGF (kHz)  VOUT error  Iq (µA)
 =======  ======  =====  ========  =======  =========  ==========  =======
-tt       0.1 mA  1.6    82.4      18.4     658        +0.19 %     65.7
-tt       0.1 mA  1.95   82.3      18.0     688        +0.19 %     70.0
-tt       10 mA   1.6    82.1      23.8     653        +0.18 %
-tt       10 mA   1.95   82.1      23.5     684        +0.18 %
-ss       0.1 mA  1.6    82.7      18.7     503        +0.32 %     70.5
-ss       0.1 mA  1.95   82.6      18.4     521        +0.32 %     74.3
-ss       10 mA   1.6    82.2      24.5     498        +0.32 %
-ss       10 mA   1.95   82.5      24.5     518        +0.31 %
-ss_cold  0.1 mA  1.6    83.0      21.1     498        +0.12 %     44.4
-ss_cold  0.1 mA  1.95   82.8      20.5     528        +0.12 %     48.1
-ss_cold  10 mA   1.6    82.7      25.1     494        +0.12 %
-ss_cold  10 mA   1.95   82.6      24.5     526        +0.12 %
-ff       0.1 mA  1.6    81.8      17.7     895        +0.13 %     64.3
-ff       0.1 mA  1.95   81.5      17.2     949        +0.13 %     69.3
-ff       10 mA   1.6    81.5      22.8     888        +0.13 %
+tt       0.1 mA  1.6    82.4      18.3     658        +0.18 %     66.0
+tt       0.1 mA  1.95   82.3      18.1     688        +0.19 %     70.3
+tt       10 mA   1.6    82.1      23.7     653        +0.18 %
+tt       10 mA   1.95   82.1      23.6     684        +0.18 %
+ss       0.1 mA  1.6    82.7      18.7     503        +0.32 %     70.8
+ss       0.1 mA  1.95   82.6      18.5     521        +0.33 %     74.5
+ss       10 mA   1.6    82.2      24.5     498        +0.31 %
+ss       10 mA   1.95   82.5      24.6     518        +0.32 %
+ss_cold  0.1 mA  1.6    83.0      21.1     498        +0.12 %     44.6
+ss_cold  0.1 mA  1.95   82.8      20.5     528        +0.12 %     48.4
+ss_cold  10 mA   1.6    82.7      25.0     494        +0.11 %
+ss_cold  10 mA   1.95   82.6      24.6     526        +0.11 %
+ff       0.1 mA  1.6    81.7      17.7     895        +0.13 %     64.7
+ff       0.1 mA  1.95   81.5      17.2     949        +0.13 %     69.8
+ff       10 mA   1.6    81.4      22.7     888        +0.13 %
 ff       10 mA   1.95   81.4      22.3     943        +0.13 %
 =======  ======  =====  ========  =======  =========  ==========  =======
 
 The supply rejection at 10 mA and the kick's decay at 0.1 mA are given in the following
 table. The 100 kHz and 10 MHz points are printed by the psrr bench for this page. The
-stretch row of -40 dB at 1 MHz is met at no point.
+stretch row of -40 dB at 1 MHz is met at six of the eight points.
 
 =======  =====  ==============  ===========  ============  =============
 Corner   VIN    100 kHz (dB)    1 MHz (dB)   10 MHz (dB)   Kick decay
 =======  =====  ==============  ===========  ============  =============
-tt       1.6    -46.2           -28.5        -17.5         0.24
-tt       1.95   -58.6           -36.9        -22.0         0.25
-ss       1.6    -44.0           -27.5        -16.2         0.17
-ss       1.95   -56.6           -35.9        -23.4         0.17
-ss_cold  1.6    -43.4           -26.5        -18.1         0.17
-ss_cold  1.95   -65.2           -36.4        -23.3         0.18
-ff       1.6    -50.3           -29.7        -16.9         0.38
-ff       1.95   -66.9           -38.4        -20.4         0.40
+tt       1.6    -46.0           -44.0        -17.7         0.24
+tt       1.95   -48.1           -40.4        -21.5         0.26
+ss       1.6    -42.1           -38.6        -16.0         0.17
+ss       1.95   -45.2           -46.1        -22.5         0.17
+ss_cold  1.6    -43.8           -40.5        -18.3         0.17
+ss_cold  1.95   -47.1           -41.0        -22.5         0.18
+ff       1.6    -50.6           -41.5        -17.7         0.38
+ff       1.95   -51.1           -38.2        -20.3         0.41
 =======  =====  ==============  ===========  ============  =============
 
-The dropout at 10 mA is 169 mV at tt, 172 mV at ss, 216 mV at ss_cold and 167 mV at ff.
+The enhancing network's share is given in the following table, from runs of the psrr
+bench through ``signoff sim signoff/ldo.toml psrr --schematic`` on this schematic with
+the network's pfet left out of ``ldo.spice`` and with the psrr_zero fault's cell (E with
+one finger). Both are copies outside the product. Without the network the row holds at
+-26.5 dB, so the project holds the figure that the whole design reaches, -38 dB at every
+corner and both VIN ends, as a goal of ``signoff/ldo.toml``. The earlier network, a pfet
+from VIN into PGATE with its gate on NB, gave 10 to 16 dB more at 100 kHz and 1.95 V
+(-56.6 to -66.9 dB) and 3.5 to 12 dB less at 1 MHz.
+
+=======  =====  =================  ==================  ===========
+Corner   VIN    Without E (dB)     E of 1 finger (dB)  Design (dB)
+=======  =====  =================  ==================  ===========
+tt       1.6    -28.5              -30.8               -44.0
+tt       1.95   -30.7              -33.5               -40.4
+ss       1.6    -26.5              -28.4               -38.6
+ss       1.95   -29.8              -32.8               -46.1
+ss_cold  1.6    -26.6              -28.6               -40.5
+ss_cold  1.95   -30.8              -34.2               -41.0
+ff       1.6    -29.9              -32.0               -41.5
+ff       1.95   -31.9              -34.1               -38.2
+=======  =====  =================  ==================  ===========
+
+The rejection is sensitive to capacitance from PGATE to VSS, which the layout adds. In runs
+of the psrr deck with a capacitor added there (scratch copies of the decks of this run),
+0.1 pF gave -34.3 dB at worst (ss, 1.6 V) and 0.3 pF gave -29.0 dB. The layout's budget
+is therefore 0.1 pF. The hand relation (sizing report, section 5) moves by less than 1 dB
+for 0.1 pF and does not hold this sensitivity.
+
+The dropout at 10 mA is 170 mV at tt, 173 mV at ss, 217 mV at ss_cold and 168 mV at ff.
 The eightfold driver current raised the quiescent current from 31 µA to 74 µA at worst,
 and the margins rose from 65 to 70° to 81 to 83°, above the 55 to 70° that the sizing
 aims at. Scratch Tian runs with Cm2 behind the cascode and no Ca gave 82 to 83° at
@@ -194,9 +232,15 @@ The planted faults of this block and their outcome in the same run are listed be
 ==============  =======================================  ===============================
 Fault           Patch                                    Caught by
 ==============  =======================================  ===============================
-pass_half       one row of 9 fingers, 180 µm             dropout: 293 to 365 mV
-miller_quarter  Cm1 drawn with 3 of its 13 units         pm: 25.5 to 41.9 deg
+pass_half       one row of 9 fingers, 180 µm             dropout: 294 to 366 mV
+miller_quarter  Cm1 drawn with 3 of its 13 units         pm: 25.7 to 41.8 deg
+psrr_zero       E drawn with one finger of its four      PSRR goal: -28.4 dB (ss, 1.6 V)
 ==============  =======================================  ===============================
+
+Sign-off's goals check cannot catch a fault, so psrr_zero is caught by the project's own
+check of the same goal, ``make check-psrr-goal``, which runs the psrr bench through
+``signoff sim`` and fails when the worst figure on the schematic lies above the goal
+(``benches/psrr_goal.tcl``).
 
 4. Benches
 ==========
@@ -257,7 +301,8 @@ more.
 =============
 
 The layout is not built, so no row is signed off. The loadstep, pmstep and psrrcheck
-benches are not built. The PSRR-enhancing pfet still stands where the first sizing put
-it, and the paper's enhancing network is still to be placed where an injected current
-helps (R20, R23), so the psrr_zero fault is not built. The hand relations of the
-undershoot and of the PSRR still count Cm2 at the gate (H2, H5).
+benches are not built. The hand relation of the undershoot still counts Cm2 at the gate
+(H2). The hand PSRR relation meets the schematic within 3.1 dB at tt and 1.95 V, where it
+is compared, and lies 6.7 dB above it at 1.6 V. It leaves out the amplifier's own supply
+coupling and the junctions, and it does not hold the sensitivity to PGATE's capacitance to
+VSS.

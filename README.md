@@ -26,6 +26,11 @@ Two commands do all the work on a fresh machine, from the project's root.
 (`sizing/devices.tcl`), and `make sizing` its report (`doc/sizing.rst`); `make test` checks
 that the committed copies equal fresh ones.
 
+`make check-psrr-goal` runs the LDO's psrr bench on the schematic and fails when its worst
+figure lies above the project's PSRR goal in `signoff/ldo.toml`. `make test` does not call
+it: `signoff run` judges the goal, and the psrr_zero fault calls this check, because
+sign-off's goals check cannot catch a fault.
+
 `bash .ci/run` is what CI runs. It installs any missing Debian package of the tools
 below, then runs `make test` with an empty `HOME`.
 
