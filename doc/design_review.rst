@@ -624,7 +624,7 @@ decks.
      - Cm2 moved behind a cascode (R17, section 9), and the enhancing network injects
        into the cascode's source (R20, R23, section 10).
      - The psrr row by the psrr bench: -38.2 dB at worst on the schematic at commit
-       RUNCOMMIT. Fixed.
+       6aeb612. Fixed.
    * - D6
      - The start-up sense device (1 by 1 µm) leaves SU at 0.39 V at ff, -40 °C and
        1.95 V, against 0.03 to 0.11 V at the other corners, so the start-up nfet stands
@@ -695,7 +695,7 @@ on the schematic at commit 9626e7f, unless a case names scratch decks.
        diode on an nfet sink, with its gate held to VSS by Cve above about 0.8 MHz, so
        that its current does not follow VIN and its injection is gm_E times the ripple.
      - The psrr row at every corner and both VIN ends (-38.2 dB at worst at commit
-       RUNCOMMIT), the project's PSRR goal of -38 dB, and the psrr_zero fault (E of one
+       6aeb612), the project's PSRR goal of -38 dB, and the psrr_zero fault (E of one
        finger: -28.4 dB). Fixed.
    * - R21
      - 0.1 pF from PGATE to VSS costs 3 to 5 dB of rejection at 1 MHz.

@@ -7,7 +7,7 @@ with 49.5 pF of MiM capacitance on chip and no external capacitor. It follows th
 *Design of a high-performance low-dropout linear regulator without an off-chip
 capacitor* (sections 1.1 and 1.2). Only its schematic is built so far. Every figure on
 this page comes from the run of ``signoff run signoff/ldo.toml`` on the schematic at
-commit RUNCOMMIT (2026-12-24), except where a section names another run.
+commit 6aeb612 (2026-12-24), except where a section names another run.
 
 1. Design
 =========
