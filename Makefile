@@ -11,7 +11,7 @@ SUMMARY := '^[0-9]+ passed, [0-9]+ failed'
 stage = @start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all layouts ldo-cells generated characterise sizing test unit check-structure check-devices check-sizing signoff signoff-ldo compare-sizing check-psrr-goal hand-checks pending clean
+.PHONY: all layouts ldo-cells generated characterise sizing test unit check-structure check-devices check-sizing signoff signoff-ldo compare-sizing check-psrr-goal plots hand-checks pending clean
 
 # ==============================================================================
 # Build
@@ -76,6 +76,10 @@ compare-sizing:
 # miss; sign-off's goals check cannot catch a fault
 check-psrr-goal:
 	$(call stage,check-psrr-goal,mkdir -p build && signoff sim signoff/ldo.toml psrr --schematic --out build/psrr-goal > build/psrr-goal.log 2>&1 && tclsh benches/psrr_goal.tcl build/psrr-goal/spec/values.csv signoff/ldo.toml 2>&1)
+
+# The datasheet's plots, drawn outside CI
+plots:
+	$(call stage,plots,tclsh doc/plots/plots.tcl)
 
 hand-checks:
 	$(call stage,hand-checks,tclsh benches/rowid_hand.tcl)

@@ -1,7 +1,7 @@
 * psrr: supply rejection of the LDO at 10 mA by .ac on VIN
 * ------------------------------------------------------------------------------
 * VSENSE is joined to VOUT as at the level above. The 100 kHz and 10 MHz
-* points are printed for the datasheet.
+* points are printed, and psrr.dat holds the sweep, for the datasheet.
 
 VIN   vin 0 dc {vdd} ac 1
 VREF  vref 0 0.24
@@ -17,5 +17,7 @@ ac dec 50 1k 100meg
 meas ac psrr_100k_db find vdb(vout) at=1e5
 meas ac psrr_1meg_db find vdb(vout) at=1e6
 meas ac psrr_10meg_db find vdb(vout) at=1e7
+let psrr_db = vdb(vout)
+wrdata psrr.dat psrr_db
 .endc
 .end

@@ -218,6 +218,30 @@ of the psrr deck with a capacitor added there (scratch copies of the decks of th
 is therefore 0.1 pF. The hand relation (sizing report, section 5) moves by less than 1 dB
 for 0.1 pF and does not hold this sensitivity.
 
+The load steps of 0.1 to 10 mA and back are given in the following table, with 1 µs
+edges for the rows and with 100 ns edges for this page (the stretch row of 100 mV with
+100 ns edges belongs to ldo_top). The undershoot is deepest 30 ns into the 1 µs edge
+and 15 ns into the 100 ns edge, where the load has risen by 3 and 15 % of the step:
+Cm1 and Cm2 carry VOUT's fall to the amplifier output and, through the cascode, to PGATE,
+so the pass device answers within tens of ns. The overshoot peaks at the end of the
+falling edge.
+
+=======  =====  ================  ===============  ================  ===============
+Corner   VIN    Under, 1 µs (mV)  Over, 1 µs (mV)  Under, 100 ns     Over, 100 ns
+=======  =====  ================  ===============  ================  ===============
+tt       1.6    27.0              18.8             83.4              72.6
+tt       1.95   26.3              18.1             81.3              69.6
+ss       1.6    35.3              26.9             105.4             96.0
+ss       1.95   34.8              26.2             103.7             92.1
+ss_cold  1.6    23.5              16.9             72.6              68.4
+ss_cold  1.95   22.6              16.0             70.0              64.4
+ff       1.6    19.4              13.4             64.7              56.1
+ff       1.95   18.6              12.7             63.0              53.8
+=======  =====  ================  ===============  ================  ===============
+
+The figures of this table come from the run at commit LOADRUN, whose other figures equal
+those of the run at 6aeb612.
+
 The dropout at 10 mA is 170 mV at tt, 173 mV at ss, 217 mV at ss_cold and 168 mV at ff.
 The eightfold driver current raised the quiescent current from 31 µA to 74 µA at worst,
 and the margins rose from 65 to 70° to 81 to 83°, above the 55 to 70° that the sizing
@@ -259,6 +283,8 @@ tian        two .ac runs, Tian probe between VOUT and VSENSE,   pm_deg, gm_db, u
             500 points a decade                                 crossings
 psrr        .ac on VIN at 10 mA, VSENSE on VOUT                 psrr_1meg_db, psrr_100k_db,
                                                                 psrr_10meg_db
+loadstep    .tran of a load stepped from 0.1 to 10 mA at 5 µs and   undershoot_mv, overshoot_mv,
+            back at 35 µs, 1 µs edges (100 ns for the own rows)  undershoot_ns, overshoot_ns
 kick        .tran at 0.1 mA from the operating point, a 20 µA   decay_ratio, peaks,
             pulse of 15 ns from VOUT to ground                  ring_mhz, free_ratio
 startup     .tran with uic, VIN ramped from 0 V in {ramp}       startup_err_pct
@@ -293,16 +319,46 @@ fails a level that is not settled, a kick that moves VOUT by less than 0.5 mV, a
 ring still open at the end of the run. The project's own row holds decay_ratio to 0.5 or
 less at every corner and both VIN ends.
 
+The loadstep bench's post, ``benches/loadstep.tcl``, finds each step on the load current
+(the last sample at the old level before the load passes midway), takes VOUT's mean over
+the 2 µs before it as the level, and fails when VOUT spans more than 0.5 mV there. The
+undershoot is that level less VOUT's least value until the falling step, and the
+overshoot VOUT's greatest value after the falling step less its level. A step after which
+VOUT moves further the wrong way than the right way is refused, as is a load that never
+steps. The hand sizing's ramp form (sizing report, section 4) is the second method: 26 mV
+at tt against 27.0 mV for the 1 µs edge.
+
 The start-up bench ramps VIN from 0 V in 1 µs and in 100 µs with every node at 0 V, at
 both loads, and reads VOUT over the last 10 µs of a run that lasts the ramp and 60 µs
 more.
 
-5. Open items
+5. Plots
+========
+
+The plots are drawn by ``make plots`` (``doc/plots/plots.tcl``, outside CI) with gnuplot
+from the wrdata of the psrr, tian and loadstep benches on the schematic, run through
+``signoff sim``. Each SVG names the commit of its run in its first line.
+
+.. figure:: plots/psrr.svg
+
+   PSRR against frequency at 10 mA and VIN 1.6 V, at tt, ss and ff.
+
+.. figure:: plots/loop.svg
+
+   Loop gain and phase by the Tian probe at tt and VIN 1.6 V, at 0.1 and 10 mA.
+
+.. figure:: plots/loadstep.svg
+
+   VOUT and the load on the step of 0.1 to 10 mA and back with 1 µs edges, at tt and
+   VIN 1.6 V.
+
+6. Open items
 =============
 
-The layout is not built, so no row is signed off. The loadstep, pmstep and psrrcheck
-benches are not built. The hand relation of the undershoot still counts Cm2 at the gate
-(H2). The hand PSRR relation meets the schematic within 3.1 dB at tt and 1.95 V, where it
+The layout is not built, so no row is signed off. The pmstep and psrrcheck benches are not
+built. The bench of the driver's slew current and the paper's abrupt-step relation against
+it are not built (H2). The hand sizing's ramp form holds the 1 µs edge and lies three to
+six times above the bench for the 100 ns edge. The hand PSRR relation meets the schematic within 3.1 dB at tt and 1.95 V, where it
 is compared, and lies 6.7 dB above it at 1.6 V. It leaves out the amplifier's own supply
 coupling and the junctions, and it does not hold the sensitivity to PGATE's capacitance to
 VSS.

@@ -167,15 +167,6 @@ proc sizing::undershoot_step {step cout bandwidth cgate swing slew} {
     return [expr {$step / $cout * (1.0 / $bandwidth + $cgate * $swing / $slew)}]
 }
 
-# Undershoot for a ramp of edge t_edge whose response time is dt: the
-# capacitor carries the part of the ramp that the loop has not yet answered
-proc sizing::undershoot_ramp {step dt cout edge} {
-    if {$dt >= $edge} {
-        return [expr {$step * ($dt - $edge / 2.0) / $cout}]
-    }
-    return [expr {$step * $dt * $dt / (2.0 * $cout * $edge)}]
-}
-
 # Unity-gain frequency of the loop in rad/s
 proc sizing::ugb {beta gm1 cm1} {
     return [expr {$beta * $gm1 / $cm1}]
@@ -298,6 +289,10 @@ proc sizing::extremes {figures} {
 # ==============================================================================
 
 # Complex numbers as {re im}
+proc sizing::cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
 proc sizing::csub {a b} {
     return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
 }
@@ -369,62 +364,136 @@ proc sizing::injection {omega gme gmd cve} {
     return [cdiv [list 0.0 [expr {$gme * $omega}]] [list [expr {$gmd / $cve}] $omega]]
 }
 
-# Closed-loop supply-to-output gain at omega as a complex {re im}. The nodes
-# are the amplifier output A, the diodes P8 and N7 of the driver's mirrors,
-# PGATE, the cascode's source X, VOUT and the cascode's gate VC, with VIN's
-# ripple as the source. PB lags VIN by the fraction track, which moves the
-# currents of the pfets on it: the bias of N7 and the feed of VC. The
-# amplifier's own supply coupling and the junctions are left out.
-proc sizing::supply_gain {omega network} {
+# The small-signal network as real matrices G and C with the nodes A, P8,
+# N7, PGATE, X, VOUT and VC: the amplifier output, the diodes of the driver's
+# mirrors, the pass gate, the cascode's source and gate, and the output. VIN's
+# ripple drives the currents sourceg + j omega sourcec, and the enhancer's
+# injection into X comes on top. PB lags VIN by the fraction track, which
+# moves the currents of the pfets on it: the bias of N7 and the feed of VC.
+# The amplifier's own supply coupling and the junctions are left out.
+proc sizing::matrices {network} {
     dict with network {}
-    set w $omega
-    set zero {0.0 0.0}
-    set rows [lrepeat 7 [lrepeat 7 $zero]]
-    set rhs [lrepeat 7 $zero]
-    lassign {0 1 2 3 4 5 6} a p8 n7 g x o vc
+    set size 7
+    set g [lrepeat $size [lrepeat $size 0.0]]
+    set c [lrepeat $size [lrepeat $size 0.0]]
+    set sourceg [lrepeat $size 0.0]
+    set sourcec [lrepeat $size 0.0]
+    lassign {0 1 2 3 4 5 6} a p8 n7 pg x o vc
 
     # A: the pair's current beta gm1 VOUT into go1, CA and Cm1
-    lset rows $a $a [list $go1 [expr {$w * ($ca + $cm1)}]]
-    lset rows $a $o [list [expr {-$gm1 * $beta}] [expr {-$w * $cm1}]]
+    lset g $a $a $go1
+    lset c $a $a [expr {$ca + $cm1}]
+    lset g $a $o [expr {-$gm1 * $beta}]
+    lset c $a $o [expr {-$cm1}]
 
     # P8: the diode Mp8 from VIN against Mn6, Cp8 to VIN
-    lset rows $p8 $p8 [list $gm8 [expr {$w * $cp8}]]
-    lset rows $p8 $a [list $gm6 0.0]
-    lset rhs $p8 [list $gm8 [expr {$w * $cp8}]]
+    lset g $p8 $p8 $gm8
+    lset c $p8 $p8 $cp8
+    lset g $p8 $a $gm6
+    lset sourceg $p8 $gm8
+    lset sourcec $p8 $cp8
 
     # N7: the diode Mn7d against Mn5 and its bias pfet, Cn7 to VSS
-    lset rows $n7 $n7 [list $gm7d [expr {$w * $cn7}]]
-    lset rows $n7 $a [list $gm5 0.0]
-    lset rhs $n7 [list [expr {$gmbias * $track}] 0.0]
+    lset g $n7 $n7 $gm7d
+    lset c $n7 $n7 $cn7
+    lset g $n7 $a $gm5
+    lset sourceg $n7 [expr {$gmbias * $track}]
 
     # PGATE: Mp9 and the pass gate's Cup from VIN, Cgd to VOUT, Cg0 to VSS,
     # and the cascode
-    lset rows $g $g [list [expr {$g9 + $gdsc}] [expr {$w * ($cup + $cgd + $cg0)}]]
-    lset rows $g $x [list [expr {-$gdsc - $gmc}] 0.0]
-    lset rows $g $vc [list $gmc 0.0]
-    lset rows $g $o [list 0.0 [expr {-$w * $cgd}]]
-    lset rows $g $p8 [list [expr {$mirror * $gm8}] 0.0]
-    lset rhs $g [list [expr {$g9 + $mirror * $gm8}] [expr {$w * $cup}]]
+    lset g $pg $pg [expr {$g9 + $gdsc}]
+    lset c $pg $pg [expr {$cup + $cgd + $cg0}]
+    lset g $pg $x [expr {-$gdsc - $gmc}]
+    lset g $pg $vc $gmc
+    lset c $pg $o [expr {-$cgd}]
+    lset g $pg $p8 [expr {$mirror * $gm8}]
+    lset sourceg $pg [expr {$g9 + $mirror * $gm8}]
+    lset sourcec $pg $cup
 
-    # X: the cascode, the sink Mn7, Cx and Cm2, and the enhancer's current
-    lset rows $x $g [list [expr {-$gdsc}] 0.0]
-    lset rows $x $x [list [expr {$gdsc + $gmc + $g7}] [expr {$w * ($cx + $cm2)}]]
-    lset rows $x $vc [list [expr {-$gmc}] 0.0]
-    lset rows $x $o [list 0.0 [expr {-$w * $cm2}]]
-    lset rows $x $n7 [list [expr {$pull * $gm7d}] 0.0]
-    lset rhs $x $inject
+    # X: the cascode, the sink Mn7, Cx and Cm2
+    lset g $x $pg [expr {-$gdsc}]
+    lset g $x $x [expr {$gdsc + $gmc + $g7}]
+    lset c $x $x [expr {$cx + $cm2}]
+    lset g $x $vc [expr {-$gmc}]
+    lset c $x $o [expr {-$cm2}]
+    lset g $x $n7 [expr {$pull * $gm7d}]
 
     # VOUT: the pass device, the load and divider, Cout, Cm1, Cgd and Cm2
-    lset rows $o $g [list $gmp [expr {-$w * $cgd}]]
-    lset rows $o $x [list 0.0 [expr {-$w * $cm2}]]
-    lset rows $o $a [list 0.0 [expr {-$w * $cm1}]]
-    lset rows $o $o [list [expr {$gload + $gdsp}] [expr {$w * ($cout + $cm1 + $cgd + $cm2)}]]
-    lset rhs $o [list [expr {$gmp + $gdsp}] 0.0]
+    lset g $o $pg $gmp
+    lset c $o $pg [expr {-$cgd}]
+    lset c $o $x [expr {-$cm2}]
+    lset c $o $a [expr {-$cm1}]
+    lset g $o $o [expr {$gload + $gdsp}]
+    lset c $o $o [expr {$cout + $cm1 + $cgd + $cm2}]
+    lset sourceg $o [expr {$gmp + $gdsp}]
 
     # VC: its diode and Cvc against the feed
-    lset rows $vc $vc [list $gmvc [expr {$w * $cvc}]]
-    lset rhs $vc [list [expr {$gmfeed * $track}] 0.0]
-    return [lindex [csolve $rows $rhs] $o]
+    lset g $vc $vc $gmvc
+    lset c $vc $vc $cvc
+    lset sourceg $vc [expr {$gmfeed * $track}]
+    return [dict create g $g c $c sourceg $sourceg sourcec $sourcec x $x output $o]
+}
+
+# Closed-loop supply-to-output gain at omega as a complex {re im}
+proc sizing::supply_gain {omega network} {
+    set matrices [matrices $network]
+    dict with matrices {}
+    set rows {}
+    foreach grow $g crow $c {
+        lappend rows [lmap gvalue $grow cvalue $crow {list $gvalue [expr {$omega * $cvalue}]}]
+    }
+    set rhs [lmap gvalue $sourceg cvalue $sourcec {list $gvalue [expr {$omega * $cvalue}]}]
+    lset rhs $x [cadd [lindex $rhs $x] [dict get $network inject]]
+    return [lindex [csolve $rows $rhs] $output]
+}
+
+# VOUT's deepest dip, {V s}, when a load of step A ramps up over edge s into
+# VOUT and then holds, by backward Euler on the network in steps steps an
+# edge, over three edges, with the supply quiet
+proc sizing::ramp_dip {network step edge steps} {
+    set matrices [matrices $network]
+    dict with matrices {}
+    set h [expr {double($edge) / $steps}]
+    set size [llength $g]
+
+    # The inverse of C / h + G, column by column
+    set rows {}
+    foreach grow $g crow $c {
+        lappend rows [lmap gvalue $grow cvalue $crow {list [expr {$cvalue / $h + $gvalue}] 0.0}]
+    }
+    set inverse [lrepeat $size [lrepeat $size 0.0]]
+    for {set column 0} {$column < $size} {incr column} {
+        set unit [lrepeat $size {0.0 0.0}]
+        lset unit $column {1.0 0.0}
+        set solution [csolve $rows $unit]
+        for {set row 0} {$row < $size} {incr row} {
+            lset inverse $row $column [lindex $solution $row 0]
+        }
+    }
+
+    set state [lrepeat $size 0.0]
+    set dip [list 0.0 0.0]
+    for {set index 1} {$index <= 3 * $steps} {incr index} {
+        set drive [lmap crow $c {
+            set sum 0.0
+            foreach cvalue $crow value $state {
+                set sum [expr {$sum + $cvalue * $value / $h}]
+            }
+            set sum
+        }]
+        lset drive $output [expr {[lindex $drive $output] - $step * min(1.0, $index / double($steps))}]
+        set state [lmap irow $inverse {
+            set sum 0.0
+            foreach ivalue $irow value $drive {
+                set sum [expr {$sum + $ivalue * $value}]
+            }
+            set sum
+        }]
+        if {[lindex $state $output] < -[lindex $dip 0]} {
+            set dip [list [expr {-[lindex $state $output]}] [expr {$index * $h}]]
+        }
+    }
+    return $dip
 }
 
 # Fraction of VIN's ripple by which the bias line PB falls short, from the
@@ -754,9 +823,11 @@ proc sizing::psrr_figures {sizes beta amplifier point corner} {
         psrr_corner     [expr {[dict get $network gmd] / [dict get $network cve] / (2.0 * $pi)}]]
 }
 
-# Undershoot for each edge at a corner, with the gate's swing between the
-# loads
-proc sizing::transient_figures {sizes figures} {
+# Undershoot at a corner: the paper's bound for an abrupt step, with the
+# gate's swing between the loads, and for each edge the dip of the
+# small-signal network at 0.1 mA under the load's ramp, its closed-loop
+# output impedance with the feed-forward of Cm1 and Cm2
+proc sizing::transient_figures {sizes figures network} {
     variable light
     variable heavy
     variable edges
@@ -768,12 +839,13 @@ proc sizing::transient_figures {sizes figures} {
     set slew [expr {[dict get $driver pull] * 2.0 * [dict get $driver i5]}]
     set bandwidth [dict get $figures light ugb]
     set cgate [expr {[dict get $figures heavy cgate] + $cd + $cm2}]
-    set dt [expr {1.0 / $bandwidth + $cgate * $swing / $slew}]
     set step [expr {$heavy - $light}]
     set undershoot [dict create slew $slew swing $swing \
         undershoot_step [undershoot_step $step $cout $bandwidth $cgate $swing $slew]]
     foreach edge $edges {
-        dict set undershoot undershoot_ramp $edge [undershoot_ramp $step $dt $cout $edge]
+        lassign [ramp_dip $network $step $edge 1000] dip at
+        dict set undershoot undershoot_ramp $edge $dip
+        dict set undershoot undershoot_at $edge $at
     }
     return $undershoot
 }
@@ -844,10 +916,11 @@ proc sizing::compute {sizes limits} {
         foreach current [list $light $heavy] name {light heavy} {
             set point [pass_point $scaled $corner $current]
             dict set results $name [loop_figures $scaled $b $amplifier $point]
+            dict set networks $name [network $scaled $b $amplifier $point $corner]
         }
         dict set results heavy [dict merge [dict get $results heavy] \
             [psrr_figures $scaled $b $amplifier $point $corner]]
-        set results [dict merge $results [transient_figures $scaled $results]]
+        set results [dict merge $results [transient_figures $scaled $results [dict get $networks light]]]
         set results [dict merge $results [current_figures $scaled $corner $longest [dict get $amplifier standing]]]
         dict set figures corner $corner $results
         if {$corner eq "tt"} {
@@ -861,7 +934,7 @@ proc sizing::compute {sizes limits} {
 
 # The figures at tt that are compared with the schematic, in sign-off's
 # units: PM (deg) and UGF (Hz) at 0.1 mA, dropout (mV), iq at 0.1 mA (uA)
-# and the PSRR at 1 MHz and 10 mA (dB)
+# the PSRR at 1 MHz and 10 mA (dB) and the undershoot for the 1 us edge (mV)
 proc sizing::at_tt {figures} {
     variable pi
     if {![dict exists $figures corner tt]} {
@@ -877,7 +950,8 @@ proc sizing::at_tt {figures} {
         ugf     [expr {[dict get $light ugb] / (2.0 * $pi)}] \
         dropout [expr {$dropout * 1000.0}] \
         iq      [expr {[dict get $figures corner tt iq] * 1e6}] \
-        psrr    [dict get $figures corner tt heavy psrr_db]]
+        psrr    [dict get $figures corner tt heavy psrr_db] \
+        undershoot [expr {[dict get $figures corner tt undershoot_ramp 1e-6] * 1e3}]]
 }
 
 # ==============================================================================
@@ -997,9 +1071,9 @@ proc sizing::report_binding {figures corners bounds} {
         "The nested-Miller topology of the paper is kept. The amplifier output as the pass gate" \
         "was set aside because a Miller capacitor at the gate lets the gate follow VOUT instead" \
         "of VIN, which costs both the margin and the rejection at 0.1 mA (design review, R15)." \
-        "Cm2 reaches PGATE through a cascode, so that the gate is not tied to VOUT (R17). Sections 3" \
-        "and 4 still count Cm2 at the gate, a first-order stand-in that the review's H2 leaves open" \
-        "until the load-step relation is written for the cascode. Section 5 solves the cascoded gate." \
+        "Cm2 reaches PGATE through a cascode, so that the gate is not tied to VOUT (R17). Section 3" \
+        "still counts Cm2 at the gate, a first-order stand-in. Sections 4 and 5 solve the cascoded" \
+        "gate." \
         "The margins are read on the three-pole estimate" \
         "of section 3 at every 0 dB and every -180 degree crossing, because the margin at the" \
         "first crossing can hide a resonance (R16)." ""
@@ -1102,21 +1176,28 @@ proc sizing::report_transient {figures corners bounds} {
         "The capacitor-less LDO paper (section 1.1) bounds the undershoot of an abrupt step by" \
         "dI / Cout (1 / BW + Cpar dVg / Isr). For an undershoot PGATE must fall, so Isr is the" \
         "most that Mn7 can sink, and Cpar holds every capacitance at PGATE: the pass gate, Cd and" \
-        "Cm2, counted at the gate as in section 3." \
-        "For an edge of t_edge, the output capacitor carries only the part of the ramp that the" \
-        "loop has not answered, dI dt^2 / (2 Cout t_edge), with dt = 1 / BW + Cpar dVg / Isr." \
+        "Cm2, counted at the gate. The loop answers a ramp of load long before that bound, so the" \
+        "ramps are taken from the closed-loop output impedance instead: the small-signal network of" \
+        "section 5 at 0.1 mA, with the load's ramp into VOUT and the supply quiet, marched by" \
+        "backward Euler in 1000 steps an edge over three edges. Cm1 and Cm2 feed VOUT's fall forward" \
+        "to A and through the cascode to PGATE, so the pass device answers within tens of ns, and the" \
+        "dip is deepest there, while the load has risen by only a few per cent of the step. The" \
+        "network keeps the pass device's small-signal figures at 0.1 mA, which holds for the 1 us" \
+        "edge. On the 100 ns edge the load at the dip is ten times larger and the pass device's" \
+        "gm with it, so the figure is a bound far above the bench's." \
         "The figures are given in the following table, against $undershootlimit mV for the 1 us edge (the 100 ns" \
-        "edge is a stretch row of 100 mV)." ""]
+        "edge is a stretch row of 100 mV on ldo_top)." ""]
     set rows {}
     foreach corner $corners {
         set f [dict get $figures corner $corner]
         set ramp [dict get $f undershoot_ramp]
+        set at [dict get $f undershoot_at]
         lappend rows [list $corner \
             [format %.0f [expr {[dict get $f slew] * 1e6}]] \
             [format %.2f [dict get $f swing]] \
             [format %.1f [dict get $f undershoot_step]] \
-            [format %.0f [expr {[dict get $ramp [lindex $edges 0]] * 1000}]] \
-            [format %.0f [expr {[dict get $ramp [lindex $edges 1]] * 1000}]] \
+            [format "%.0f at %.0f ns" [expr {[dict get $ramp [lindex $edges 0]] * 1000}] [expr {[dict get $at [lindex $edges 0]] * 1e9}]] \
+            [format "%.0f at %.0f ns" [expr {[dict get $ramp [lindex $edges 1]] * 1000}] [expr {[dict get $at [lindex $edges 1]] * 1e9}]] \
             [format %.0f [expr {$undershootlimit - [dict get $ramp [lindex $edges 0]] * 1000}]]]
     }
     lappend lines {*}[table {Corner "Isr (uA)" "dVg (V)" "Step (V)" "1 us (mV)" "100 ns (mV)" "Margin (mV)"} $rows]

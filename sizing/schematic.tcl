@@ -14,6 +14,7 @@ namespace eval compare {
         dropout {row dropout where tt                        unit mV}
         iq      {row iq      where {tt iload=0.0001 vdd=1.6} unit uA}
         psrr    {row psrr    where {tt vdd=1.95}              unit dB}
+        undershoot {row undershoot where {tt vdd=1.6}         unit mV}
     }
 
     # A ratio of hand over schematic from 0.7 to 1.4 catches a factor of 2
@@ -28,6 +29,7 @@ namespace eval compare {
         dropout {kind ratio      low 0.7 high 1.4}
         iq      {kind ratio      low 0.7 high 1.4}
         psrr    {kind difference low -6  high 6}
+        undershoot {kind ratio   low 0.7 high 1.4}
     }
 
     # Names and formats in the printed table
@@ -37,6 +39,7 @@ namespace eval compare {
         dropout {name "dropout at 10 mA (mV)" scale 1   format %.0f}
         iq      {name "iq at 0.1 mA (uA)"    scale 1    format %.1f}
         psrr    {name "PSRR at 1 MHz (dB)"   scale 1    format %.1f}
+        undershoot {name "undershoot, 1 us (mV)" scale 1 format %.1f}
     }
 }
 

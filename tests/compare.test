@@ -12,7 +12,7 @@ source [file join $root sizing compare.tcl]
 set comparecases [file join $root tests cases compare]
 
 # Schematic figures of good.csv, and hand figures that equal them
-set schematicbase {pm 69.0492 ugf 654336.0 dropout 185.952 iq 27.634903479 psrr -40.35942}
+set schematicbase {pm 69.0492 ugf 654336.0 dropout 185.952 iq 27.634903479 psrr -40.35942 undershoot 27.0479}
 
 # Figures outside their bounds when the hand differs from the schematic in
 # one figure: by a ratio, or for pm and psrr by a difference in degrees or dB
@@ -35,7 +35,7 @@ test compare-equal {hand equal to the schematic lies within every bound} -body {
     compare::outside [compare::judge $schematicbase $schematicbase]
 } -result {}
 
-foreach figure {ugf dropout iq} {
+foreach figure {ugf dropout iq undershoot} {
     test compare-$figure-low "a ratio of 0.701 for $figure lies within, 0.699 outside" -body {
         list [::suite::outside_with $figure 0.701] [::suite::outside_with $figure 0.699]
     } -result [list {} $figure]
@@ -83,9 +83,9 @@ test compare-ratio-sign {a ratio of the wrong sign lies outside} -body {
 } -result iq
 
 test compare-measure {the ratio is hand over schematic and the difference hand less schematic} -body {
-    set results [compare::judge {pm 60 ugf 2e5 dropout 100 iq 30 psrr -30} {pm 70 ugf 1e5 dropout 200 iq 30 psrr -35}]
+    set results [compare::judge {pm 60 ugf 2e5 dropout 100 iq 30 psrr -30 undershoot 40} {pm 70 ugf 1e5 dropout 200 iq 30 psrr -35 undershoot 20}]
     lmap result $results {list [dict get $result figure] [dict get $result kind] [dict get $result measure]}
-} -result {{pm difference -10.0} {ugf ratio 2.0} {dropout ratio 0.5} {iq ratio 1.0} {psrr difference 5.0}}
+} -result {{pm difference -10.0} {ugf ratio 2.0} {dropout ratio 0.5} {iq ratio 1.0} {psrr difference 5.0} {undershoot ratio 2.0}}
 
 test compare-zero {a schematic figure of zero gives no ratio and fails} -body {
     compare::judge $schematicbase [dict replace $schematicbase ugf 0.0]
@@ -98,7 +98,7 @@ test compare-no-hand {a hand figure that is missing or not a number fails} -body
 
 test compare-cells {the table shows kHz, a signed difference in its unit and both bounds} -body {
     lmap result [compare::judge $schematicbase $schematicbase] {compare::cells $result}
-} -result {{{PM at 0.1 mA (deg)} 69.0 69.0 {+0.0 deg} {-15 to +15 deg}} {{UGF at 0.1 mA (kHz)} 654 654 1.00 {0.70 to 1.40}} {{dropout at 10 mA (mV)} 186 186 1.00 {0.70 to 1.40}} {{iq at 0.1 mA (uA)} 27.6 27.6 1.00 {0.70 to 1.40}} {{PSRR at 1 MHz (dB)} -40.4 -40.4 {+0.0 dB} {-6 to +6 dB}}}
+} -result {{{PM at 0.1 mA (deg)} 69.0 69.0 {+0.0 deg} {-15 to +15 deg}} {{UGF at 0.1 mA (kHz)} 654 654 1.00 {0.70 to 1.40}} {{dropout at 10 mA (mV)} 186 186 1.00 {0.70 to 1.40}} {{iq at 0.1 mA (uA)} 27.6 27.6 1.00 {0.70 to 1.40}} {{PSRR at 1 MHz (dB)} -40.4 -40.4 {+0.0 dB} {-6 to +6 dB}} {{undershoot, 1 us (mV)} 27.0 27.0 1.00 {0.70 to 1.40}}}
 
 # ==============================================================================
 # Schematic figures
@@ -106,7 +106,7 @@ test compare-cells {the table shows kHz, a signed difference in its unit and bot
 
 test compare-read {the schematic figures at tt, 0.1 mA and 1.6 V, and the PSRR at 1.95 V, among other points} -body {
     compare::schematic [file join $comparecases good.csv]
-} -result {pm 69.0492 ugf 654336.0 dropout 185.952 iq 27.634903479 psrr -40.35942}
+} -result {pm 69.0492 ugf 654336.0 dropout 185.952 iq 27.634903479 psrr -40.35942 undershoot 27.0479}
 
 test compare-read-layout {a point on another netlist is not a schematic figure} -body {
     list [catch {compare::schematic [file join $comparecases layout.csv]} message] \
@@ -129,6 +129,7 @@ foreach {name pattern} {
     unit      {*is in 'MHz', not Hz}
     nopsrr    {*holds no schematic psrr at 'tt vdd=1.95'}
     psrrunit  {*psrr at 'tt vdd=1.95'*is in 'deg', not dB}
+    noundershoot {*holds no schematic undershoot at 'tt vdd=1.6'}
 } {
     test compare-read-$name "values file $name.csv fails" -body {
         compare::schematic [file join $comparecases $name.csv]
@@ -150,7 +151,7 @@ test compare-record {the record says it is generated and from which run, and rea
         [expr {[compare::schematic $path] eq $figures}]
 } -result {1 1}
 
-test compare-record-incomplete {figures without one of the five cannot be recorded} -body {
+test compare-record-incomplete {figures without one of the six cannot be recorded} -body {
     compare::record [dict remove $schematicbase ugf] [file join [::suite::fresh] schematic.csv] values.csv
 } -returnCodes error -match glob -result {*no schematic ugf*}
 
@@ -175,7 +176,7 @@ test compare-run {the table marks the figures outside and the record holds the r
     list [dict get $outcome outside] [llength [dict get $outcome lines]] \
         [llength [lsearch -all [dict get $outcome lines] *outside]] \
         [compare::schematic $path]
-} -result {ugf 6 1 {pm 69.0492 ugf 654336.0 dropout 185.952 iq 27.634903479 psrr -40.35942}}
+} -result {ugf 7 1 {pm 69.0492 ugf 654336.0 dropout 185.952 iq 27.634903479 psrr -40.35942 undershoot 27.0479}}
 
 # The command line on the project's own hand figures
 test compare-exit-far {half the schematic's iq and twice its UGF exit non-zero, naming both} -body {

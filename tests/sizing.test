@@ -49,20 +49,6 @@ test sizing-undershoot-step {10 mA into 50 pF for 55 ns: 11 V} -body {
 } -result 11.00
 
 # 10 mA x (50 ns)^2 / (2 x 50 pF x 1 us) = 0.25 V
-test sizing-undershoot-ramp {50 ns of response on a 1 us edge: 0.25 V} -body {
-    format %.4f [sizing::undershoot_ramp 1e-2 50e-9 50e-12 1e-6]
-} -result 0.2500
-
-test sizing-undershoot-ramp-sense {a longer edge gives a smaller undershoot, a longer response a larger one} -body {
-    list [expr {[sizing::undershoot_ramp 1e-2 50e-9 50e-12 1e-6] < [sizing::undershoot_ramp 1e-2 50e-9 50e-12 1e-7]}] \
-         [expr {[sizing::undershoot_ramp 1e-2 60e-9 50e-12 1e-6] > [sizing::undershoot_ramp 1e-2 50e-9 50e-12 1e-6]}]
-} -result {1 1}
-
-test sizing-undershoot-slow {a response slower than the edge: the capacitor carries the whole step less half the edge} -body {
-    format %.3f [sizing::undershoot_ramp 1e-2 2e-7 50e-12 1e-7]
-} -result 30.000
-
-# 0.5 x 50 uS / 1 pF = 25 Mrad/s
 test sizing-ugb {beta 0.5, gm1 50 uS, Cm1 1 pF: 25 Mrad/s} -body {
     sizing::ugb 0.5 50e-6 1e-12
 } -result 25000000.0
@@ -179,6 +165,29 @@ test sizing-psrr-enhancer {at tt the enhancer betters the 1 MHz figure, a quarte
     set swapped [sizing::psrr_db $omega $network -1.0]
     list [expr {$full < $quarter}] [expr {$quarter < $none}] [expr {$swapped > $none}]
 } -result {1 1 1}
+
+# Load ramps into the network, with the loop off unless a test turns it on
+proc ::suite::ramp_network {args} {
+    return [::suite::network gm1 0.0 gmp 0.0 gdsp 0.0 gload 1e-12 cm1 0.0 cm2 0.0 cout 50e-12 {*}$args]
+}
+
+test sizing-ramp-capacitor {a ramp of 10 uA over 1 us into 50 pF alone falls 100 mV by its end and on} -body {
+    set network [::suite::ramp_network]
+    lassign [sizing::ramp_dip $network 1e-5 1e-6 1000] dip at
+    list [format %.3f [expr {$dip - 2 * 1e-5 * 1e-6 / 50e-12}]] [format %.3g $at]
+} -result {0.100 3e-06}
+
+test sizing-ramp-conductance {with 1 mS at VOUT the dip settles at the step over it} -body {
+    lassign [sizing::ramp_dip [::suite::ramp_network gload 1e-3] 1e-5 1e-6 1000] dip at
+    format %.4f $dip
+} -result 0.0100
+
+test sizing-ramp-sense {a longer edge dips less where the loop answers, and a loop dips less than none} -body {
+    set network [::suite::ramp_network gload 1e-3]
+    set looped [::suite::ramp_network gload 1e-3 gm1 1e-4 g9 1e-6 gmp 1e-2]
+    list [expr {[lindex [sizing::ramp_dip $looped 1e-3 1e-6 1000] 0] < [lindex [sizing::ramp_dip $looped 1e-3 1e-7 1000] 0]}] \
+        [expr {[lindex [sizing::ramp_dip $looped 1e-5 1e-6 1000] 0] < [lindex [sizing::ramp_dip $network 1e-5 1e-6 1000] 0]}]
+} -result {1 1}
 
 # 8 uA of bias, 8 of tail, 5 of Mp8 and Mp9, 2 of Mn7d's bias, 0.2 of the
 # enhancer, 0.5 of the pull-up and 5 of the divider
@@ -305,8 +314,9 @@ test sizing-at-tt {the compared figures at tt in sign-off's units, from the figu
         [expr {abs([dict get $tt ugf] * 2 * acos(-1) - [dict get $light ugb]) < 1e-6}] \
         [expr {abs([dict get $tt dropout] - 1000 * [sizing::dropout 360.0 0.0 1e-2 [sizing::linear_table tt] [sizing::drive tt 0.15]]) < 1e-9}] \
         [expr {abs([dict get $tt iq] - 1e6 * [dict get $figures corner tt iq]) < 1e-9}] \
-        [expr {[dict get $tt psrr] == [dict get $figures corner tt heavy psrr_db]}]
-} -result {{pm ugf dropout iq psrr} 1 1 1 1 1}
+        [expr {[dict get $tt psrr] == [dict get $figures corner tt heavy psrr_db]}] \
+        [expr {[dict get $tt undershoot] == 1e3 * [dict get $figures corner tt undershoot_ramp 1e-6]}]
+} -result {{pm ugf dropout iq psrr undershoot} 1 1 1 1 1 1}
 
 test sizing-at-tt-nocorner {figures without tt cannot be compared} -body {
     sizing::at_tt {corner {ss {}}}
