@@ -120,9 +120,18 @@ proc plots::step_data {} {
     variable build
     set path [file join [run step loadstep tt_vdd_$vin] loadstep.dat]
     set columns [bench::columns $path "load-step file" time {v(vout) i(vload)} 100]
-    set rows [lmap time [dict get $columns time] vout [dict get $columns v(vout)] load [dict get $columns i(vload)] {
-        list [expr {$time * 1e6}] $vout [expr {$load * 1e3}]
-    }]
+
+    # A point is kept where VOUT has moved 0.2 mV or the load 0.2 mA since the
+    # last kept point, or 0.5 us has passed, so that the SVG stays small
+    set rows {}
+    set kept ""
+    foreach time [dict get $columns time] vout [dict get $columns v(vout)] load [dict get $columns i(vload)] {
+        if {$kept eq "" || abs($vout - [lindex $kept 1]) > 0.2e-3 || abs($load - [lindex $kept 2]) > 0.2e-3
+                || $time - [lindex $kept 0] > 0.5e-6} {
+            set kept [list $time $vout $load]
+            lappend rows [list [expr {$time * 1e6}] $vout [expr {$load * 1e3}]]
+        }
+    }
     return [table [file join $build step.txt] $rows]
 }
 
