@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 # Usage: tclsh doc/plots/plots.tcl   (make plots)
 # Runs the psrr, tian and loadstep benches on the schematic through signoff
-# sim into build/plots, and writes doc/plots/*.svg.
+# sim into build/plots, writes doc/plots/*.svg and prints their sizes in bytes.
 
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches bench.tcl]
 
@@ -206,7 +206,7 @@ proc plots::main {} {
         "set ytics nomirror" "set y2tics" "set xrange \[3:45\]" \
         "set key bottom right" \
         "plot '$step' using 1:2 with lines lw 2 title 'VOUT', '$step' using 1:3 axes x1y2 with lines dt 2 title 'load'"] \n] $commit]
-    return $drawn
+    return [dict map {name svg} $drawn {file size $svg}]
 }
 
 if {[bench::invoked]} {
