@@ -454,7 +454,7 @@ divider, and the faults found are listed in the following table.
        The ramp form is now the small-signal network of the PSRR relation at 0.1 mA
        with the load's ramp into VOUT, marched in time: 26, 38, 25 and 19 mV at tt, ss,
        ss_cold and ff for the 1 µs edge against 27.0, 35.3, 23.5 and 19.4 mV on the
-       loadstep bench at 1.6 V (run at commit LOADRUN), and make compare-sizing holds it
+       loadstep bench at 1.6 V (run at commit c0bac17), and make compare-sizing holds it
        at tt within 0.7 to 1.4 (0.97). For the 100 ns edge it gives 199 to 645 mV
        against 63 to 105 mV, because the load at the dip is ten times the light load.
        The abrupt-step relation against a measured slew current and its step-edge run

@@ -239,7 +239,7 @@ ff       1.6    19.4              13.4             64.7              56.1
 ff       1.95   18.6              12.7             63.0              53.8
 =======  =====  ================  ===============  ================  ===============
 
-The figures of this table come from the run at commit LOADRUN, whose other figures equal
+The figures of this table come from the run at commit c0bac17, whose other figures equal
 those of the run at 6aeb612.
 
 The dropout at 10 mA is 170 mV at tt, 173 mV at ss, 217 mV at ss_cold and 168 mV at ff.
