@@ -776,3 +776,104 @@ listed in the following table.
 
 The enhancing network's share and the budget of capacitance at PGATE are given in the
 LDO datasheet, section 3.
+
+11. Fresh review of the schematic before layout
+===============================================
+
+One fresh reviewer got only the requirements, the plan, the LDO's netlist, its cells'
+netlists, the sizes file and the sign-off corners' model headers, and worked concrete
+cases on the kit's models in ngspice with sign-off's start-up settings. The schematic was
+that of commit 6aeb612. The findings are listed in the following table with the run that
+covers each, or its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - F1
+     - Operating points land on false solutions of the xhigh_po divider (a divider node
+       at hundreds of volts): an ideal 10 mA sink at tt 1.8 V gave VOUT = -51.9 V, and a
+       .dc sweep of VIN from 1.95 V jumped into such states at tt, ss_cold and ff, which
+       would report 467 mV of dropout at ss_cold. 3 of 33 plain operating points failed
+       with nodesets on VOUT, VFB, VDROOP, A, X and PGATE.
+     - high
+     - Every bench of the project sets PGATE and A beside regulation (R24) and converges
+       without gmin stepping; the dropout bench sweeps VIN by a slow transient, not by
+       .dc. A check in each bench that VOUT, VSENSE and VDROOP lie within 0 to VIN is
+       not built.
+     - The runs of signoff run signoff/ldo.toml at 6aeb612 and c0bac17, where no bench
+       took gmin stepping and every figure is sane. The bench check stays open
+       (signoff/pending, fukumag:review:F1).
+   * - F2
+     - The loop broken at the pass gate, which opens the inner loop through Cm2, the
+       cascode and PGATE as well, has 35.5 to 38.3 deg of margin at 0.1 mA and 27.4 to
+       44.9 deg at 10 mA (ss_cold, 1.95 V: 27.4 deg at 94 MHz), where the Tian probe at
+       VSENSE reports 81.6 to 83.1 deg. A 1 mA kick at ss_cold, 1.95 V and 10 mA rings
+       PGATE at about 96 MHz. A copy with 10 kohm in series with Cm2 oscillated while the
+       probe at VSENSE still reported 83 deg. The bound on Cm2 of the plan, checked at
+       0.1 mA, gives 0.72 pF at tt and 10 mA against 2.06 pF.
+     - high
+     - Cascode and sink currents that follow the load (a replica of the pass current),
+       and PGATE as a pin of its own joined at the level above, so that a bench can break
+       the loop there. Neither is built; larger Cd or Cm2 trades the light-load margin
+       for the heavy one.
+     - Open (fukumag:review:F2): the margin at the gate at both loads and the kick at
+       10 mA as rows of the project's own.
+   * - F3
+     - The sink mirror under the cascode is in triode at every corner: VDS - VDSAT is
+       -127 mV at ss_cold to -278 mV at ss, with X at 0.12 to 0.23 V, and its ratio comes
+       out at 2.4 in place of 4 at tt, 1.6 V, 0.1 mA.
+     - medium
+     - The sink devices sized for VDSAT of 0.1 V or less (about ten times the W / L at
+       the same ratio). Not built.
+     - Open (fukumag:review:F3): VDS - VDSAT of every device in the dc bench.
+   * - F4
+     - The phase margin of 82.4 deg at tt and 0.1 mA gives no overshoot on a small VREF
+       step, so the pm_agree row's method cannot read it.
+     - medium
+     - A lower outer-loop margin (a smaller Cm1 or Ca), with the miller_quarter fault
+       checked again. Not built.
+     - Open, with the pmstep bench (ldo:spec:pm_agree).
+   * - F5
+     - At start-up VOUT follows VIN while the amplifier is off: 1.599 V and 1.949 V for
+       1 µs ramps at 0.1 mA, 1.29 to 1.39 V for 100 µs ramps, though every case settles
+       within 3 %.
+     - medium
+     - PGATE held at VIN until the bias is up, or a soft start of VREF. Not built.
+     - Open (fukumag:review:F5): a peak-VOUT figure of the startup bench with a limit of
+       the project's own.
+   * - F6
+     - VDROOP is 0.22 of VOUT, so the comparator acts only below 1.091 V, a droop of
+       109 mV, and with its 3-sigma offset of 15 mV the threshold spreads over about 16
+       to 206 mV, while the 1 µs steps dip 19 to 35 mV.
+     - medium
+     - The tap chosen from the row it serves (about 50 mV at VOUT), with an offset of
+       5 mV or less at the tap. Not built.
+     - Open with ldo_top (fukumag:review:F6).
+   * - F7
+     - The enhancer betters the rejection by 6.4 to 15.6 dB at every corner, both VIN ends
+       and both loads, at a cost of at most 1.1 dB at 20 to 40 MHz. The sizes file as
+       the reviewer got it still described the earlier enhancer, and the netlist's
+       comment gave its corner as 0.4 MHz where gm_D / (2 pi Cve) is about 0.9 MHz.
+     - low
+     - The sizes file gives the network's current, ratio and Cve, and the comment says
+       0.8 MHz at tt, the hand figure.
+     - The psrr row and the project's PSRR goal. Fixed.
+   * - F8
+     - With the pass width halved the dropout at ff is 301 mV, one past the limit, and
+       376 mV at ss_cold, where the pass_half fault is caught.
+     - low
+     - None needed.
+     - The pass_half fault. No change.
+
+The reviewer's runs agreed with the sign-off runs on the rows that it held: iq 44.6 to
+74.5 µA, VOUT error 0.11 to 0.33 %, 30 mismatch samples from -1.33 to +1.78 %, dropout by
+a slow ramp 179 to 230 mV, undershoot 20 to 37 mV and overshoot 14 to 28 mV for the 1 µs
+steps, the kick's decay at every corner, and the miller_quarter fault caught at 14 of 16
+points. It did not run extracted netlists, corner crossings, mismatch outside tt, the
+Fourier PSRR, ldo_top, noise, or any of its fixes.

@@ -61,15 +61,14 @@ Xcvc    VC VSS VSS ldo_cvc
 * PSRR-enhancing network
 * ==============================================================================
 
-* The paper's transistor E injects gm_E times the supply ripple into the
-* cascode's source X, which the cascode carries to PGATE, so that the pass
-* gate follows VIN by the part that the pass device's gds and the driver's
-* supply paths need (design review R23 and its sequel). E mirrors the diode
-* D, whose current the sink sets from NB, so E's current does not follow VIN.
-* Cve holds their gate VE to VSS above gm_D / (2 pi Cve), about 0.4 MHz at
-* tt: below, VE follows VIN and nothing is injected; above, the injection
-* leads VIN by the rest of the high-pass phase, which supplies the capacitive
-* part of the current that cancels the supply path.
+* E injects gm_E times the supply ripple into the cascode's source X, and the
+* cascode carries it to PGATE, so that the pass gate moves by the extra part
+* of the ripple that the pass device's gds and the bias line PB need (design
+* review, R23 and section 10). E mirrors the diode D, whose current the sink
+* sets from NB, so E's current does not follow VIN. Cve holds their gate VE
+* to VSS above gm_D / (2 pi Cve), about 0.8 MHz at tt. Below that corner VE
+* follows VIN and nothing is injected, and near it the injection leads the
+* ripple.
 .subckt ldo_psrr VIN VSS NB X
 Xenhance VE VIN X VIN ldo_enhancer
 Xsink    VE NB VSS VSS ldo_enh_sink
