@@ -120,12 +120,14 @@ proc fukumag::netlist::read_description {path cell} {
 # ==============================================================================
 
 # Writes the drawn cell's layout, its SPICE from writer and its description,
-# and returns what a primitive returns: cell, bounding box, pins and devices
+# and returns what a primitive returns: cell, bounding box, pins, their
+# labelled shapes in nm and devices
 proc fukumag::netlist::write {primitive cell type drawn {writer fukumag::netlist::subckt}} {
     set ports [dict get $drawn ports]
     set devices [dict get $drawn devices]
     fukumag::geom::write_views $cell [dict get $drawn shapes] [dict get $drawn labels] \
         [$writer $cell $ports $devices] [description $primitive $cell $type $ports $devices] \
         [fukumag::options::folder]
-    return [dict create cell $cell bbox [dict get $drawn outer] pins $ports devices $devices]
+    return [dict create cell $cell bbox [dict get $drawn outer] pins $ports \
+        labels [dict get $drawn labels] devices $devices]
 }

@@ -79,10 +79,22 @@ namespace eval fukumag::rules {
     dict set value m2.3b       280   ;# spacing to metal2 wider than 3 um
 
     # ==========================================================================
-    # Metal 3, metal 4 and the MiM capacitor
+    # Via2, metal 3, via3, metal 4 and the MiM capacitor
     # ==========================================================================
+    dict set value via2.1a     200   ;# via2 size
+    dict set value via2.4       40   ;# met2 enclosure of via2
+    dict set value via2.4a      85   ;# met2 enclosure of via2, one direction
+    dict set value m3.1        300   ;# metal3 width
     dict set value m3.2        300   ;# metal3 spacing
+    dict set value m3.4         65   ;# met3 enclosure of via2
+    dict set value m3.6     240000   ;# metal3 area, nm2
+    dict set value via3.1      200   ;# via3 size
+    dict set value via3.4       60   ;# met3 enclosure of via3
+    dict set value via3.5       90   ;# met3 enclosure of via3, one direction
+    dict set value m4.1        300   ;# metal4 width
     dict set value m4.2        300   ;# metal4 spacing
+    dict set value m4.3         65   ;# met4 enclosure of via3
+    dict set value m4.4a    240000   ;# metal4 area, nm2
     dict set value via3.c      320   ;# via3 with its metal enclosure, least width
     dict set value capm.1     1000   ;# MiM cap width
     dict set value capm.2a     840   ;# MiM cap spacing
@@ -100,6 +112,21 @@ namespace eval fukumag::rules {
     # width, uA per via1)
     dict set value em.metal   1000   ;# met1 and met2, uA per um of width
     dict set value em.via1     100   ;# uA per via1 cut
+    dict set value em.via2     100   ;# uA per via2 cut
+    dict set value em.via3     100   ;# uA per via3 cut
+
+    # ==========================================================================
+    # Wiring capacitance to the substrate over field, from Magic's extraction
+    # rules for sky130A (aF per um2 of area, aF per um of edge)
+    # ==========================================================================
+    dict set value cap.metal1.area    25.78
+    dict set value cap.metal1.fringe  40.57
+    dict set value cap.metal2.area    17.5
+    dict set value cap.metal2.fringe  37.76
+    dict set value cap.metal3.area    12.37
+    dict set value cap.metal3.fringe  40.99
+    dict set value cap.metal4.area     8.42
+    dict set value cap.metal4.fringe  36.68
 
     # ==========================================================================
     # Manufacturing grid
