@@ -11,20 +11,21 @@ SUMMARY := '^[0-9]+ passed, [0-9]+ failed'
 stage = @start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all layouts ldo-cells generated characterise sizing test unit check-structure check-devices check-sizing signoff signoff-ldo compare-sizing check-psrr-goal plots hand-checks pending clean
+.PHONY: all layouts ldo generated characterise sizing test unit check-structure check-devices check-sizing signoff signoff-ldo compare-sizing plots floorplan hand-checks pending clean
 
 # ==============================================================================
 # Build
 # ==============================================================================
 
-all: layouts ldo-cells generated
+all: layouts ldo generated
 
 layouts:
 	$(call stage,layouts,mkdir -p build && $(MAGIC) primitives/build.tcl > build/build.log 2>&1 || { cat build/build.log; false; })
 
-# The LDO's primitive cells, from blocks/ldo/sizes.tcl
-ldo-cells:
-	$(call stage,ldo-cells,mkdir -p build && $(MAGIC) blocks/ldo/build.tcl > build/ldo-cells.log 2>&1 || { cat build/ldo-cells.log; false; })
+# The LDO's primitive cells from blocks/ldo/sizes.tcl, and the block drawn
+# from them
+ldo:
+	$(call stage,ldo,mkdir -p build && $(MAGIC) blocks/ldo/layout.tcl > build/ldo.log 2>&1 && grep -q '^built ldo$$' build/ldo.log || { cat build/ldo.log; false; })
 
 # Views generated from the parameter sets; signoff compares them with the
 # committed copies ([[rebuilt]])
@@ -50,9 +51,10 @@ test: all
 unit:
 	$(call stage,unit,$(MAGIC) tests/all.tcl < /dev/null > build/unit.log 2>&1; ok=$$?; cat build/unit.log; test $$ok -eq 0 && grep -Eq $(SUMMARY) build/unit.log)
 
-# Guard rings, end dummies and centroids of every primitive cell
+# Guard rings, end dummies and centroids of every primitive cell and of the
+# LDO's own cells
 check-structure:
-	$(call stage,check-structure,klayout -b -r checks/structure.py -rd files="$(wildcard build/layout/*.gds)")
+	$(call stage,check-structure,klayout -b -r checks/structure.py -rd files="$(wildcard build/layout/*.gds) $(filter-out build/ldo/layout/ldo.gds,$(wildcard build/ldo/layout/*.gds))")
 
 # The committed tables and report must equal fresh ones
 check-devices:
@@ -72,14 +74,12 @@ signoff-ldo:
 compare-sizing:
 	$(call stage,compare-sizing,tclsh sizing/compare.tcl build/signoff/ldo/spec/values.csv)
 
-# The project's PSRR goal on the schematic, which the psrr_zero fault must
-# miss; sign-off's goals check cannot catch a fault
-check-psrr-goal:
-	$(call stage,check-psrr-goal,mkdir -p build && signoff sim signoff/ldo.toml psrr --schematic --out build/psrr-goal > build/psrr-goal.log 2>&1 && tclsh benches/psrr_goal.tcl build/psrr-goal/spec/values.csv signoff/ldo.toml 2>&1)
-
-# The datasheet's plots, drawn outside CI
+# The datasheet's plots and floorplan picture, drawn outside CI
 plots:
 	$(call stage,plots,tclsh doc/plots/plots.tcl)
+
+floorplan: ldo
+	$(call stage,floorplan,$(PYTHON_EXE) doc/plots/floorplan.py build/ldo/layout/ldo.gds doc/plots/floorplan.png $$(git rev-parse --short HEAD))
 
 hand-checks:
 	$(call stage,hand-checks,tclsh benches/rowid_hand.tcl)

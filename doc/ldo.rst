@@ -86,9 +86,9 @@ VDROOP   divider tap one segment above VFB, for the droop comparator
 
 ``blocks/ldo/ldo.spice`` wires the sub-blocks ``ldo_bias``, ``ldo_amp``,
 ``ldo_driver`` and ``ldo_psrr``, the pass device, the divider and the capacitors.
-Each device stands in a primitive cell written by ``blocks/ldo/build.tcl`` from the
-``cells`` list of ``blocks/ldo/sizes.tcl`` (``make ldo-cells``). Every cell keeps one
-``nf=1`` device a finger, end dummies included, so the layout can later match it. The
+Each device stands in a primitive cell written by ``blocks/ldo/layout.tcl`` from the
+``cells`` list of ``blocks/ldo/sizes.tcl`` (``make ldo``). Every cell keeps one
+``nf=1`` device a finger, end dummies included, as Magic extracts it from the layout. The
 cells are listed in the following table, with W per finger and L in µm.
 
 ===============  ========  ==========================  ================================

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * ldo.spice  capacitor-less LDO, wired from its primitive cells
 * ------------------------------------------------------------------------------
-* The cells are written by blocks/ldo/build.tcl from blocks/ldo/sizes.tcl into
+* The cells are written by blocks/ldo/layout.tcl from blocks/ldo/sizes.tcl into
 * build/ldo/spice/. Devices are sky130_fd_pr 1.8 V models.
 
 * ==============================================================================

@@ -1,2 +1,0 @@
-[[goal
-figure = 

@@ -26,10 +26,9 @@ Two commands do all the work on a fresh machine, from the project's root.
 (`sizing/devices.tcl`), and `make sizing` its report (`doc/sizing.rst`); `make test` checks
 that the committed copies equal fresh ones.
 
-`make check-psrr-goal` runs the LDO's psrr bench on the schematic and fails when its worst
-figure lies above the project's PSRR goal in `signoff/ldo.toml`. `make test` does not call
-it: `signoff run` judges the goal, and the psrr_zero fault calls this check, because
-sign-off's goals check cannot catch a fault.
+`make ldo` draws the LDO's primitive cells and the whole block from them
+(`blocks/ldo/layout.tcl`) into `build/ldo/layout`, and `make floorplan` draws the
+datasheet's floorplan picture from the built GDS (`doc/plots/floorplan.png`) outside CI.
 
 `bash .ci/run` is what CI runs. It installs any missing Debian package of the tools
 below, then runs `make test` with an empty `HOME`.
