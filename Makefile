@@ -11,7 +11,7 @@ SUMMARY := '^[0-9]+ passed, [0-9]+ failed'
 stage = @start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all layouts ldo-cells generated characterise sizing test unit check-structure check-devices check-sizing signoff signoff-ldo compare-sizing check-psrr-goal plots hand-checks pending clean
+.PHONY: all layouts ldo-cells generated characterise sizing test unit check-structure check-devices check-sizing signoff signoff-ldo compare-sizing check-psrr-goal slew check-slew plots hand-checks pending clean
 
 # ==============================================================================
 # Build
@@ -76,6 +76,15 @@ compare-sizing:
 # miss; sign-off's goals check cannot catch a fault
 check-psrr-goal:
 	$(call stage,check-psrr-goal,mkdir -p build && signoff sim signoff/ldo.toml psrr --schematic --out build/psrr-goal > build/psrr-goal.log 2>&1 && tclsh benches/psrr_goal.tcl build/psrr-goal/spec/values.csv signoff/ldo.toml 2>&1)
+
+# The driver's slew current and the step-edge run on the schematic at tt,
+# outside signoff; they rewrite sizing/slew.csv, which make sizing reads
+slew: all
+	$(call stage,slew,tclsh benches/slew.tcl -record sizing/slew.csv)
+
+# The abrupt-step relation of the hand sizing against the step-edge run
+check-slew:
+	$(call stage,check-slew,tclsh benches/slew.tcl -check sizing/slew.csv)
 
 # The datasheet's plots, drawn outside CI
 plots:

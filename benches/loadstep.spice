@@ -4,15 +4,16 @@
 * takes each level before its step and the extreme after it
 
 .param edge=1u
+.param rise=5u fall=35u stop=65u
 
 VIN   vin 0 {vdd}
 VREF  vref 0 0.24
 Xdut  vin 0 vref vout vout pgate vdroop ldo
 
-* Load of 0.1 mA, stepped to 10 mA at 5 us and back at 35 us, through a 0 V
-* source that reads its current
+* Load of 0.1 mA, stepped to 10 mA at rise (5 us) and back at fall (35 us),
+* through a 0 V source that reads its current
 VLOAD vout load 0
-ILOAD load 0 pwl(0 100u 5u 100u {5u+edge} 10m 35u 10m {35u+edge} 100u)
+ILOAD load 0 pwl(0 100u {rise} 100u {rise+edge} 10m {fall} 10m {fall+edge} 100u)
 
 * The kit's xhigh_po model has a false solution with hundreds of volts across
 * a divider segment, which Newton can reach from a cold start; the nodesets
@@ -21,7 +22,7 @@ ILOAD load 0 pwl(0 100u 5u 100u {5u+edge} 10m 35u 10m {35u+edge} 100u)
 
 * 30 us after each step, about 15 time constants of a loop closing at 500 kHz.
 * The step bound keeps 20 points on a 100 ns edge.
-.tran 5n 65u 0 {min(edge/20, 20n)}
+.tran 5n {stop} 0 {min(edge/20, 20n)}
 
 .control
 set num_threads=1

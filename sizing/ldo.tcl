@@ -33,9 +33,21 @@ namespace eval sizing {
 
     # Schematic figures at tt, written by sizing/compare.tcl -record
     variable schematic [file join $root sizing schematic.csv]
+
+    # The slew bench's figures at tt, written by benches/slew.tcl -record.
+    # Its 10 ns edge is the step-edge run, which the abrupt-step relation
+    # must meet within a factor of 2 either way.
+    variable slew [file join $root sizing slew.csv]
+    variable step_edge 1e-8
+    variable step_bound {0.5 2.0}
 }
 
 source [file join $sizing::root sizing schematic.tcl]
+# benches/slew.tcl sources this file for its check, and would run its own
+# main again if it were sourced back
+if {![namespace exists ::slew]} {
+    source [file join $sizing::root benches slew.tcl]
+}
 
 # ==============================================================================
 # Inputs
@@ -840,14 +852,42 @@ proc sizing::transient_figures {sizes figures network} {
     set bandwidth [dict get $figures light ugb]
     set cgate [expr {[dict get $figures heavy cgate] + $cd + $cm2}]
     set step [expr {$heavy - $light}]
-    set undershoot [dict create slew $slew swing $swing \
-        undershoot_step [undershoot_step $step $cout $bandwidth $cgate $swing $slew]]
+    set undershoot [dict create slew $slew swing $swing cpar $cgate bandwidth $bandwidth \
+        step $step cout $cout \
+        undershoot_loop [expr {$step / $cout / $bandwidth}] \
+        undershoot_half [undershoot_step $step $cout $bandwidth $cgate $swing [expr {$slew / 2.0}]] \
+        undershoot_step [undershoot_step $step $cout $bandwidth $cgate $swing $slew] \
+        undershoot_double [undershoot_step $step $cout $bandwidth $cgate $swing [expr {2.0 * $slew}]]]
     foreach edge $edges {
         lassign [ramp_dip $network $step $edge 1000] dip at
         dict set undershoot undershoot_ramp $edge $dip
         dict set undershoot undershoot_at $edge $at
     }
     return $undershoot
+}
+
+# The abrupt-step relation at a corner against the step-edge run of the
+# slew bench: the relation at the design's Isr and dVg, and at the run's peak
+# sink current and PGATE swing, each over the run's undershoot
+proc sizing::step_comparison {figures measured} {
+    variable step_edge
+    variable step_bound
+    if {![dict exists $measured $step_edge]} {
+        error "sizing: the slew record holds no run at the [format %g $step_edge] s edge"
+    }
+    set run [dict get $measured $step_edge]
+    set undershoot [expr {[dict get $run undershoot_mv] / 1e3}]
+    if {$undershoot <= 0.0} {
+        error "sizing: the step-edge run's undershoot is [dict get $run undershoot_mv] mV"
+    }
+    set relation [dict get $figures undershoot_step]
+    set relation_measured [undershoot_step [dict get $figures step] [dict get $figures cout] \
+        [dict get $figures bandwidth] [dict get $figures cpar] [dict get $run swing_v] [expr {[dict get $run sink_ua] / 1e6}]]
+    set ratio [expr {$relation / $undershoot}]
+    lassign $step_bound low high
+    return [dict create relation $relation relation_measured $relation_measured undershoot $undershoot \
+        ratio $ratio ratio_measured [expr {$relation_measured / $undershoot}] \
+        bound $step_bound inside [expr {$ratio >= $low && $ratio <= $high}]]
 }
 
 # Quiescent current at 0.1 mA, and the start-up device's current with the
@@ -1168,39 +1208,112 @@ proc sizing::report_stability {figures sizes corners bounds} {
     return $lines
 }
 
+# A paragraph as lines of at most 92 characters
+proc sizing::wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 92} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    if {$line ne ""} {
+        lappend lines $line
+    }
+    return $lines
+}
+
 # Section 4, the load transient
-proc sizing::report_transient {figures corners bounds} {
+proc sizing::report_transient {figures corners bounds measured} {
     variable edges
+    variable step_edge
     set undershootlimit [dict get $bounds undershoot]
     set lines [list "4. Load transient" "=================" "" \
         "The capacitor-less LDO paper (section 1.1) bounds the undershoot of an abrupt step by" \
         "dI / Cout (1 / BW + Cpar dVg / Isr). For an undershoot PGATE must fall, so Isr is the" \
-        "most that Mn7 can sink, and Cpar holds every capacitance at PGATE: the pass gate, Cd and" \
-        "Cm2, counted at the gate. The loop answers a ramp of load long before that bound, so the" \
-        "ramps are taken from the closed-loop output impedance instead: the small-signal network of" \
-        "section 5 at 0.1 mA, with the load's ramp into VOUT and the supply quiet, marched by" \
-        "backward Euler in 1000 steps an edge over three edges. Cm1 and Cm2 feed VOUT's fall forward" \
-        "to A and through the cascode to PGATE, so the pass device answers within tens of ns, and the" \
-        "dip is deepest there, while the load has risen by only a few per cent of the step. The" \
-        "network keeps the pass device's small-signal figures at 0.1 mA, which holds for the 1 us" \
-        "edge. On the 100 ns edge the load at the dip is ten times larger and the pass device's" \
-        "gm with it, so the figure is a bound far above the bench's." \
-        "The figures are given in the following table, against $undershootlimit mV for the 1 us edge (the 100 ns" \
-        "edge is a stretch row of 100 mV on ldo_top)." ""]
+        "most that Mn7 can sink, pull times the whole bias of Mn7d, and Cpar holds every" \
+        "capacitance at PGATE: the pass gate, Cd and Cm2, counted at the gate. BW is the outer" \
+        "loop's unity-gain frequency at 0.1 mA. The relation is given in the following table at the" \
+        "design's Isr, at half of it and at twice it. The loop term dI / (Cout BW) does not depend" \
+        "on Isr and alone exceeds VOUT, because Cout is the MiM capacitor on chip, so the relation" \
+        "does not describe this design." ""]
+    set rows {}
+    foreach corner $corners {
+        set f [dict get $figures corner $corner]
+        lappend rows [list $corner \
+            [format %.0f [expr {[dict get $f slew] * 1e6}]] \
+            [format %.2f [expr {[dict get $f cpar] * 1e12}]] \
+            [format %.2f [dict get $f swing]] \
+            [format %.1f [dict get $f undershoot_loop]] \
+            [format %.1f [dict get $f undershoot_half]] \
+            [format %.1f [dict get $f undershoot_step]] \
+            [format %.1f [dict get $f undershoot_double]]]
+    }
+    lappend lines {*}[table {Corner "Isr (uA)" "Cpar (pF)" "dVg (V)" "Loop term (V)" "Isr / 2 (V)" "Isr (V)" "2 Isr (V)"} $rows]
+
+    # Ramps
+    lappend lines \
+        "The loop answers a ramp of load long before that bound, so the ramps are taken from the" \
+        "closed-loop output impedance instead: the small-signal network of section 5 at 0.1 mA, with" \
+        "the load's ramp into VOUT and the supply quiet, marched by backward Euler in 1000 steps an" \
+        "edge over three edges. Cm1 and Cm2 feed VOUT's fall forward to A and through the cascode to" \
+        "PGATE, so the pass device answers within tens of ns, and the dip is deepest there, while" \
+        "the load has risen by only a few per cent of the step. The network keeps the pass device's" \
+        "small-signal figures at 0.1 mA, which holds for the 1 us edge. On the 100 ns edge the load" \
+        "at the dip is ten times larger and the pass device's gm with it, so the figure is a bound" \
+        "far above the bench's. The figures are given in the following table, against" \
+        "$undershootlimit mV for the 1 us edge (the 100 ns edge is a stretch row of 100 mV on ldo_top)." ""
     set rows {}
     foreach corner $corners {
         set f [dict get $figures corner $corner]
         set ramp [dict get $f undershoot_ramp]
         set at [dict get $f undershoot_at]
         lappend rows [list $corner \
-            [format %.0f [expr {[dict get $f slew] * 1e6}]] \
-            [format %.2f [dict get $f swing]] \
-            [format %.1f [dict get $f undershoot_step]] \
             [format "%.0f at %.0f ns" [expr {[dict get $ramp [lindex $edges 0]] * 1000}] [expr {[dict get $at [lindex $edges 0]] * 1e9}]] \
             [format "%.0f at %.0f ns" [expr {[dict get $ramp [lindex $edges 1]] * 1000}] [expr {[dict get $at [lindex $edges 1]] * 1e9}]] \
             [format %.0f [expr {$undershootlimit - [dict get $ramp [lindex $edges 0]] * 1000}]]]
     }
-    lappend lines {*}[table {Corner "Isr (uA)" "dVg (V)" "Step (V)" "1 us (mV)" "100 ns (mV)" "Margin (mV)"} $rows]
+    lappend lines {*}[table {Corner "1 us (mV)" "100 ns (mV)" "Margin (mV)"} $rows]
+
+    # Measured slew current
+    lappend lines {*}[wrap "The driver's current into PGATE is measured by the slew bench (benches/slew.tcl, run by make slew) on the schematic at tt and VIN 1.6 V, on the loadstep bench's circuit. It sums the drain currents of the source mirror's output fingers and of the cascode, whose drains are on PGATE, and saves the current of Mn7 beside them. The peak sink current and Mn7's peak are taken between the rising step and the falling one, the peak source current after the falling step, and each time and the dip's are counted from the start of the step. The 10 ns edge is the step-edge run, with a time step of 1 ns. The figures of the run at commit [dict get $measured commit], recorded in sizing/slew.csv, are given in the following table."] ""
+    set rows {}
+    foreach edge [lsort -real -decreasing [lsearch -all -inline -not -exact [dict keys $measured] commit]] {
+        set run [dict get $measured $edge]
+        lappend rows [list [format "%.0f ns" [expr {$edge * 1e9}]] \
+            [format %.1f [dict get $run sink_ua]] [format %.1f [dict get $run sink_ns]] \
+            [format %.1f [dict get $run pull_ua]] \
+            [format %.1f [dict get $run source_ua]] [format %.1f [dict get $run source_ns]] \
+            [format %.3f [dict get $run swing_v]] \
+            [format "%.1f at %.1f ns" [dict get $run undershoot_mv] [dict get $run undershoot_ns]] \
+            [format %.1f [dict get $run overshoot_mv]]]
+    }
+    lappend lines {*}[table {Edge "Sink (uA)" "At (ns)" "Mn7 (uA)" "Source (uA)" "At (ns)" "PGATE swing (V)" "Undershoot (mV)" "Overshoot (mV)"} $rows]
+
+    # Relation against the step-edge run
+    set f [dict get $figures corner tt]
+    set comparison [step_comparison $f $measured]
+    set step [dict get $measured $step_edge]
+    lassign [dict get $comparison bound] low high
+    set text [format "The design's Isr at tt is %.0f uA. On the 1 us and 100 ns edges the driver sinks at most %.1f and %.1f uA, so PGATE does not slew on the specified edges." \
+        [expr {[dict get $f slew] * 1e6}] [dict get $measured [lindex $edges 0] sink_ua] [dict get $measured [lindex $edges 1] sink_ua]]
+    append text [format " On the 10 ns edge it sinks %.1f uA, while Mn7 carries at most %.1f uA with its standing current, so most of the cascode's current is what Cm2 feeds from VOUT's fall through the cascode's source X into PGATE." \
+        [dict get $step sink_ua] [dict get $step pull_ua]]
+    append text [format " At the design's Isr and dVg the relation gives %.1f V, and at the run's peak sink current and PGATE swing %.1f V, against the run's undershoot of %.0f mV, a ratio of %.0f." \
+        [dict get $comparison relation] [dict get $comparison relation_measured] [expr {[dict get $comparison undershoot] * 1e3}] [dict get $comparison ratio]]
+    append text [format " The loop answers through the Miller feed-forward, and the dip falls %.1f ns after the start of the step, where 1 / BW is %.0f ns. The relation is therefore a bound and does not predict the undershoot of this design." \
+        [dict get $step undershoot_ns] [expr {1e9 / [dict get $f bandwidth]}]]
+    if {[dict get $comparison inside]} {
+        append text " The ratio lies within the bound of $low to $high of make check-slew."
+    } else {
+        append text " The ratio lies outside the bound of $low to $high, so make check-slew fails on this run, and the miss is listed in signoff/pending."
+    }
+    lappend lines {*}[wrap $text] ""
     return $lines
 }
 
@@ -1357,17 +1470,17 @@ proc sizing::report_schematic {figures schematic} {
     return $lines
 }
 
-proc sizing::report {figures limits sizes schematic} {
+proc sizing::report {figures limits sizes schematic measured} {
     set corners [dict keys [dict get $limits corners]]
     set bounds [bounds $limits]
     set lines [list \
-        ".. Generated by sizing/ldo.tcl from sizing/devices.tcl, blocks/ldo/sizes.tcl, signoff/ldo.limits.toml and sizing/schematic.csv; do not edit." \
+        ".. Generated by sizing/ldo.tcl from sizing/devices.tcl, blocks/ldo/sizes.tcl, signoff/ldo.limits.toml, sizing/schematic.csv and sizing/slew.csv; do not edit." \
         "" "============" "LDO sizing" "============" ""]
     lappend lines {*}[report_design $figures $sizes]
     lappend lines {*}[report_binding $figures $corners $bounds]
     lappend lines {*}[report_pass $figures $sizes $bounds]
     lappend lines {*}[report_stability $figures $sizes $corners $bounds]
-    lappend lines {*}[report_transient $figures $corners $bounds]
+    lappend lines {*}[report_transient $figures $corners $bounds $measured]
     lappend lines {*}[report_rejection $figures $corners $bounds]
     lappend lines {*}[report_pgb $figures $corners]
     lappend lines {*}[report_currents $figures $sizes $corners $bounds]
@@ -1406,9 +1519,11 @@ proc sizing::main {arguments} {
     set sizes [dict get $inputs sizes]
     set figures [compute $sizes $limits]
     variable schematic
+    variable slew
     set recorded [compare::schematic $schematic]
+    set measured [slew::recorded $slew]
     set channel [open $output.tmp w]
-    puts -nonewline $channel [join [report $figures $limits $sizes $recorded] \n]
+    puts -nonewline $channel [join [report $figures $limits $sizes $recorded $measured] \n]
     close $channel
     file rename -force $output.tmp $output
     return $figures

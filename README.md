@@ -26,6 +26,12 @@ Two commands do all the work on a fresh machine, from the project's root.
 (`sizing/devices.tcl`), and `make sizing` its report (`doc/sizing.rst`); `make test` checks
 that the committed copies equal fresh ones.
 
+`make slew` runs the slew bench (`benches/slew.tcl`) on the LDO's schematic at tt and VIN
+1.6 V, outside signoff, and rewrites `sizing/slew.csv` with the driver's current into PGATE
+on the load steps and the undershoot of a 10 ns step. `make check-slew` holds the sizing's
+abrupt-step relation to that run within a factor of 2 either way. It fails today and is
+listed in `signoff/pending`, so `make test` calls neither.
+
 `make check-psrr-goal` runs the LDO's psrr bench on the schematic and fails when its worst
 figure lies above the project's PSRR goal in `signoff/ldo.toml`. `make test` does not call
 it: `signoff run` judges the goal, and the psrr_zero fault calls this check, because
