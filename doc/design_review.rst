@@ -457,8 +457,19 @@ divider, and the faults found are listed in the following table.
        loadstep bench at 1.6 V (run at commit c0bac17), and make compare-sizing holds it
        at tt within 0.7 to 1.4 (0.97). For the 100 ns edge it gives 199 to 645 mV
        against 63 to 105 mV, because the load at the dip is ten times the light load.
-       The abrupt-step relation against a measured slew current and its step-edge run
-       are not built. Open in part.
+       The slew bench (benches/slew.tcl, make slew, run at commit a7e8254) measures
+       the driver's current into PGATE at tt and VIN 1.6 V. The driver sinks at most
+       3.0 µA on the 1 µs edge and 16.7 µA on the 100 ns edge, against the sizing's
+       Isr of 64 µA, so the slew term does not act on the specified edges. On a 10 ns
+       step-edge run it sinks 85.6 µA, most of it fed by Cm2 through the cascode,
+       since Mn7 carries at most 30.2 µA, and VOUT undershoots 214 mV, 6.5 ns after
+       the start of the step. The abrupt-step relation gives 52.3 V at the design's
+       Isr (56.7 V at half, 50.1 V at twice) and 51.1 V at the measured current. Its
+       loop term dI / (Cout BW) alone is 47.9 V, so no slew current brings it near
+       the run. It lies 244 times above the run, outside the factor of 2 of make
+       check-slew, which is listed as a miss. The relation stands only as a bound
+       that does not describe this design, and the ramp form sizes the edge rows.
+       Open in part until that miss is resolved.
    * - H3
      - An undershoot needs PGATE to fall, but the slew term uses the boosted pull-up,
        mirror × boost × i6 = 16 µA at tt and 10.7 µA at ss_cold. While PGATE falls, Mp9

@@ -283,8 +283,9 @@ tian        two .ac runs, Tian probe between VOUT and VSENSE,   pm_deg, gm_db, u
             500 points a decade                                 crossings
 psrr        .ac on VIN at 10 mA, VSENSE on VOUT                 psrr_1meg_db, psrr_100k_db,
                                                                 psrr_10meg_db
-loadstep    .tran of a load stepped from 0.1 to 10 mA at 5 µs and   undershoot_mv, overshoot_mv,
-            back at 35 µs, 1 µs edges (100 ns for the own rows)  undershoot_ns, overshoot_ns
+loadstep    .tran of a load stepped from 0.1 to 10 mA at 5 µs     undershoot_mv, overshoot_mv,
+            and back at 35 µs, 1 µs edges (100 ns for the own     undershoot_ns, overshoot_ns
+            rows)
 kick        .tran at 0.1 mA from the operating point, a 20 µA   decay_ratio, peaks,
             pulse of 15 ns from VOUT to ground                  ring_mhz, free_ratio
 startup     .tran with uic, VIN ramped from 0 V in {ramp}       startup_err_pct
@@ -328,6 +329,22 @@ VOUT moves further the wrong way than the right way is refused, as is a load tha
 steps. The hand sizing's ramp form (sizing report, section 4) is the second method: 26 mV
 at tt against 27.0 mV for the 1 µs edge.
 
+The slew bench, ``benches/slew.tcl``, is run by ``make slew`` outside signoff. It runs the
+loadstep bench's circuit on the schematic at tt and VIN 1.6 V with 1 µs, 100 ns and 10 ns
+edges, the last on a window of 35 µs with a time step of 1 ns, and saves the drain
+currents of the driver's source mirror and cascode, whose drains are on PGATE, and of the
+pull-down Mn7. Its measure takes the peak net current out of PGATE between the rising
+and the falling step, the peak into PGATE after the falling step, and PGATE's swing
+between the settled levels. It fails on a driver that never drives PGATE the expected way,
+on a PGATE that has not settled, and on a missing or garbled column. It names the devices
+from the cells' descriptions and so runs on the schematic only. In the run at commit
+a7e8254 the driver sinks at most 3.0, 16.7 and 85.6 µA on the 1 µs, 100 ns and 10 ns
+edges, against the sizing's slew current of 64 µA, and VOUT undershoots 27.0, 85.5 and
+214 mV. The 10 ns step is the step-edge run of the paper's abrupt-step relation, which
+gives 52.3 V for it (sizing report, section 4). The bench reads ngspice's own time points,
+so its 85.5 mV for the 100 ns edge lies 2.1 mV deeper than the loadstep bench's 83.4 mV,
+which reads VOUT on a 5 ns grid.
+
 The start-up bench ramps VIN from 0 V in 1 µs and in 100 µs with every node at 0 V, at
 both loads, and reads VOUT over the last 10 µs of a run that lasts the ramp and 60 µs
 more.
@@ -356,8 +373,8 @@ from the wrdata of the psrr, tian and loadstep benches on the schematic, run thr
 =============
 
 The layout is not built, so no row is signed off. The pmstep and psrrcheck benches are not
-built. The bench of the driver's slew current and the paper's abrupt-step relation against
-it are not built (H2). The hand sizing's ramp form holds the 1 µs edge and lies three to
+built. The paper's abrupt-step relation lies 244 times above the undershoot of the 10 ns
+step-edge run, outside the factor of 2 that ``make check-slew`` allows (H2). The hand sizing's ramp form holds the 1 µs edge and lies three to
 six times above the bench for the 100 ns edge. The hand PSRR relation meets the schematic within 3.1 dB at tt and 1.95 V, where it
 is compared, and lies 6.7 dB above it at 1.6 V. It leaves out the amplifier's own supply
 coupling and the junctions, and it does not hold the sensitivity to PGATE's capacitance to

@@ -1300,7 +1300,7 @@ proc sizing::report_transient {figures corners bounds measured} {
     set comparison [step_comparison $f $measured]
     set step [dict get $measured $step_edge]
     lassign [dict get $comparison bound] low high
-    set text [format "The design's Isr at tt is %.0f uA. On the 1 us and 100 ns edges the driver sinks at most %.1f and %.1f uA, so PGATE does not slew on the specified edges." \
+    set text [format "The design's Isr at tt is %.0f uA. On the 1 us and 100 ns edges the driver sinks at most %.1f and %.1f uA, far from its slew limit." \
         [expr {[dict get $f slew] * 1e6}] [dict get $measured [lindex $edges 0] sink_ua] [dict get $measured [lindex $edges 1] sink_ua]]
     append text [format " On the 10 ns edge it sinks %.1f uA, while Mn7 carries at most %.1f uA with its standing current, so most of the cascode's current is what Cm2 feeds from VOUT's fall through the cascode's source X into PGATE." \
         [dict get $step sink_ua] [dict get $step pull_ua]]
