@@ -11,7 +11,7 @@ SUMMARY := '^[0-9]+ passed, [0-9]+ failed'
 stage = @start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all layouts ldo generated characterise sizing test unit check-structure check-devices check-sizing signoff signoff-ldo compare-sizing plots floorplan hand-checks pending clean
+.PHONY: all layouts ldo generated characterise sizing test unit check-structure check-devices check-sizing signoff signoff-ldo compare-sizing slew check-slew plots floorplan hand-checks pending clean
 
 # ==============================================================================
 # Build
@@ -73,6 +73,15 @@ signoff-ldo:
 # The hand sizing against the schematic's figures at tt of that run
 compare-sizing:
 	$(call stage,compare-sizing,tclsh sizing/compare.tcl build/signoff/ldo/spec/values.csv)
+
+# The driver's slew current and the step-edge run on the schematic at tt,
+# outside signoff; they rewrite sizing/slew.csv, which make sizing reads
+slew: all
+	$(call stage,slew,tclsh benches/slew.tcl -record sizing/slew.csv)
+
+# The abrupt-step relation of the hand sizing against the step-edge run
+check-slew:
+	$(call stage,check-slew,tclsh benches/slew.tcl -check sizing/slew.csv)
 
 # The datasheet's plots and floorplan picture, drawn outside CI
 plots:

@@ -30,6 +30,12 @@ that the committed copies equal fresh ones.
 (`blocks/ldo/layout.tcl`) into `build/ldo/layout`, and `make floorplan` draws the
 datasheet's floorplan picture from the built GDS (`doc/plots/floorplan.png`) outside CI.
 
+`make slew` runs the slew bench (`benches/slew.tcl`) on the LDO's schematic at tt and VIN
+1.6 V, outside signoff, and rewrites `sizing/slew.csv` with the driver's current into PGATE
+on the load steps and the undershoot of a 10 ns step. `make check-slew` holds the sizing's
+abrupt-step relation to that run within a factor of 2 either way. It fails today and is
+listed in `signoff/pending`, so `make test` calls neither.
+
 `bash .ci/run` is what CI runs. It installs any missing Debian package of the tools
 below, then runs `make test` with an empty `HOME`.
 
