@@ -43,8 +43,8 @@ proc floorplan_test::relabel {cells cell port label} {
     return $cells
 }
 
-proc floorplan_test::plan {cells} {
-    return [::floorplan_test::floorplan::plan $cells]
+proc floorplan_test::plan {cells {load 10e-3}} {
+    return [::floorplan_test::floorplan::plan $cells $load]
 }
 
 # ==============================================================================

@@ -67,7 +67,6 @@ namespace eval floorplan {
     variable ringspace  700   ;# ring's inner box beyond its cells
     variable ringwidth  410
     variable capreach  1000   ;# a capacitor's via stacks beyond its cell
-    variable load      10e-3  ;# current of the VIN, VOUT and VSS straps, A
 }
 
 # ==============================================================================
@@ -219,9 +218,9 @@ proc floorplan::spines {} {
     return $x
 }
 
-# Whole plan: placements, shapes, ports, inner labels and the figures that
-# the datasheet gives
-proc floorplan::plan {cells} {
+# Whole plan for the block's load current in A: placements, shapes, ports,
+# inner labels, each net's wires and the figures that the datasheet gives
+proc floorplan::plan {cells load} {
     variable column
     variable ring
     variable pass
@@ -233,7 +232,6 @@ proc floorplan::plan {cells} {
     variable pitch
     variable nets
     variable pins
-    variable load
     variable shield
     variable ringwidth
 
@@ -299,9 +297,6 @@ proc floorplan::plan {cells} {
             }
             dict lappend taps $net $y
             dict lappend wires $net [lindex $shapes end]
-            if {$layer eq "metal2"} {
-                dict lappend wires $net [list metal2 $x1 $y1 $x2 $y2]
-            }
         }
     }
 
@@ -328,7 +323,7 @@ proc floorplan::plan {cells} {
         [expr {$gatex + 160}] [expr {$gatey + $half}]]
     lappend shapes {*}[fukumag::geom::via1 $gatex $gatey] $gateline
     dict lappend taps PGATE $gatey
-    dict lappend wires PGATE $gateline [list metal1 $gx1 $gy1 $gx2 $gy2]
+    dict lappend wires PGATE $gateline
 
     set bodyy [expr {($ry1 + $ry2) / 2}]
     set bodyx [expr {$rx1 + 300}]
@@ -472,9 +467,9 @@ proc floorplan::plan {cells} {
 }
 
 # Hand figure of a net's capacitance to the substrate in F: the area and
-# fringe of its wires, as Magic's extraction rules give them for metal over
-# field. Overlaps of a line with its spine count twice, and the cells' own
-# wires other than the tracks are left out.
+# fringe of its routed lines and spine, as Magic's extraction rules give them
+# for metal over field. Overlaps of a line with its spine count twice, and
+# the cells' own wires are left out.
 proc floorplan::wirecap {wires net} {
     if {![dict exists $wires $net]} {
         error "floorplan: no wires of net $net"

@@ -27,7 +27,9 @@ set status [catch {
     set ring [fukumag::guardring $floorplan::ring -type ptap -box [floorplan::ringbox $cells] -width 0.41 -net VSS]
     dict set cells $floorplan::ring [dict create bbox [dict get $ring bbox] labels [dict get $ring labels]]
 
-    set plan [floorplan::plan $cells]
+    # The block's load current is the one that the pass device is strapped for
+    set passoptions [lindex $::sizes::cells [expr {[lsearch -exact $::sizes::cells ldo_pass] + 1}]]
+    set plan [floorplan::plan $cells [expr {[dict get $passoptions -current] * 1e-3}]]
 
     # Top cell
     ::magic::snap internal
