@@ -66,13 +66,14 @@ check-sizing:
 signoff:
 	$(call stage,signoff,signoff run signoff/primitives.toml)
 
-# The LDO's schematic against its rows, until it has a layout
+# The LDO's extracted layout against its rows at every corner, and its faults
 signoff-ldo:
 	$(call stage,signoff-ldo,signoff run signoff/ldo.toml)
 
-# The hand sizing against the schematic's figures at tt of that run
+# The hand sizing against the extracted layout's figures at tt of that run,
+# and against the schematic's figures recorded in sizing/schematic.csv
 compare-sizing:
-	$(call stage,compare-sizing,tclsh sizing/compare.tcl build/signoff/ldo/spec/values.csv)
+	$(call stage,compare-sizing,tclsh sizing/compare.tcl -netlist layout build/signoff/ldo/spec/values.csv && tclsh sizing/compare.tcl sizing/schematic.csv)
 
 # The driver's slew current and the step-edge run on the schematic at tt,
 # outside signoff; they rewrite sizing/slew.csv, which make sizing reads

@@ -5,9 +5,11 @@ Capacitor-less LDO
 The LDO regulates VOUT to 1.2 V from a VIN of 1.6 to 1.95 V for loads of 0.1 to 10 mA,
 with 49.5 pF of MiM capacitance on chip and no external capacitor. It follows the paper
 *Design of a high-performance low-dropout linear regulator without an off-chip
-capacitor* (sections 1.1 and 1.2). Only its schematic is built so far. Every figure on
-this page comes from the run of ``signoff run signoff/ldo.toml`` on the schematic at
-commit 6aeb612 (2026-12-24), except where a section names another run.
+capacitor* (sections 1.1 and 1.2). The block is laid out whole from the project's
+primitive cells (section 4), and ``signoff run signoff/ldo.toml`` judges its extracted
+layout. The figures of section 3 come from the run on the schematic at commit 6aeb612
+(2026-12-24), and those of section 4 from the run on the layout at commit 8d9f648,
+except where a section names another run.
 
 1. Design
 =========
@@ -130,8 +132,8 @@ ldo_cout         mimcap    15 × 16 units of 10 × 10    output capacitor
 The rows held to the schematic are given in the following table, each with its worst
 figure over the corners of the specification (tt; ss 125 °C; ss -40 °C; ff -40 °C) and
 the points of the row. The gain margin, droop gap, start-up and loop-break rows are the
-project's own (``signoff/ldo.toml``). Each row's item on the layout stays open in
-``signoff/pending`` until the layout exists.
+project's own (``signoff/ldo.toml``). Since the layout was built, signoff judges the
+extracted layout only, and its figures are given in section 4.
 
 ============  =====================  =============================  ==========================
 Row           Limit                  Worst on the schematic         Where
@@ -195,7 +197,7 @@ bench through ``signoff sim signoff/ldo.toml psrr --schematic`` on this schemati
 the network's pfet left out of ``ldo.spice`` and with the psrr_zero fault's cell (E with
 one finger). Both are copies outside the product. Without the network the row holds at
 -26.5 dB, so the project holds the figure that the whole design reaches, -38 dB at every
-corner and both VIN ends, as a goal of ``signoff/ldo.toml``. The earlier network, a pfet
+corner and both VIN ends, as a goal of ``signoff/ldo.toml``, now judged on the layout. The earlier network, a pfet
 from VIN into PGATE with its gate on NB, gave 10 to 16 dB more at 100 kHz and 1.95 V
 (-56.6 to -66.9 dB) and 3.5 to 12 dB less at 1 MHz.
 
@@ -251,22 +253,165 @@ gain-margin figures of a copy with Cm2 of 6.18 pF behind the cascode and no Ca (
 the product) show what Ca prevents: its kick grows (decay 1.38 at ss_cold, 1.6 V, kept as
 a case of ``tests/kick.test``).
 
-The planted faults of this block and their outcome in the same run are listed below.
+The planted faults of this block were caught on the schematic in the same run: pass_half
+by the dropout row (294 to 366 mV), miller_quarter by the pm row (25.7 to 41.8 deg) and
+psrr_zero by the project's PSRR goal (-28.4 dB at ss, 1.6 V). Their outcome on the layout
+is given in section 4.
+
+4. Layout
+=========
+
+``blocks/ldo/layout.tcl`` draws every cell of ``blocks/ldo/sizes.tcl`` and places and
+routes the block in Magic (``make ldo``). The placement and the routing come from
+``blocks/ldo/floorplan.tcl``, a plan in plain Tcl that ``tests/floorplan.test`` checks
+without drawing. The cells stand in one column, from the driver and its capacitors at the
+foot, through the bias generator, the amplifier and its compensation capacitors, to the
+divider at the top. Each compensation capacitor stands beside the cells of its node. The
+pfet pair and its mirror load stand inside a ptap ring of their own, about 150 µm from the
+pass device, and the divider stands beside them. Every port of a cell is carried on met2
+to a vertical met1 spine of its net in a channel beside the column. The pass device stands
+beside the foot of the channel, with its gate line 3 µm long from the PGATE spine, and
+the output capacitor lies below both.
+
+.. figure:: plots/floorplan.png
+
+   Floorplan of the LDO, drawn by ``make floorplan`` from the built GDS. The column of
+   cells and the channel are at the top, the pass device at the right of the channel's
+   foot, and the output capacitor below.
+
+The block measures 1.164e5 µm² in its bounding box, most of it the output capacitor's
+183 × 174 µm and the empty area beside the column. The pins are labelled ports on metal,
+and the inner nets carry labels on their spines, so the benches' nodesets find VFB and A
+on the extracted netlist.
+
+===========  ======  ==========================================================
+Pin          Layer   Place
+===========  ======  ==========================================================
+VIN          met3    over the top 12 µm of the pass device's source strap
+VSS          met3    strap beside the output capacitor, joined to its bottom
+                     plate and guard ring
+VREF         met1    top of its spine
+VOUT         met4    the VOUT strap where it leaves the pass device's drain
+VSENSE       met2    pad 1.5 µm beside the VOUT pin, on its own line to the divider
+PGATE        met2    the gate line to the pass device
+VDROOP       met1    top of its spine
+===========  ======  ==========================================================
+
+The straps that carry the load current are listed in the following table. They are held
+to 1 mA per µm of width, the project's figure for met1 and met2 in the absence of one in
+the kit's documentation, and its vias to 100 µA a cut. 10 mA therefore needs 10 µm and
+100 cuts. The cut counts are Magic's, counted in the GDS by KLayout.
+
+======  ========================================  ===========  ==========================
+Net     Strap                                     Width (µm)   Cuts
+======  ========================================  ===========  ==========================
+VIN     pass source strap (met2), pin pad (met3)  10.0         644 via2 under the pin pad
+VOUT    pass drain strap (met2), met3 and met4    10.0         2323 via2 and 2323 via3
+        over it, met4 down to the capacitor
+VSS     met3 strap beside the output capacitor    11.25        its bottom plate is met3
+======  ========================================  ===========  ==========================
+
+VSENSE is a line of its own from beside the VOUT pin to the divider, joined to VOUT only
+at the level above. Wire resistance is not extracted (signoff's parasitics are "c"). A
+scratch rc extraction of the block gave 103,002 resistors, some of about 1e15 Ω across
+the MiM plates, which the benches cannot run in CI's time. By hand, the source strap
+drops at most 0.26 Ω × 10 mA = 2.6 mV (met2 at 0.125 Ω a square, 41 µm of 10 µm strap
+fed from one end, its current spread along it), against 83 mV of margin in the dropout
+row.
+
+PGATE's extracted wiring capacitance to VSS is 6.88 fF, against the 0.1 pF that the PSRR
+relation budgets (the project's row pgate_cap). The hand figure of its routed lines and
+spine over the substrate, from Magic's area and fringe values, is 8.32 fF. The extracted
+figure is 0.83 times the hand figure (row pgate_cap_hand, 0.5 to 2). Its wiring to VIN
+is 57.6 fF and to VOUT 19.7 fF.
+
+The rows on the extracted layout are given in the following table, with the worst figure
+over the four corners and the points of each row. Every row is met.
+
+============  =====================  ==================  ==================================
+Row           Limit                  Worst on layout     Where
+============  =====================  ==================  ==================================
+pm            45 deg or more         80.3 deg            ff, 10 mA, 1.95 V
+gain_margin   10 dB or more          16.5 dB             ff, 0.1 mA, 1.95 V
+psrr          -25 dB or less         -27.2 dB            ss, 1.6 V
+vout          within ±3 %            +0.33 %             ss, 0.1 mA, 1.95 V
+vout_mc       within ±3 %            +1.85 %             tt, 60 samples
+dropout       300 mV or less         217 mV              ss_cold
+iq            100 µA or less         74.5 µA             ss, 1.95 V
+undershoot    250 mV or less         38.1 mV             ss, 1.6 V
+overshoot     250 mV or less         30.2 mV             ss, 1.6 V
+droop_gap     13 mV or more          24.4 mV             ss_cold, 10 mA, 1.6 V
+startup       within ±3 %            +0.32 %             ss, 0.1 mA, 1 µs
+kick          0.5 or less            0.34                ff, 1.95 V
+pm_loopbreak  within ±2 deg          +0.005 deg          tt, 0.1 mA, 1.8 V
+pgate_cap     100 fF or less         6.88 fF             one extraction
+============  =====================  ==================  ==================================
+
+The PSRR at 1 MHz is given in the following table for each corner and VIN. The layout
+loses 4.4 to 11.4 dB against the schematic, and misses the project's goal of -38 dB at
+every point and the stretch row of -40 dB.
+
+=======  =====  =================  ===============
+Corner   VIN    Schematic (dB)     Layout (dB)
+=======  =====  =================  ===============
+tt       1.6    -44.0              -31.3
+tt       1.95   -40.4              -35.3
+ss       1.6    -38.6              -27.2
+ss       1.95   -46.1              -32.4
+ss_cold  1.6    -40.5              -28.6
+ss_cold  1.95   -41.0              -35.3
+ff       1.6    -41.5              -33.0
+ff       1.95   -38.2              -35.9
+=======  =====  =================  ===============
+
+The loss lies on the bias lines. In the deck of the first extraction at ss and 1.6 V
+(-21.7 dB), copies with wiring capacitors removed (scratch runs outside the product) gave
+-35.0 dB without any wiring capacitor, -33.8 dB without those on PB and NB alone, and
+-21.7 to -22.2 dB without those on VOUT, PGATE, VIN or the driver's inner nets. PB biases
+the tail, the driver's bias pfet and the cascode's feed from VIN, so it must follow VIN at
+1 MHz, and NB must stay on VSS. 21 fF between the two spines, which ran side by side, and
+21 fF from PB to the substrate let PB fall behind VIN by 0.03 rad, and the driver's bias
+current carried the error into PGATE four times over. The channel now runs each bias line
+beside its own rail, and PB's spine lies on an nwell of VIN inside an ntap ring, which
+took the worst figure from -21.7 to -25.3 dB and then to -27.2 dB. The remaining 5.9 fF
+between PB and NB lies mostly inside the bias mirror, whose PB and NB tracks are
+neighbours. In the same scratch deck, 3 pF from PB to VIN with 3 pF from NB to VSS gave
+-36.2 dB, and 10 pF from PB to VIN alone -39.4 dB, while 3 pF from PB to VIN left the
+schematic at -38.5 dB. Such bypass capacitors change the schematic and are left to the
+next design step.
+
+The load steps on the layout are given in the following table.
+
+=======  =====  ================  ===============  ================  ===============
+Corner   VIN    Under, 1 µs (mV)  Over, 1 µs (mV)  Under, 100 ns     Over, 100 ns
+=======  =====  ================  ===============  ================  ===============
+tt       1.6    30.8              21.4             93.1              81.5
+tt       1.95   30.1              20.6             91.3              78.2
+ss       1.6    38.1              30.2             119.9             108.2
+ss       1.95   37.7              29.4             117.0             103.8
+ss_cold  1.6    26.7              19.1             81.0              76.5
+ss_cold  1.95   25.9              18.2             78.6              72.1
+ff       1.6    23.4              15.5             74.8              63.4
+ff       1.95   22.6              14.8             73.3              60.8
+=======  =====  ================  ===============  ================  ===============
+
+The planted faults and their outcome on the layout are listed below. Each fault's patch is
+applied to a copy, the block is rebuilt with ``make ldo``, and the named check is run.
 
 ==============  =======================================  ===============================
 Fault           Patch                                    Caught by
 ==============  =======================================  ===============================
 pass_half       one row of 9 fingers, 180 µm             dropout: 294 to 366 mV
-miller_quarter  Cm1 drawn with 3 of its 13 units         pm: 25.7 to 41.8 deg
-psrr_zero       E drawn with one finger of its four      PSRR goal: -28.4 dB (ss, 1.6 V)
+miller_quarter  Cm1 drawn with 3 of its 13 units         pm: 19.7 to 38.5 deg
+psrr_zero       E drawn with one finger of its four      psrr: -23.1 dB (ss, 1.6 V)
+divider_open    the divider's VFB tap left unrouted      lvs: VFB holds no divider end
 ==============  =======================================  ===============================
 
-Sign-off's goals check cannot catch a fault, so psrr_zero is caught by the project's own
-check of the same goal, ``make check-psrr-goal``, which runs the psrr bench through
-``signoff sim`` and fails when the worst figure on the schematic lies above the goal
-(``benches/psrr_goal.tcl``).
+``make check-structure`` runs the structure check on the LDO's own cells beside the
+primitives' sets. The 19 MOS cells pass it, and the ten cells without a MOS row (the
+capacitors, resistors and the amplifier's ring) hold nothing for it to check.
 
-4. Benches
+5. Benches
 ==========
 
 The benches are plain ngspice decks in ``benches/``. signoff supplies the models, the
@@ -349,7 +494,7 @@ The start-up bench ramps VIN from 0 V in 1 µs and in 100 µs with every node at
 both loads, and reads VOUT over the last 10 µs of a run that lasts the ramp and 60 µs
 more.
 
-5. Plots
+6. Plots
 ========
 
 The plots are drawn by ``make plots`` (``doc/plots/plots.tcl``, outside CI) with gnuplot
@@ -369,11 +514,12 @@ from the wrdata of the psrr, tian and loadstep benches on the schematic, run thr
    VOUT and the load on the step of 0.1 to 10 mA and back with 1 µs edges, at tt and
    VIN 1.6 V.
 
-6. Open items
+7. Open items
 =============
 
-The layout is not built, so no row is signed off. The pmstep and psrrcheck benches are not
-built. The paper's abrupt-step relation lies 244 times above the undershoot of the 10 ns
+The pmstep and psrrcheck benches are not built, so their rows stay open and the block is
+not signed off. The layout misses the project's PSRR goal (section 4). The
+wire resistance of the layout is not extracted. The paper's abrupt-step relation lies 244 times above the undershoot of the 10 ns
 step-edge run, outside the factor of 2 that ``make check-slew`` allows (H2). The hand sizing's ramp form holds the 1 µs edge and lies three to
 six times above the bench for the 100 ns edge. The hand PSRR relation meets the schematic within 3.1 dB at tt and 1.95 V, where it
 is compared, and lies 6.7 dB above it at 1.6 V. It leaves out the amplifier's own supply

@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
-# compare.tcl  hand sizing against the schematic at tt
+# compare.tcl  hand sizing against the simulated block at tt
 # ------------------------------------------------------------------------------
-# Usage: tclsh sizing/compare.tcl [-record FILE] [VALUES_CSV]
-#   (default build/signoff/ldo/spec/values.csv)
+# Usage: tclsh sizing/compare.tcl [-netlist schematic|layout] [-record FILE] [VALUES_CSV]
+#   (default schematic, build/signoff/ldo/spec/values.csv)
 
 source [file join [file dirname [file normalize [info script]]] ldo.tcl]
 
@@ -16,7 +16,7 @@ namespace eval compare {
 
 proc compare::arguments {arguments} {
     variable values
-    set settings [dict create values $values record ""]
+    set settings [dict create values $values record "" netlist schematic]
     set files {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set argument [lindex $arguments $index]
@@ -25,6 +25,12 @@ proc compare::arguments {arguments} {
                 error "compare: -record needs a file"
             }
             dict set settings record [lindex $arguments [incr index]]
+        } elseif {$argument eq "-netlist"} {
+            set netlist [lindex $arguments [incr index]]
+            if {$netlist ni {schematic layout}} {
+                error "compare: -netlist '$netlist' is neither schematic nor layout"
+            }
+            dict set settings netlist $netlist
         } elseif {[string index $argument 0] eq "-"} {
             error "compare: unknown option $argument"
         } else {
@@ -44,13 +50,17 @@ proc compare::arguments {arguments} {
 # hand figures
 proc compare::run {settings hand} {
     set values [dict get $settings values]
-    set schematic [schematic $values]
+    set netlist [dict get $settings netlist]
+    set schematic [schematic $values $netlist]
     if {[dict get $settings record] ne ""} {
+        if {$netlist ne "schematic"} {
+            error "compare: -record keeps schematic figures only"
+        }
         record $schematic [dict get $settings record] $values
     }
     set results [judge $hand $schematic]
     set format "%-22s  %9s  %9s  %-16s  %s"
-    set lines [list [format $format Figure Hand Schematic "Ratio or diff." Bound]]
+    set lines [list [format $format Figure Hand [string totitle $netlist] "Ratio or diff." Bound]]
     foreach result $results {
         set line [format $format {*}[cells $result]]
         if {![dict get $result inside]} {
@@ -68,10 +78,11 @@ proc compare::main {arguments} {
     set outcome [run $settings $hand]
     puts [join [dict get $outcome lines] \n]
     set outside [dict get $outcome outside]
+    set netlist [dict get $settings netlist]
     if {[llength $outside]} {
-        error "compare: hand and schematic disagree at tt for [join $outside {, }]"
+        error "compare: hand and $netlist disagree at tt for [join $outside {, }]"
     }
-    puts "compare: hand and schematic agree at tt within every bound"
+    puts "compare: hand and $netlist agree at tt within every bound"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "compare.tcl"} {

@@ -47,9 +47,9 @@ namespace eval compare {
 # Schematic figures
 # ==============================================================================
 
-# The schematic figure of each point, which must appear exactly once, in
-# its unit and as a number
-proc compare::schematic {path} {
+# The figure of each point on the given netlist (schematic or layout), which
+# must appear exactly once, in its unit and as a number
+proc compare::schematic {path {netlist schematic}} {
     variable points
     set records [bench::values $path]
     set figures [dict create]
@@ -57,12 +57,12 @@ proc compare::schematic {path} {
         dict with point {}
         set found [lsearch -all -inline -exact -index 0 $records $row]
         set found [lsearch -all -inline -exact -index 1 $found $where]
-        set found [lsearch -all -inline -exact -index 4 $found schematic]
+        set found [lsearch -all -inline -exact -index 4 $found $netlist]
         if {[llength $found] == 0} {
-            error "compare: $path holds no schematic $row at '$where'"
+            error "compare: $path holds no $netlist $row at '$where'"
         }
         if {[llength $found] > 1} {
-            error "compare: $path holds the schematic $row at '$where' [llength $found] times"
+            error "compare: $path holds the $netlist $row at '$where' [llength $found] times"
         }
         lassign [lindex $found 0] -> -> value written
         if {$written ne $unit} {

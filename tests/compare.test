@@ -108,6 +108,18 @@ test compare-read {the schematic figures at tt, 0.1 mA and 1.6 V, and the PSRR a
     compare::schematic [file join $comparecases good.csv]
 } -result {pm 69.0492 ugf 654336.0 dropout 185.952 iq 27.634903479 psrr -40.35942 undershoot 27.0479}
 
+test compare-read-extracted {the layout's figures are read where the netlist is named, and not the schematic's beside them} -body {
+    list [compare::schematic [file join $comparecases extracted.csv] layout] \
+        [catch {compare::schematic [file join $comparecases extracted.csv]} message] \
+        [string match "*holds no schematic ugf*" $message]
+} -result {{pm 81.6151 ugf 626000.0 dropout 169.551 iq 66.044207198 psrr -35.26976 undershoot 30.8342} 1 1}
+
+test compare-record-layout {the layout's figures are not recorded as the schematic's} -body {
+    set path [file join [::suite::fresh] schematic.csv]
+    list [catch {compare::run [dict create values [file join $comparecases extracted.csv] record $path netlist layout] \
+        $schematicbase} message] $message [file exists $path]
+} -result {1 {compare: -record keeps schematic figures only} 0}
+
 test compare-read-layout {a point on another netlist is not a schematic figure} -body {
     list [catch {compare::schematic [file join $comparecases layout.csv]} message] \
         [string match "*layout.csv holds no schematic iq at 'tt iload=0.0001 vdd=1.6'" $message] \
@@ -155,14 +167,17 @@ test compare-record-incomplete {figures without one of the six cannot be recorde
     compare::record [dict remove $schematicbase ugf] [file join [::suite::fresh] schematic.csv] values.csv
 } -returnCodes error -match glob -result {*no schematic ugf*}
 
-test compare-arguments {the default file, a given file and -record} -body {
-    list [compare::arguments {}] [compare::arguments {-record out.csv in.csv}]
-} -result {{values build/signoff/ldo/spec/values.csv record {}} {values in.csv record out.csv}}
+test compare-arguments {the default file, a given file, -record and -netlist} -body {
+    list [compare::arguments {}] [compare::arguments {-record out.csv in.csv}] \
+        [compare::arguments {-netlist layout in.csv}]
+} -result {{values build/signoff/ldo/spec/values.csv record {} netlist schematic} {values in.csv record out.csv netlist schematic} {values in.csv record {} netlist layout}}
 
 foreach {name arguments pattern} {
     record-alone  {-record}          {*-record needs a file}
     unknown       {-quiet in.csv}    {*unknown option -quiet}
     two           {a.csv b.csv}      {*one values file at most, not 2}
+    netlist-other {-netlist pex a.csv} {*-netlist 'pex' is neither schematic nor layout}
+    netlist-alone {-netlist}         {*-netlist '' is neither schematic nor layout}
 } {
     test compare-arguments-$name "arguments '$arguments' fail" -body {
         compare::arguments $arguments
@@ -172,7 +187,7 @@ foreach {name arguments pattern} {
 test compare-run {the table marks the figures outside and the record holds the run's figures} -body {
     set path [file join [::suite::fresh] schematic.csv]
     set hand [dict replace $schematicbase ugf [expr {2 * [dict get $schematicbase ugf]}]]
-    set outcome [compare::run [dict create values [file join $comparecases good.csv] record $path] $hand]
+    set outcome [compare::run [dict create values [file join $comparecases good.csv] record $path netlist schematic] $hand]
     list [dict get $outcome outside] [llength [dict get $outcome lines]] \
         [llength [lsearch -all [dict get $outcome lines] *outside]] \
         [compare::schematic $path]
