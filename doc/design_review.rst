@@ -783,7 +783,9 @@ listed in the following table.
      - medium
      - The fault names the project's own check of the same goal as its command (make
        check-psrr-goal, which fails and prints "psrr goal missed").
-     - The psrr_zero fault: -28.4 dB against the goal of -38 dB. Caught.
+     - The psrr_zero fault: -28.4 dB against the goal of -38 dB. Caught. Since the layout
+       was built, the fault fails the psrr row itself (-23.1 dB at ss, 1.6 V), and the
+       project's check was removed.
 
 The enhancing network's share and the budget of capacitance at PGATE are given in the
 LDO datasheet, section 3.

@@ -518,10 +518,16 @@ from the wrdata of the psrr, tian and loadstep benches on the schematic, run thr
 =============
 
 The pmstep and psrrcheck benches are not built, so their rows stay open and the block is
-not signed off. The layout misses the project's PSRR goal (section 4). The
-wire resistance of the layout is not extracted. The paper's abrupt-step relation lies 244 times above the undershoot of the 10 ns
-step-edge run, outside the factor of 2 that ``make check-slew`` allows (H2). The hand sizing's ramp form holds the 1 µs edge and lies three to
-six times above the bench for the 100 ns edge. The hand PSRR relation meets the schematic within 3.1 dB at tt and 1.95 V, where it
-is compared, and lies 6.7 dB above it at 1.6 V. It leaves out the amplifier's own supply
-coupling and the junctions, and it does not hold the sensitivity to PGATE's capacitance to
-VSS.
+not signed off. The layout misses the project's PSRR goal and the stretch rows of PSRR
+and of the 100 ns load step (section 4). The wire resistance of the layout is not
+extracted.
+
+The hand sizing meets the extracted layout at tt within every bound of
+``make compare-sizing``: its PSRR lies 2.0 dB below the layout's -35.3 dB at 1.95 V and
+its undershoot is 0.85 times the layout's 30.8 mV. It meets the schematic within 3.1 dB
+in PSRR at tt and 1.95 V, where it is compared, and lies 6.7 dB above it at 1.6 V. It
+leaves out the amplifier's own supply coupling and the junctions, and it does not hold
+the sensitivity to PGATE's capacitance to VSS. Its ramp form holds the 1 µs edge and
+lies three to six times above the bench for the 100 ns edge. The paper's abrupt-step
+relation lies 244 times above the undershoot of the 10 ns step-edge run, outside the
+factor of 2 that ``make check-slew`` allows (H2).

@@ -20,7 +20,7 @@ Two commands do all the work on a fresh machine, from the project's root.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist into `build/` |
-| `make test` | builds, runs the tcltest suites and the structure check, then `signoff run` on every configuration, the comparison of the LDO's hand sizing with its schematic (`sizing/compare.tcl`) and the hand checks, and prints `signoff/pending` |
+| `make test` | builds, runs the tcltest suites and the structure check, then `signoff run` on every configuration, the comparison of the LDO's hand sizing with its extracted layout and its schematic (`sizing/compare.tcl`) and the hand checks, and prints `signoff/pending` |
 
 `make characterise` rebuilds the device tables of the LDO's hand sizing
 (`sizing/devices.tcl`), and `make sizing` its report (`doc/sizing.rst`); `make test` checks
@@ -69,9 +69,10 @@ sign-off. Guard rings are signed off as drawn around a device row, because signo
 LVS judges only cells that hold a device. The primitives' run ends in `SIGNOFF OPEN`
 today: the finger arrays' on-resistance rows are out of reach and their gate-resistance
 rows wait on the extraction, as `signoff/pending` says. The LDO's run
-(`signoff/ldo.toml`) ends in `SIGNOFF OPEN` too: the LDO has a schematic and no layout
-yet, so signoff holds the schematic to each row (items `ROW/schematic`) while every
-row's item on the layout is listed as pending (doc/ldo.rst).
+(`signoff/ldo.toml`) ends in `SIGNOFF OPEN` too. Its layout passes drc, lvs and pex and
+every row that has a bench, but the rows of the comparator, of ldo_top and of the two
+cross-check benches are not built, and the layout misses the project's PSRR goal
+(doc/ldo.rst, section 7).
 
 ## 3. Using the library
 
@@ -116,7 +117,7 @@ The folders are listed below.
 | `.ci/` | the CI script |
 | `signoff/` | sign-off configurations, the locked limits (copies) and the pending list |
 | `sizing/` | the device characterisation deck, its generated tables and the LDO's hand sizing |
-| `blocks/` | the blocks: the LDO's sizes and cells (`blocks/ldo/sizes.tcl`), their build script and the hand-written schematic (`blocks/ldo/ldo.spice`) |
+| `blocks/` | the blocks: the LDO's sizes and cells (`blocks/ldo/sizes.tcl`), its floorplan and layout script (`blocks/ldo/floorplan.tcl`, `blocks/ldo/layout.tcl`) and the hand-written schematic (`blocks/ldo/ldo.spice`) |
 | `checks/` | the structure check of guard rings, end dummies and centroids |
 | `tests/` | tcltest suites, `cases/` (the test inputs written here) and `faults/` (the planted faults) |
 | `doc/` | datasheets, the generated sizing report and the design review record |
