@@ -436,7 +436,7 @@ divider, and the faults found are listed in the following table.
        sizing, which scales the table's current by the overdrive at the dropout point
        (266 mV at 320 µm, as the sweep gave) and sizes the pass at 360 µm for 244 mV
        with the penalty. The schematic gives 215 mV at ss_cold and the comparison at tt
-       holds (doc/sizing.rst, section 10).
+       holds (sizing report, section 10).
    * - H2
      - The ramp relation takes its response time as 1/BW with BW = β·gm1/Cm1, the outer
        loop's unity-gain frequency (8.75 Mrad/s at tt), and predicts 1553 mV at tt and

@@ -8,7 +8,7 @@ with 49.5 pF of MiM capacitance on chip and no external capacitor. It follows th
 capacitor* (sections 1.1 and 1.2). The block is laid out whole from the project's
 primitive cells (section 4), and ``signoff run signoff/ldo.toml`` judges its extracted
 layout. The figures of section 3 come from the run on the schematic at commit 6aeb612
-(2026-12-24), and those of section 4 from the run on the layout at commit 8d9f648,
+(2026-12-24), and those of section 4 from the run on the layout at commit @COMMIT@,
 except where a section names another run.
 
 1. Design
@@ -265,10 +265,10 @@ is given in section 4.
 routes the block in Magic (``make ldo``). The placement and the routing come from
 ``blocks/ldo/floorplan.tcl``, a plan in plain Tcl that ``tests/floorplan.test`` checks
 without drawing. The cells stand in one column, from the driver and its capacitors at the
-foot, through the bias generator, the amplifier and its compensation capacitors, to the
-divider at the top. Each compensation capacitor stands beside the cells of its node. The
-pfet pair and its mirror load stand inside a ptap ring of their own, about 150 µm from the
-pass device, and the divider stands beside them. Every port of a cell is carried on met2
+foot, through the bias generator and the divider, to the amplifier and its compensation
+capacitors at the top. Each compensation capacitor stands beside the cells of its node.
+The pfet pair and its mirror load stand inside a ptap ring of their own, 198 µm from the
+pass device, and the divider stands below the amplifier's tail, 11 µm from the ring. Every port of a cell is carried on met2
 to a vertical met1 spine of its net in a channel beside the column. The pass device stands
 beside the foot of the channel, with its gate line 3 µm long from the PGATE spine, and
 the output capacitor lies below both.
@@ -331,11 +331,11 @@ over the four corners and the points of each row. Every row is met.
 ============  =====================  ==================  ==================================
 Row           Limit                  Worst on layout     Where
 ============  =====================  ==================  ==================================
-pm            45 deg or more         80.3 deg            ff, 10 mA, 1.95 V
+pm            45 deg or more         80.4 deg            ff, 10 mA, 1.95 V
 gain_margin   10 dB or more          16.5 dB             ff, 0.1 mA, 1.95 V
-psrr          -25 dB or less         -27.2 dB            ss, 1.6 V
+psrr          -25 dB or less         -27.3 dB            ss, 1.6 V
 vout          within ±3 %            +0.33 %             ss, 0.1 mA, 1.95 V
-vout_mc       within ±3 %            +1.85 %             tt, 60 samples
+vout_mc       within ±3 %            +2.00 %             tt, 60 samples
 dropout       300 mV or less         217 mV              ss_cold
 iq            100 µA or less         74.5 µA             ss, 1.95 V
 undershoot    250 mV or less         38.1 mV             ss, 1.6 V
@@ -348,20 +348,20 @@ pgate_cap     100 fF or less         6.88 fF             one extraction
 ============  =====================  ==================  ==================================
 
 The PSRR at 1 MHz is given in the following table for each corner and VIN. The layout
-loses 4.4 to 11.4 dB against the schematic, and misses the project's goal of -38 dB at
+loses 2.0 to 13.6 dB against the schematic, and misses the project's goal of -38 dB at
 every point and the stretch row of -40 dB.
 
 =======  =====  =================  ===============
 Corner   VIN    Schematic (dB)     Layout (dB)
 =======  =====  =================  ===============
-tt       1.6    -44.0              -31.3
-tt       1.95   -40.4              -35.3
-ss       1.6    -38.6              -27.2
-ss       1.95   -46.1              -32.4
-ss_cold  1.6    -40.5              -28.6
-ss_cold  1.95   -41.0              -35.3
-ff       1.6    -41.5              -33.0
-ff       1.95   -38.2              -35.9
+tt       1.6    -44.0              -31.4
+tt       1.95   -40.4              -35.5
+ss       1.6    -38.6              -27.3
+ss       1.95   -46.1              -32.5
+ss_cold  1.6    -40.5              -28.7
+ss_cold  1.95   -41.0              -35.5
+ff       1.6    -41.5              -33.2
+ff       1.95   -38.2              -36.2
 =======  =====  =================  ===============
 
 The loss lies on the bias lines. In the deck of the first extraction at ss and 1.6 V
@@ -373,7 +373,8 @@ the tail, the driver's bias pfet and the cascode's feed from VIN, so it must fol
 21 fF from PB to the substrate let PB fall behind VIN by 0.03 rad, and the driver's bias
 current carried the error into PGATE four times over. The channel now runs each bias line
 beside its own rail, and PB's spine lies on an nwell of VIN inside an ntap ring, which
-took the worst figure from -21.7 to -25.3 dB and then to -27.2 dB. The remaining 5.9 fF
+took the worst figure from -21.7 to -25.3 dB and then to -27.2 dB (-27.3 dB with the
+divider beside the amplifier). The remaining 5.9 fF
 between PB and NB lies mostly inside the bias mirror, whose PB and NB tracks are
 neighbours. In the same scratch deck, 3 pF from PB to VIN with 3 pF from NB to VSS gave
 -36.2 dB, and 10 pF from PB to VIN alone -39.4 dB, while 3 pF from PB to VIN left the
@@ -385,14 +386,14 @@ The load steps on the layout are given in the following table.
 =======  =====  ================  ===============  ================  ===============
 Corner   VIN    Under, 1 µs (mV)  Over, 1 µs (mV)  Under, 100 ns     Over, 100 ns
 =======  =====  ================  ===============  ================  ===============
-tt       1.6    30.8              21.4             93.1              81.5
-tt       1.95   30.1              20.6             91.3              78.2
+tt       1.6    30.8              21.5             93.1              81.5
+tt       1.95   30.1              20.7             91.3              78.2
 ss       1.6    38.1              30.2             119.9             108.2
 ss       1.95   37.7              29.4             117.0             103.8
 ss_cold  1.6    26.7              19.1             81.0              76.5
 ss_cold  1.95   25.9              18.2             78.6              72.1
 ff       1.6    23.4              15.5             74.8              63.4
-ff       1.95   22.6              14.8             73.3              60.8
+ff       1.95   22.6              14.8             73.3              60.9
 =======  =====  ================  ===============  ================  ===============
 
 The planted faults and their outcome on the layout are listed below. Each fault's patch is
@@ -402,8 +403,8 @@ applied to a copy, the block is rebuilt with ``make ldo``, and the named check i
 Fault           Patch                                    Caught by
 ==============  =======================================  ===============================
 pass_half       one row of 9 fingers, 180 µm             dropout: 294 to 366 mV
-miller_quarter  Cm1 drawn with 3 of its 13 units         pm: 19.7 to 38.5 deg
-psrr_zero       E drawn with one finger of its four      psrr: -23.1 dB (ss, 1.6 V)
+miller_quarter  Cm1 drawn with 3 of its 13 units         pm: 19.8 to 38.6 deg
+psrr_zero       E drawn with one finger of its four      psrr: -23.2 dB (ss, 1.6 V)
 divider_open    the divider's VFB tap left unrouted      lvs: VFB holds no divider end
 ==============  =======================================  ===============================
 
@@ -523,7 +524,7 @@ and of the 100 ns load step (section 4). The wire resistance of the layout is no
 extracted.
 
 The hand sizing meets the extracted layout at tt within every bound of
-``make compare-sizing``: its PSRR lies 2.0 dB below the layout's -35.3 dB at 1.95 V and
+``make compare-sizing``: its PSRR lies 1.8 dB below the layout's -35.5 dB at 1.95 V and
 its undershoot is 0.85 times the layout's 30.8 mV. It meets the schematic within 3.1 dB
 in PSRR at tt and 1.95 V, where it is compared, and lies 6.7 dB above it at 1.6 V. It
 leaves out the amplifier's own supply coupling and the junctions, and it does not hold

@@ -99,6 +99,37 @@ test floorplan-apart {no two cells come closer than the nwell spacing} -body {
     set problems
 } -result {}
 
+# The divider stands next to the amplifier's ring and the ring far from the
+# pass device, as boxes of the placed cells
+proc floorplan_test::placed {cells plan instance} {
+    set placement [lsearch -inline -index 0 [dict get $plan placements] $instance]
+    lassign $placement - cell dx dy
+    lassign [dict get $cells $cell bbox] x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc floorplan_test::apart {one two} {
+    lassign $one ax1 ay1 ax2 ay2
+    lassign $two bx1 by1 bx2 by2
+    set dx [expr {max(0, max($bx1 - $ax2, $ax1 - $bx2))}]
+    set dy [expr {max(0, max($by1 - $ay2, $ay1 - $by2))}]
+    return [expr {hypot($dx, $dy) / 1000.0}]
+}
+
+test floorplan-near {the divider within 15 um of the ring, the ring over 150 um from the pass device} -body {
+    set cells [floorplan_test::cells]
+    set plan [floorplan_test::plan $cells]
+    set ring [floorplan_test::placed $cells $plan xring]
+    list [expr {[floorplan_test::apart [floorplan_test::placed $cells $plan xdivider] $ring] < 15}] \
+        [expr {[floorplan_test::apart [floorplan_test::placed $cells $plan xpass] $ring] > 150}]
+} -result {1 1}
+
+test floorplan-apart-orders {the distance of two boxes is the same in either order} -body {
+    list [floorplan_test::apart {0 0 1000 1000} {4000 5000 6000 7000}] \
+        [floorplan_test::apart {4000 5000 6000 7000} {0 0 1000 1000}] \
+        [floorplan_test::apart {0 0 1000 1000} {500 500 3000 3000}]
+} -result {5.0 5.0 0.0}
+
 # Hand figures: 10 mA at 1 mA/um is 10 um of strap and 100 cuts at 100 uA
 test floorplan-straps {straps and via fields carry 10 mA} -body {
     set figures [dict get [floorplan_test::plan [floorplan_test::cells]] figures]

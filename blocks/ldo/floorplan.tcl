@@ -7,7 +7,8 @@
 
 namespace eval floorplan {
     # Column from the bottom up: instance, cell and the net of each port.
-    # The amplifier's pair and load stand inside their own ring.
+    # The amplifier's pair and load stand inside their own ring, with the
+    # divider just below its tail.
     variable column {
         xcd      ldo_cd          {TOP PGATE BOT VIN SUB VSS}
         xsource  ldo_drive_p     {DA P8 DB PGATE G P8 S VIN B VIN}
@@ -28,6 +29,7 @@ namespace eval floorplan {
         xpull    ldo_start_pull  {D SU G VSS S VIN B VIN}
         xsense   ldo_start_sense {D SU G NB S VSS B VSS}
         xstart   ldo_start       {D PB G SU S VSS B VSS}
+        xdivider ldo_divider     {A VSENSE VDROOP VDROOP VFB VFB B VSS SUB VSS}
         xtail    ldo_tail        {D TAIL G PB S VIN B VIN}
         xpair    ldo_pair        {DA X1 DB A GA VFB GB VREF S TAIL B TAIL}
         xload    ldo_load        {DA X1 DB A G X1 S VSS B VSS}
@@ -35,7 +37,6 @@ namespace eval floorplan {
         xmn5     ldo_drive_n     {D N7 G A S VSS B VSS}
         xca      ldo_ca          {TOP A BOT VSS SUB VSS}
         xcm1     ldo_cm1         {TOP A BOT VOUT SUB VSS}
-        xdivider ldo_divider     {A VSENSE VDROOP VDROOP VFB VFB B VSS SUB VSS}
     }
     variable ringed {xpair xload}
     variable ring   ldo_amp_ring

@@ -72,7 +72,7 @@ rows wait on the extraction, as `signoff/pending` says. The LDO's run
 (`signoff/ldo.toml`) ends in `SIGNOFF OPEN` too. Its layout passes drc, lvs and pex and
 every row that has a bench, but the rows of the comparator, of ldo_top and of the two
 cross-check benches are not built, and the layout misses the project's PSRR goal
-(doc/ldo.rst, section 7).
+(LDO datasheet, section 7).
 
 ## 3. Using the library
 
