@@ -8,7 +8,7 @@ with 49.5 pF of MiM capacitance on chip and no external capacitor. It follows th
 capacitor* (sections 1.1 and 1.2). The block is laid out whole from the project's
 primitive cells (section 4), and ``signoff run signoff/ldo.toml`` judges its extracted
 layout. The figures of section 3 come from the run on the schematic at commit 6aeb612
-(2026-12-24), and those of section 4 from the run on the layout at commit @COMMIT@,
+(2026-12-24), and those of section 4 from the run on the layout at commit 6d4c814,
 except where a section names another run.
 
 1. Design
