@@ -107,6 +107,15 @@ proc floorplan::pinsof {instance cell nets dx dy} {
     return $pins
 }
 
+# The placed box of each port, by port name
+proc floorplan::portboxes {instance cell nets dx dy} {
+    set boxes [dict create]
+    foreach pin [pinsof $instance $cell $nets $dx $dy] {
+        dict set boxes [lindex $pin 1] [lrange $pin 3 6]
+    }
+    return $boxes
+}
+
 # A small met1 pad, as a resistor's end or tap, needs its own line below the
 # cell; every other label is a track, a ring or a plate
 proc floorplan::ispad {layer x1 y1 x2 y2} {
@@ -308,10 +317,7 @@ proc floorplan::plan {cells load} {
     lassign [dict get $passcell bbox] px1 py1 px2 py2
     set pdx [expr {$channelright + 3000 - $px1}]
     set pdy [expr {2000 - $py1}]
-    set passpins [dict create]
-    foreach pin [pinsof $passinstance $passcell $passnets $pdx $pdy] {
-        dict set passpins [lindex $pin 1] [lrange $pin 3 6]
-    }
+    set passpins [portboxes $passinstance $passcell $passnets $pdx $pdy]
     lassign [dict get $passpins G] gx1 gy1 gx2 gy2
     lassign [dict get $passpins S] sx1 sy1 sx2 sy2
     lassign [dict get $passpins D] dx1 dy1 dx2 dy2
@@ -367,10 +373,7 @@ proc floorplan::plan {cells load} {
     }
     set cdy [expr {-1500 - $cy2}]
     set cdx [expr {$dx2 - [lindex [dict get $coutlabels TOP] 2]}]
-    set coutpins [dict create]
-    foreach pin [pinsof $coutinstance $coutcell $coutnets $cdx $cdy] {
-        dict set coutpins [lindex $pin 1] [lrange $pin 3 6]
-    }
+    set coutpins [portboxes $coutinstance $coutcell $coutnets $cdx $cdy]
     lassign [dict get $coutpins TOP] tx1 ty1 tx2 ty2
     lassign [dict get $coutpins BOT] ox1 oy1 ox2 oy2
     lassign [dict get $coutpins SUB] ux1 uy1 ux2 uy2
