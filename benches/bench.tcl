@@ -174,6 +174,27 @@ proc bench::finite {value} {
     return [expr {[string is double -strict $value] && $value == $value && abs($value) != Inf}]
 }
 
+# Mean and spread (largest less least) of a record's VOUT over the window
+# that ends slack before a time; what names that time in the error
+proc bench::window {record before window slack least what} {
+    set values {}
+    foreach time [dict get $record time] value [dict get $record vout] {
+        if {$time >= $before - $window - $slack && $time < $before - $slack} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] < $least} {
+        error [format "the record holds %d samples in the %.6g us before %s, fewer than %d" \
+            [llength $values] [expr {1e6 * $window}] $what $least]
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    return [list [expr {$sum / [llength $values]}] $spread]
+}
+
 # Values printed by ngspice as "name = value", each printed once and finite,
 # in the order of names. Any failure line of the run fails first.
 proc bench::readings {output names} {

@@ -71,22 +71,7 @@ proc kick::level {record} {
     variable window
     variable slack
     variable least_level
-    set values {}
-    foreach time [dict get $record time] value [dict get $record vout] {
-        if {$time >= $start - $window - $slack && $time < $start - $slack} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] < $least_level} {
-        error [format "the record holds %d samples in the %.6g us before the kick, fewer than %d" \
-            [llength $values] [expr {1e6 * $window}] $least_level]
-    }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
-    return [list [expr {$sum / [llength $values]}] $spread]
+    return [bench::window $record $start $window $slack $least_level "the kick"]
 }
 
 # Lobes of the deviation from level after the release, each {time extreme}.

@@ -79,26 +79,13 @@ proc loadstep::level {record before} {
     variable settle
     variable slack
     variable least_level
-    set values {}
-    foreach time [dict get $record time] value [dict get $record vout] {
-        if {$time >= $before - $window - $slack && $time < $before - $slack} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] < $least_level} {
-        error [format "the record holds %d samples in the %.6g us before %.6g us, fewer than %d" \
-            [llength $values] [expr {1e6 * $window}] [expr {1e6 * $before}] $least_level]
-    }
-    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    lassign [bench::window $record $before $window $slack $least_level \
+        [format "%.6g us" [expr {1e6 * $before}]]] mean spread
     if {$spread > $settle} {
         error [format "VOUT spans %.6g mV in the %.6g us before %.6g us, more than %.6g mV, so it has not settled" \
             [expr {1e3 * $spread}] [expr {1e6 * $window}] [expr {1e6 * $before}] [expr {1e3 * $settle}]]
     }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    return [expr {$sum / [llength $values]}]
+    return $mean
 }
 
 # Largest fall below and rise above a level between two times, each {depth time}
