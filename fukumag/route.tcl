@@ -48,8 +48,8 @@ proc fukumag::route::via3 {cx cy} {
 # Cut size, spacing and the enclosure that Magic keeps inside a drawn contact
 proc fukumag::route::cutrule {cut} {
     switch -- $cut {
-        via2 {return [list [fukumag::rules::get via2.1a] 200 [fukumag::rules::get via2.4]]}
-        via3 {return [list [fukumag::rules::get via3.1] 200 [fukumag::rules::get via3.4]]}
+        via2 {return [list [fukumag::rules::get via2.1a] [fukumag::rules::get via2.2] [fukumag::rules::get via2.4]]}
+        via3 {return [list [fukumag::rules::get via3.1] [fukumag::rules::get via3.2] [fukumag::rules::get via3.4]]}
     }
     error "route: no via field of $cut"
 }
@@ -69,8 +69,8 @@ proc fukumag::route::field {cut x1 y1 x2 y2 margin} {
     set layers [dict get {via2 {metal2 metal3} via3 {metal3 metal4}} $cut]
     set inner [list [expr {$x1 + $margin}] [expr {$y1 + $margin}] [expr {$x2 - $margin}] [expr {$y2 - $margin}]]
     lassign $inner cx1 cy1 cx2 cy2
-    if {$cx2 - $cx1 < 400 || $cy2 - $cy1 < 400} {
-        error "route: a $cut field over {$x1 $y1 $x2 $y2} leaves no room inside a margin of $margin nm"
+    if {[cuts $cut [expr {$cx2 - $cx1}] [expr {$cy2 - $cy1}]] == 0} {
+        error "route: a $cut field over {$x1 $y1 $x2 $y2} holds no cut inside a margin of $margin nm"
     }
     set shapes [list [fukumag::geom::rect $cut {*}$inner]]
     foreach layer $layers {

@@ -82,6 +82,7 @@ namespace eval fukumag::rules {
     # Via2, metal 3, via3, metal 4 and the MiM capacitor
     # ==========================================================================
     dict set value via2.1a     200   ;# via2 size
+    dict set value via2.2      200   ;# via2 spacing
     dict set value via2.4       40   ;# met2 enclosure of via2
     dict set value via2.4a      85   ;# met2 enclosure of via2, one direction
     dict set value m3.1        300   ;# metal3 width
@@ -89,6 +90,7 @@ namespace eval fukumag::rules {
     dict set value m3.4         65   ;# met3 enclosure of via2
     dict set value m3.6     240000   ;# metal3 area, nm2
     dict set value via3.1      200   ;# via3 size
+    dict set value via3.2      200   ;# via3 spacing
     dict set value via3.4       60   ;# met3 enclosure of via3
     dict set value via3.5       90   ;# met3 enclosure of via3, one direction
     dict set value m4.1        300   ;# metal4 width

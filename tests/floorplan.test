@@ -145,6 +145,12 @@ test floorplan-cuts {a via field counts its cuts as Magic places them} -body {
         [fukumag::route::cuts via2 400 400] [fukumag::route::cuts via2 270 270]
 } -result {644 644 1 0}
 
+# A via2 cut of 0.2 um inside Magic's 0.04 um border needs 0.28 um of contact
+test floorplan-field-least {a via field of one cut is drawn, one 10 nm narrower is refused} -body {
+    list [dict get [fukumag::route::field via2 0 0 880 880 300] cuts] \
+        [::suite::refusal {fukumag::route::field via2 0 0 870 880 300} {via2 {0 0 870 880} 300}]
+} -result {1 {}}
+
 test floorplan-strap-narrow {a pass strap just under 10 um is refused} -body {
     set cells [floorplan_test::cells]
     lassign [lsearch -inline -index 0 [dict get $cells ldo_pass labels] S] - layer x1 y1 x2 y2
