@@ -252,6 +252,9 @@ proc floorplan::plan {cells load} {
     set wires [dict create]
     set half [expr {$line / 2}]
 
+    # A met2 line ends over the met2 pad of the via1 at its spine or port
+    set padhalf [expr {([fukumag::rules::get via.1a] + 2 * [fukumag::rules::get m2.5]) / 2}]
+
     # Column: tracks, rings, pads and plates, each by a met2 line to its spine
     set instances [dict create]
     foreach {instance name netmap} $column {
@@ -281,27 +284,27 @@ proc floorplan::plan {cells load} {
                 set y [dict get $padlevel $port]
                 lappend shapes {*}[fukumag::geom::via1 $cx $cy] \
                     [fukumag::geom::rect metal2 [expr {$cx - $half}] [expr {$y - $half}] [expr {$cx + $half}] $cy] \
-                    [fukumag::geom::rect metal2 [expr {$cx - $half}] [expr {$y - $half}] [expr {$sx + 160}] [expr {$y + $half}]]
+                    [fukumag::geom::rect metal2 [expr {$cx - $half}] [expr {$y - $half}] [expr {$sx + $padhalf}] [expr {$y + $half}]]
             } elseif {$layer eq "metal1"} {
                 set y $cy
                 set vx [expr {$x2 - 300}]
                 lappend shapes {*}[fukumag::geom::via1 $vx $y] \
-                    [fukumag::geom::rect metal2 [expr {$vx - 160}] [expr {$y - $half}] [expr {$sx + 160}] [expr {$y + $half}]]
+                    [fukumag::geom::rect metal2 [expr {$vx - $padhalf}] [expr {$y - $half}] [expr {$sx + $padhalf}] [expr {$y + $half}]]
             } elseif {$layer eq "metal2"} {
                 set y $cy
-                lappend shapes [fukumag::geom::rect metal2 [expr {$x2 - 100}] $y1 [expr {$sx + 160}] $y2]
+                lappend shapes [fukumag::geom::rect metal2 [expr {$x2 - 100}] $y1 [expr {$sx + $padhalf}] $y2]
             } elseif {$layer eq "metal3"} {
                 set vx [expr {$bx2 + 700}]
                 set y [expr {$y1 + 2500}]
                 lappend shapes {*}[fukumag::route::via2 $vx $y] \
                     [fukumag::geom::rect metal3 [expr {$x2 - 200}] [expr {$y - 300}] [expr {$vx + 250}] [expr {$y + 300}]] \
-                    [fukumag::geom::rect metal2 $vx [expr {$y - $half}] [expr {$sx + 160}] [expr {$y + $half}]]
+                    [fukumag::geom::rect metal2 $vx [expr {$y - $half}] [expr {$sx + $padhalf}] [expr {$y + $half}]]
             } elseif {$layer eq "metal4"} {
                 set vx [expr {$bx2 + 700}]
                 set y [expr {$y2 - 1000}]
                 lappend shapes {*}[fukumag::route::via3 $vx $y] {*}[fukumag::route::via2 $vx $y] \
                     [fukumag::geom::rect metal4 [expr {$x2 - 200}] [expr {$y - 400}] [expr {$vx + 250}] [expr {$y + 400}]] \
-                    [fukumag::geom::rect metal2 $vx [expr {$y - $half}] [expr {$sx + 160}] [expr {$y + $half}]]
+                    [fukumag::geom::rect metal2 $vx [expr {$y - $half}] [expr {$sx + $padhalf}] [expr {$y + $half}]]
             } else {
                 error "floorplan: port $port of $instance is on $layer"
             }
@@ -326,8 +329,8 @@ proc floorplan::plan {cells load} {
     set gatey [expr {($gy1 + $gy2) / 2}]
     set gatex [expr {($sx2 + $dx1) / 2}]
     set gatex [expr {$gatex - $gatex % 10}]
-    set gateline [fukumag::geom::rect metal2 [expr {[dict get $spinex PGATE] - 160}] [expr {$gatey - $half}] \
-        [expr {$gatex + 160}] [expr {$gatey + $half}]]
+    set gateline [fukumag::geom::rect metal2 [expr {[dict get $spinex PGATE] - $padhalf}] [expr {$gatey - $half}] \
+        [expr {$gatex + $padhalf}] [expr {$gatey + $half}]]
     lappend shapes {*}[fukumag::geom::via1 $gatex $gatey] $gateline
     dict lappend taps PGATE $gatey
     dict lappend wires PGATE $gateline
@@ -335,18 +338,18 @@ proc floorplan::plan {cells load} {
     set bodyy [expr {($ry1 + $ry2) / 2}]
     set bodyx [expr {$rx1 + 300}]
     lappend shapes {*}[fukumag::geom::via1 $bodyx $bodyy] \
-        [fukumag::geom::rect metal2 [expr {[dict get $spinex VIN] - 160}] [expr {$bodyy - $half}] [expr {$bodyx + 160}] [expr {$bodyy + $half}]]
+        [fukumag::geom::rect metal2 [expr {[dict get $spinex VIN] - $padhalf}] [expr {$bodyy - $half}] [expr {$bodyx + $padhalf}] [expr {$bodyy + $half}]]
     dict lappend taps VIN $bodyy
 
     set viny [expr {$sy1 + 1500}]
-    lappend shapes [fukumag::geom::rect metal2 [expr {[dict get $spinex VIN] - 160}] [expr {$viny - $half}] \
+    lappend shapes [fukumag::geom::rect metal2 [expr {[dict get $spinex VIN] - $padhalf}] [expr {$viny - $half}] \
         [expr {$sx1 + 500}] [expr {$viny + $half}]]
     dict lappend taps VIN $viny
 
     # VOUT's small-signal line rises to met3 before the pass and crosses VIN's strap
     set vouty [expr {$sy1 + 3500}]
     set voutx [expr {$px1 + $pdx - 1000}]
-    lappend shapes [fukumag::geom::rect metal2 [expr {[dict get $spinex VOUT] - 160}] [expr {$vouty - $half}] \
+    lappend shapes [fukumag::geom::rect metal2 [expr {[dict get $spinex VOUT] - $padhalf}] [expr {$vouty - $half}] \
         $voutx [expr {$vouty + $half}]] {*}[fukumag::route::via2 $voutx $vouty] \
         [fukumag::geom::rect metal3 [expr {$voutx - 250}] [expr {$vouty - 300}] [expr {($dx1 + $dx2) / 2}] [expr {$vouty + 300}]]
     dict lappend taps VOUT $vouty
@@ -383,7 +386,7 @@ proc floorplan::plan {cells load} {
     # VSENSE from beside the VOUT pin, below the pass, to its spine
     set sensey 1000
     set sensex [expr {$px2 + $pdx + 1750}]
-    lappend shapes [fukumag::geom::rect metal2 [expr {[dict get $spinex VSENSE] - 160}] [expr {$sensey - $half}] \
+    lappend shapes [fukumag::geom::rect metal2 [expr {[dict get $spinex VSENSE] - $padhalf}] [expr {$sensey - $half}] \
         [expr {$sensex + 250}] [expr {$sensey + $half}]] \
         [fukumag::geom::rect metal2 [expr {$sensex - 250}] [expr {$sensey - $half}] [expr {$sensex + 250}] 4500]
     dict lappend taps VSENSE $sensey
