@@ -41,10 +41,12 @@ below, then runs `make test` with an empty `HOME`.
 
 `make test` prints the time of each stage, and the tcltest stage prints the time of each
 test file and of its slowest tests. On 2026-12-24 a whole `bash .ci/run` on a fresh
-`git clone` of commit 48df261, held to two cores of the development machine with
-`taskset -c 0,1`, took 551 s. Its stages took 2 s to build the layouts and the LDO's
-cells, 86 s for the tcltest suites, 97 s for `signoff run signoff/primitives.toml`,
-322 s for `signoff run signoff/ldo.toml` and 27 s for the hand checks.
+`git clone` of commit fe743ba, held to two cores of the development machine with
+`taskset -c 0,1`, took 807 s. Its stages took 4 s to build the layouts and the LDO,
+110 s for the tcltest suites, 25 s for the structure check and the committed tables and
+report, 102 s for `signoff run signoff/primitives.toml`, 546 s for
+`signoff run signoff/ldo.toml` on the extracted layout, and 20 s for the comparison
+with the hand sizing and the hand checks.
 
 ## 2. Tools
 
