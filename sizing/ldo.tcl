@@ -1454,8 +1454,8 @@ proc sizing::report_schematic {figures schematic} {
         "over schematic and the difference is hand less schematic. The bounds are those of" \
         "sizing/compare.tcl, which catch a factor of 2 either way, a phase margin of the wrong" \
         "sign and a supply gain of twice or half the schematic's. The PSRR is compared at VIN 1.95 V," \
-        "because the hand's pass device comes from the tables at |VDS| = 0.6 V, and at VIN 1.6 V its" \
-        "|VDS| of 0.4 V lies near the triode edge, where those tables do not hold." ""]
+        "because the hand's pass device comes from the tables at a VSD of 0.6 V, and at VIN 1.6 V its" \
+        "VSD of 0.4 V lies near the triode edge, where those tables do not hold." ""]
     set rows [lmap result $results {compare::cells $result}]
     lappend lines {*}[table {Figure Hand Schematic "Ratio or difference" Bound} $rows]
     set outside [compare::outside $results]
