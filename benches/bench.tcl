@@ -344,6 +344,32 @@ proc bench::values {path} {
     return $records
 }
 
+# The value of one row at one point in records of a values file, which must
+# stand there once, in its unit and as a number; netlist, where given, picks
+# the records of that netlist
+proc bench::figure {records path row where unit {netlist ""}} {
+    set found [lsearch -all -inline -exact -index 0 $records $row]
+    set found [lsearch -all -inline -exact -index 1 $found $where]
+    if {$netlist ne ""} {
+        set found [lsearch -all -inline -exact -index 4 $found $netlist]
+    }
+    set named [string trim "$netlist $row"]
+    if {[llength $found] == 0} {
+        error "$path holds no $named at '$where'"
+    }
+    if {[llength $found] > 1} {
+        error "$path holds the $named at '$where' [llength $found] times"
+    }
+    lassign [lindex $found 0] -> -> value written
+    if {$written ne $unit} {
+        error "$row at '$where' in $path is in '$written', not $unit"
+    }
+    if {![finite $value]} {
+        error "$row at '$where' in $path is '$value', not a number"
+    }
+    return $value
+}
+
 # ==============================================================================
 # Main
 # ==============================================================================

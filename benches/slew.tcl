@@ -312,18 +312,7 @@ proc slew::recorded {path} {
     set results [dict create commit $commit]
     foreach edge [dict keys $runs] {
         dict for {name unit} $units {
-            set found [lsearch -all -inline -exact -index 0 $records $name]
-            set found [lsearch -all -inline -exact -index 1 $found [where $edge]]
-            if {[llength $found] != 1} {
-                error "$path holds $name at '[where $edge]' [llength $found] times, not once"
-            }
-            lassign [lindex $found 0] -> -> value written
-            if {$written ne $unit} {
-                error "$name at '[where $edge]' in $path is in '$written', not $unit"
-            }
-            if {![bench::finite $value]} {
-                error "$name at '[where $edge]' in $path is '$value', not a number"
-            }
+            set value [bench::figure $records $path $name [where $edge] $unit]
             dict set results $edge $name $value
         }
     }

@@ -55,21 +55,8 @@ proc compare::schematic {path {netlist schematic}} {
     set figures [dict create]
     dict for {figure point} $points {
         dict with point {}
-        set found [lsearch -all -inline -exact -index 0 $records $row]
-        set found [lsearch -all -inline -exact -index 1 $found $where]
-        set found [lsearch -all -inline -exact -index 4 $found $netlist]
-        if {[llength $found] == 0} {
-            error "compare: $path holds no $netlist $row at '$where'"
-        }
-        if {[llength $found] > 1} {
-            error "compare: $path holds the $netlist $row at '$where' [llength $found] times"
-        }
-        lassign [lindex $found 0] -> -> value written
-        if {$written ne $unit} {
-            error "compare: $row at '$where' in $path is in '$written', not $unit"
-        }
-        if {![bench::finite $value]} {
-            error "compare: $row at '$where' in $path is '$value', not a number"
+        if {[catch {bench::figure $records $path $row $where $unit $netlist} value]} {
+            error "compare: $value"
         }
         dict set figures $figure $value
     }

@@ -241,7 +241,18 @@ test slew-record-missing {a recorded file short of one figure fails} -body {
     puts $channel [join [lsearch -all -inline -not -glob $lines {pull_ua,tt vdd=1.6 edge=1e-7,*}] \n]
     close $channel
     slew::recorded $path
-} -returnCodes error -match glob -result {* holds pull_ua at 'tt vdd=1.6 edge=1e-7' 0 times, not once}
+} -returnCodes error -match glob -result {* holds no pull_ua at 'tt vdd=1.6 edge=1e-7'}
+
+test slew-record-twice {a figure that stands twice fails} -body {
+    set path [slew::record [slew_test::recorded 214.0] [file join $::fukumag::output slew.csv] abc1234]
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join [concat $lines [lsearch -all -inline -glob $lines {pull_ua,tt vdd=1.6 edge=1e-7,*}]] \n]
+    close $channel
+    slew::recorded $path
+} -returnCodes error -match glob -result {* holds the pull_ua at 'tt vdd=1.6 edge=1e-7' 2 times}
 
 test slew-record-unit {a figure in another unit fails} -body {
     set path [slew::record [slew_test::recorded 214.0] [file join $::fukumag::output slew.csv] abc1234]
