@@ -242,7 +242,8 @@ ff       1.95   18.6              12.7             63.0              53.8
 =======  =====  ================  ===============  ================  ===============
 
 The figures of this table come from the run at commit c0bac17, whose other figures equal
-those of the run at 6aeb612.
+those of the run at 6aeb612. The loadstep bench of that run read VOUT on a 5 ns grid,
+which reads the dip of the 100 ns edge a few mV shallow (section 4).
 
 The dropout at 10 mA is 170 mV at tt, 173 mV at ss, 217 mV at ss_cold and 168 mV at ff.
 The eightfold driver current raised the quiescent current from 31 µA to 74 µA at worst,
@@ -339,7 +340,7 @@ vout_mc       within ±3 %            +2.00 %             tt, 60 samples
 dropout       300 mV or less         217 mV              ss_cold
 iq            100 µA or less         74.5 µA             ss, 1.95 V
 undershoot    250 mV or less         38.1 mV             ss, 1.6 V
-overshoot     250 mV or less         30.2 mV             ss, 1.6 V
+overshoot     250 mV or less         30.5 mV             ss, 1.6 V
 droop_gap     13 mV or more          24.4 mV             ss_cold, 10 mA, 1.6 V
 startup       within ±3 %            +0.32 %             ss, 0.1 mA, 1 µs
 kick          0.5 or less            0.34                ff, 1.95 V
@@ -381,19 +382,22 @@ neighbours. In the same scratch deck, 3 pF from PB to VIN with 3 pF from NB to V
 schematic at -38.5 dB. Such bypass capacitors change the schematic and are left to the
 next design step.
 
-The load steps on the layout are given in the following table.
+The load steps on the layout are given in the following table, from the run at commit
+90ce0ff, whose other figures equal those of the run at 6d4c814. Since that commit the
+loadstep bench reads VOUT on ngspice's own time points. The 5 ns grid that it read before
+lay up to 8.4 mV above the bottom of the dip on the 100 ns edge (ss, 1.95 V).
 
 =======  =====  ================  ===============  ================  ===============
 Corner   VIN    Under, 1 µs (mV)  Over, 1 µs (mV)  Under, 100 ns     Over, 100 ns
 =======  =====  ================  ===============  ================  ===============
-tt       1.6    30.8              21.5             93.1              81.5
-tt       1.95   30.1              20.7             91.3              78.2
-ss       1.6    38.1              30.2             119.9             108.2
-ss       1.95   37.7              29.4             117.0             103.8
-ss_cold  1.6    26.7              19.1             81.0              76.5
-ss_cold  1.95   25.9              18.2             78.6              72.1
-ff       1.6    23.4              15.5             74.8              63.4
-ff       1.95   22.6              14.8             73.3              60.9
+tt       1.6    30.8              21.6             96.4              82.5
+tt       1.95   30.1              20.8             93.8              79.1
+ss       1.6    38.1              30.5             127.6             109.1
+ss       1.95   37.7              29.8             125.4             104.7
+ss_cold  1.6    26.7              19.3             82.6              77.2
+ss_cold  1.95   25.9              18.4             79.2              72.7
+ff       1.6    23.4              15.6             78.2              63.6
+ff       1.95   22.6              14.8             77.0              61.1
 =======  =====  ================  ===============  ================  ===============
 
 The planted faults and their outcome on the layout are listed below. Each fault's patch is
@@ -488,8 +492,8 @@ a7e8254 the driver sinks at most 3.0, 16.7 and 85.6 µA on the 1 µs, 100 ns and
 edges, against the sizing's slew current of 64 µA, and VOUT undershoots 27.0, 85.5 and
 214 mV. The 10 ns step is the step-edge run of the paper's abrupt-step relation, which
 gives 52.3 V for it (sizing report, section 4). The bench reads ngspice's own time points,
-so its 85.5 mV for the 100 ns edge lies 2.1 mV deeper than the loadstep bench's 83.4 mV,
-which reads VOUT on a 5 ns grid.
+so its 85.5 mV for the 100 ns edge lies 2.1 mV deeper than the 83.4 mV that the loadstep
+bench of run c0bac17 read on its 5 ns grid.
 
 The start-up bench ramps VIN from 0 V in 1 µs and in 100 µs with every node at 0 V, at
 both loads, and reads VOUT over the last 10 µs of a run that lasts the ramp and 60 µs
