@@ -41,11 +41,11 @@ below, then runs `make test` with an empty `HOME`.
 
 `make test` prints the time of each stage, and the tcltest stage prints the time of each
 test file and of its slowest tests. On 2026-12-24 a whole `bash .ci/run` on a fresh
-`git clone` of commit fe743ba, held to two cores of the development machine with
-`taskset -c 0,1`, took 807 s. Its stages took 4 s to build the layouts and the LDO,
-110 s for the tcltest suites, 25 s for the structure check and the committed tables and
-report, 102 s for `signoff run signoff/primitives.toml`, 546 s for
-`signoff run signoff/ldo.toml` on the extracted layout, and 20 s for the comparison
+`git clone` of commit f525d12, held to two cores of the development machine with
+`taskset -c 0,1`, took 979 s. Its stages took 4 s to build the layouts and the LDO,
+121 s for the tcltest suites, 24 s for the structure check and the committed tables and
+report, 119 s for `signoff run signoff/primitives.toml`, 685 s for
+`signoff run signoff/ldo.toml` on the extracted layout, and 25 s for the comparison
 with the hand sizing and the hand checks.
 
 ## 2. Tools
