@@ -21,9 +21,10 @@ ILOAD load 0 pwl(0 100u {rise} 100u {rise+edge} 10m {fall} 10m {fall+edge} 100u)
 .nodeset v(vout)=1.2 v(xdut.vfb)=0.24 v(vdroop)=0.264 v(pgate)={vdd-0.8} v(xdut.a)=0.8
 
 * 30 us after each step, about 15 time constants of a loop closing at 500 kHz.
-* The step bound keeps 20 points on a 100 ns edge. The record keeps ngspice's
-* own time points, because a fixed grid misses the bottom of the dip.
-.tran 5n {stop} 0 {min(edge/20, 20n)}
+* The step bound keeps 20 points on a 100 ns edge and is 5 ns on the 1 us edge,
+* whose dip is deepest about 30 ns into it. The record keeps ngspice's own time
+* points, because a fixed grid misses the bottom of the dip.
+.tran 5n {stop} 0 {min(edge/20, 5n)}
 
 .control
 set num_threads=1
