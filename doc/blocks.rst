@@ -2,9 +2,10 @@
 fukumag blocks
 ==============
 
-The blocks are built from the primitives. None is built yet, and each is listed in
-``signoff/pending``. This page holds the rules that the blocks must keep, fixed before
-their design so that later steps need not reopen a signed-off layout.
+The blocks are built from the primitives. The LDO is built (LDO datasheet). The StrongARM
+comparator and ldo_top are not, and are listed in ``signoff/pending``. This page holds
+the rules that the blocks must keep, fixed before their design so that later steps need
+not reopen a signed-off layout.
 
 1. Capacitor-less LDO (``ldo``)
 ===============================

@@ -829,7 +829,10 @@ covers each, or its state.
        VSENSE reports 81.6 to 83.1 deg. A 1 mA kick at ss_cold, 1.95 V and 10 mA rings
        PGATE at about 96 MHz. A copy with 10 kohm in series with Cm2 oscillated while the
        probe at VSENSE still reported 83 deg. The bound on Cm2 of the plan, checked at
-       0.1 mA, gives 0.72 pF at tt and 10 mA against 2.06 pF.
+       0.1 mA, gives 0.72 pF at tt and 10 mA against 2.06 pF. With a capacitor from
+       VOUT to VSS beside the load, the probe at the gate read 22.1 deg with 50 pF and
+       -0.4 deg with 500 pF (extracted layout, ff, 1.95 V, 0.1 mA; runs filed with the
+       finding).
      - high
      - Cascode and sink currents that follow the load (a replica of the pass current),
        and PGATE as a pin of its own joined at the level above, so that a bench can break

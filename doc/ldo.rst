@@ -3,7 +3,10 @@ Capacitor-less LDO
 =====================
 
 The LDO regulates VOUT to 1.2 V from a VIN of 1.6 to 1.95 V for loads of 0.1 to 10 mA,
-with 49.5 pF of MiM capacitance on chip and no external capacitor. It follows the paper
+with 49.5 pF of MiM capacitance on chip and no external capacitor. The rows hold for a
+load without capacitance of its own. Capacitance beside the load lowers the margin of the
+inner loop through Cm2 and PGATE (design review, F2), and enough of it makes the LDO
+oscillate, which the probe at VSENSE does not show. It follows the paper
 *Design of a high-performance low-dropout linear regulator without an off-chip
 capacitor* (sections 1.1 and 1.2). The block is laid out whole from the project's
 primitive cells (section 4), and ``signoff run signoff/ldo.toml`` judges its extracted
@@ -242,8 +245,10 @@ ff       1.95   18.6              12.7             63.0              53.8
 =======  =====  ================  ===============  ================  ===============
 
 The figures of this table come from the run at commit c0bac17, whose other figures equal
-those of the run at 6aeb612. The loadstep bench of that run read VOUT on a 5 ns grid,
-which reads the dip of the 100 ns edge a few mV shallow (section 4).
+those of the run at 6aeb612. The loadstep bench of that run read VOUT on a 5 ns grid and
+let the time step grow to 20 ns on the 1 µs edge. The grid read the 100 ns dip a few mV
+shallow, and the 20 ns step the 1 µs dip: on the layout at ss, the 1 µs dip reads about a
+tenth deeper with the bench's present bound of 5 ns (section 4).
 
 The dropout at 10 mA is 170 mV at tt, 173 mV at ss, 217 mV at ss_cold and 168 mV at ff.
 The eightfold driver current raised the quiescent current from 31 µA to 74 µA at worst,
@@ -327,7 +332,10 @@ figure is 0.83 times the hand figure (row pgate_cap_hand, 0.5 to 2). Its wiring 
 is 57.6 fF and to VOUT 19.7 fF.
 
 The rows on the extracted layout are given in the following table, with the worst figure
-over the four corners and the points of each row. Every row is met.
+over the four corners and the points of each row, from the run at commit b59b3b9. Every
+row is met at the four corners. At 125 °C with the resistors at their low corner the
+quiescent current exceeds 100 µA, with ff and with ss transistors (``signoff/pending``,
+fukumag:crossings).
 
 ============  =====================  ==================  ==================================
 Row           Limit                  Worst on layout     Where
@@ -339,8 +347,8 @@ vout          within ±3 %            +0.33 %             ss, 0.1 mA, 1.95 V
 vout_mc       within ±3 %            +2.00 %             tt, 60 samples
 dropout       300 mV or less         217 mV              ss_cold
 iq            100 µA or less         74.5 µA             ss, 1.95 V
-undershoot    250 mV or less         38.1 mV             ss, 1.6 V
-overshoot     250 mV or less         30.5 mV             ss, 1.6 V
+undershoot    250 mV or less         42.1 mV             ss, 1.6 V
+overshoot     250 mV or less         31.2 mV             ss, 1.6 V
 droop_gap     13 mV or more          24.4 mV             ss_cold, 10 mA, 1.6 V
 startup       within ±3 %            +0.32 %             ss, 0.1 mA, 1 µs
 kick          0.5 or less            0.34                ff, 1.95 V
@@ -383,21 +391,20 @@ schematic at -38.5 dB. Such bypass capacitors change the schematic and are left 
 next design step.
 
 The load steps on the layout are given in the following table, from the run at commit
-90ce0ff, whose other figures equal those of the run at 6d4c814. Since that commit the
-loadstep bench reads VOUT on ngspice's own time points. The 5 ns grid that it read before
-lay up to 8.4 mV above the bottom of the dip on the 100 ns edge (ss, 1.95 V).
+b59b3b9, whose other figures equal those of the run at 6d4c814. The loadstep bench reads
+VOUT on ngspice's own time points, with a time step of at most 5 ns on both edges.
 
 =======  =====  ================  ===============  ================  ===============
 Corner   VIN    Under, 1 µs (mV)  Over, 1 µs (mV)  Under, 100 ns     Over, 100 ns
 =======  =====  ================  ===============  ================  ===============
-tt       1.6    30.8              21.6             96.4              82.5
-tt       1.95   30.1              20.8             93.8              79.1
-ss       1.6    38.1              30.5             127.6             109.1
-ss       1.95   37.7              29.8             125.4             104.7
-ss_cold  1.6    26.7              19.3             82.6              77.2
-ss_cold  1.95   25.9              18.4             79.2              72.7
-ff       1.6    23.4              15.6             78.2              63.6
-ff       1.95   22.6              14.8             77.0              61.1
+tt       1.6    31.0              22.1             96.4              82.5
+tt       1.95   30.3              21.3             93.8              79.1
+ss       1.6    42.1              31.2             127.6             109.1
+ss       1.95   41.3              30.5             125.4             104.7
+ss_cold  1.6    26.7              19.6             82.6              77.2
+ss_cold  1.95   25.9              18.7             79.2              72.7
+ff       1.6    23.3              16.3             78.2              63.6
+ff       1.95   22.7              15.5             77.0              61.1
 =======  =====  ================  ===============  ================  ===============
 
 The planted faults and their outcome on the layout are listed below. Each fault's patch is
@@ -529,7 +536,7 @@ extracted.
 
 The hand sizing meets the extracted layout at tt within every bound of
 ``make compare-sizing``: its PSRR lies 1.8 dB below the layout's -35.5 dB at 1.95 V and
-its undershoot is 0.85 times the layout's 30.8 mV. It meets the schematic within 3.1 dB
+its undershoot is 0.85 times the layout's 31.0 mV. It meets the schematic within 3.1 dB
 in PSRR at tt and 1.95 V, where it is compared, and lies 6.7 dB above it at 1.6 V. It
 leaves out the amplifier's own supply coupling and the junctions, and it does not hold
 the sensitivity to PGATE's capacitance to VSS. Its ramp form holds the 1 µs edge and
